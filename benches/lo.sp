@@ -1,0 +1,18 @@
+* Cadiq lo: LO outputs of the whole macro at Vc = 0.9 V, started in the wrong sequence
+.param vcx=0.9 ten=1n test=0
+.include fixture.inc
+.include ../spice/cadiq_qvco.spice
+
+* Q is kicked a quarter period before I, so Q leads I at the start
+Iseedq xdut.tqp xdut.tqn pulse(0 75u {ten} 5p 5p 15p)
+Iseedi xdut.tip xdut.tin pulse(0 75u {ten+100p} 5p 5p 15p)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear
+save loip loin loqp loqn
+tran 2p 45n 33n
+wrdata lo.dat loip loin loqp loqn
+.endc
+.end

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# post.py  Figures from the waveforms of one bench run
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+# benches/waveform.py, ahead of the standard module of the same name
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import waveform                                # noqa: E402
+from waveform import MeasureError              # noqa: E402
+
+TANK_I  = ("tip", "tin")
+TANK_Q  = ("tqp", "tqn")
+LO_I    = ("loip", "loin")
+LO_Q    = ("loqp", "loqn")
+BITS    = 20
+
+# Decimal places by unit, so that no figure is printed in exponent form
+PLACES  = {"ghz": 6, "vpp": 4, "v": 4, "deg": 3, "ns": 3, "counts": 4}
+
+
+class Figures:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, name, value, places=None):
+        if places is None:
+            places = PLACES[name.rsplit("_", 1)[-1]]
+        self.lines.append(f"{name} = {value:.{places}f}")
+
+    def note(self, text):
+        self.lines.append(f"# {text}")
+
+
+def load(folder, file_name):
+    return waveform.read_record(os.path.join(folder, file_name))
+
+
+def differential(record, pair):
+    return record.difference(*pair)
+
+
+def frequency_ghz(record, pair):
+    time = record.time
+    start = waveform.fraction_time(time, 0.5)
+    return 1e-9 * waveform.frequency(time, differential(record, pair), start, name=" - ".join(pair))
+
+
+def swing_vpp(record, pair):
+    time = record.time
+    start = waveform.fraction_time(time, 0.5)
+    return waveform.swing(time, differential(record, pair), start, name=" - ".join(pair))
+
+
+def error_deg(record, i_pair, q_pair):
+    time = record.time
+    start = waveform.fraction_time(time, 0.75)
+    error = waveform.quadrature_error(time, differential(record, i_pair), differential(record, q_pair),
+                                  start, names=(" - ".join(i_pair), " - ".join(q_pair)))
+
+    # Rounded before the wrap, so that -179.9996 prints as 180.000 and never as -180.000
+    return float(waveform.wrap_degrees(round(error, PLACES["deg"])))
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def tune(folder, options, figures):
+    f_lo = frequency_ghz(load(folder, "tune_lo.dat"), TANK_I)
+    f_hi = frequency_ghz(load(folder, "tune_hi.dat"), TANK_I)
+    figures.add("f_vc_lo_ghz", f_lo)
+    figures.add("f_vc_hi_ghz", f_hi)
+    figures.add("f_low_ghz", min(f_lo, f_hi))
+    figures.add("f_high_ghz", max(f_lo, f_hi))
+
+
+def osc(folder, options, figures):
+    record = load(folder, "osc.dat")
+    swing_i = swing_vpp(record, TANK_I)
+    swing_q = swing_vpp(record, TANK_Q)
+    devices = waveform.kit_devices(waveform.read_netlist(folder), options.top)
+    stress = waveform.device_stress(record, devices)
+    frequency = frequency_ghz(record, TANK_I)
+
+    figures.add("swing_i_vpp", swing_i)
+    figures.add("swing_q_vpp", swing_q)
+    figures.add("swing_vpp", min(swing_i, swing_q))
+    figures.add("stress_v", stress.value)
+    figures.note(f"stress_v set by {stress.device.path} ({stress.device.model}) "
+                 f"{stress.pair[0]}-{stress.pair[1]} at {stress.time * 1e9:.3f} ns, "
+                 f"{len(devices)} devices checked")
+    figures.add("f_ghz", frequency)
+
+
+def quad(folder, options, figures):
+    record = load(folder, "quad.dat")
+    figures.add("error_deg", error_deg(record, TANK_I, TANK_Q))
+    figures.add("f_ghz", frequency_ghz(record, TANK_I))
+
+
+def startup(folder, options, figures):
+    if options.enable_ns is None:
+        raise MeasureError("startup needs --enable-ns")
+    record = load(folder, "startup.dat")
+    time = record.time
+    enable = options.enable_ns * 1e-9
+    if not time[0] <= enable < time[-1]:
+        raise MeasureError(f"enable edge {options.enable_ns} ns lies outside the record")
+
+    t90_i = waveform.startup_time(time, differential(record, TANK_I), enable, name="tip - tin")
+    t90_q = waveform.startup_time(time, differential(record, TANK_Q), enable, name="tqp - tqn")
+    error = error_deg(record, TANK_I, TANK_Q)
+
+    figures.add("t90_ns", 1e9 * max(t90_i, t90_q))
+    figures.add("t90_i_ns", 1e9 * t90_i)
+    figures.add("t90_q_ns", 1e9 * t90_q)
+    figures.add("error_deg", error)
+
+
+def lo(folder, options, figures):
+    record = load(folder, "lo.dat")
+    error = error_deg(record, LO_I, LO_Q)
+    swing_i = swing_vpp(record, LO_I)
+    swing_q = swing_vpp(record, LO_Q)
+    frequency = frequency_ghz(record, LO_I)
+
+    figures.add("error_deg", error)
+    figures.add("swing_i_vpp", swing_i)
+    figures.add("swing_q_vpp", swing_q)
+    figures.add("f_ghz", frequency)
+
+
+def count(folder, options, figures):
+    if options.window_ns is None:
+        raise MeasureError("count needs --window-ns START,LENGTH")
+    record = load(folder, "count.dat")
+    time = record.time
+    start, length = (value * 1e-9 for value in options.window_ns)
+    if length <= 0 or start < time[0] or start + length > time[-1]:
+        raise MeasureError(f"window {options.window_ns[0]} ns + {options.window_ns[1]} ns "
+                           "lies outside the record")
+
+    if not waveform.logic_high(record, "done"):
+        raise MeasureError(f"{record.path}: done is low at the end of the record")
+    value = waveform.read_count(record, BITS)
+    frequency = waveform.frequency(time, differential(record, TANK_I), start, start + length,
+                               name="tip - tin")
+    expected = frequency * length / 16
+
+    figures.add("count", value, 0)
+    figures.add("expected", expected, 4)
+    figures.add("error_counts", value - expected)
+    figures.add("f_ghz", 1e-9 * frequency)
+
+
+BENCHES = {"tune": tune, "osc": osc, "quad": quad, "startup": startup, "lo": lo, "count": count}
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def window(text):
+    try:
+        start, length = (float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError("expected START,LENGTH in ns") from None
+    return start, length
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one Cadiq bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--top", default="xdut", help="instance path prefix of the macro")
+    parser.add_argument("--enable-ns", type=float, help="enable edge, startup only")
+    parser.add_argument("--window-ns", type=window, help="START,LENGTH of the count window")
+    options = parser.parse_args(argv)
+
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"post.py {options.bench}: no run folder, set SIGNOFF_DIR or --dir", file=sys.stderr)
+        return 2
+
+    # Every figure is measured before any is printed.
+    figures = Figures()
+    try:
+        BENCHES[options.bench](folder, options, figures)
+    except MeasureError as error:
+        print(f"post.py {options.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(figures.lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,22 @@
+* Cadiq quad: quadrature error at one Vc, started in the wrong sequence
+.param vcx={vc} ten=1n test=0
+.include fixture.inc
+.include ../spice/cadiq_qvco.spice
+
+* Q is kicked a quarter period before I, so Q leads I at the start
+Iseedq xdut.tqp xdut.tqn pulse(0 75u {ten} 5p 5p 15p)
+Iseedi xdut.tip xdut.tin pulse(0 75u {ten+100p} 5p 5p 15p)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear
+save xdut.tip xdut.tin xdut.tqp xdut.tqn
+tran 2p 45n 33n
+let tip = v(xdut.tip)
+let tin = v(xdut.tin)
+let tqp = v(xdut.tqp)
+let tqn = v(xdut.tqn)
+wrdata quad.dat tip tin tqp tqn
+.endc
+.end

@@ -1,0 +1,22 @@
+* Cadiq startup: enable edge to 90 % amplitude from a 1 mV seed
+.param vcx={vc} ten=2n test=0
+.include fixture.inc
+.include ../spice/cadiq_qvco.spice
+
+* 1 mV charge steps at the enable edge, Q a quarter period ahead of I (the wrong sequence)
+Iseedq xdut.tqp xdut.tqn pulse(0 75u {ten} 5p 5p 15p)
+Iseedi xdut.tip xdut.tin pulse(0 75u {ten+100p} 5p 5p 15p)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear
+save xdut.tip xdut.tin xdut.tqp xdut.tqn
+tran 2p 70n
+let tip = v(xdut.tip)
+let tin = v(xdut.tin)
+let tqp = v(xdut.tqp)
+let tqn = v(xdut.tqn)
+wrdata startup.dat tip tin tqp tqn
+.endc
+.end

@@ -1,0 +1,19 @@
+* Cadiq supply: whole-macro current in test mode at one Vc
+.param vcx={vc} ten=1n test=1
+.include fixture.inc
+.include ../spice/cadiq_qvco.spice
+
+Iseed  xdut.tip xdut.tin pulse(0 75u {ten} 5p 5p 15p)
+
+* TSPC stages start from a defined state; their dynamic nodes have no DC path when idle
+.ic v(xdut.xtspc.qb1)={vdd} v(xdut.xtspc.qb2)={vdd} v(xdut.xtspc.qb3)={vdd}
+
+.control
+option method=gear
+save vsup#branch
+tran 2p 40n 25n
+meas tran isup avg vsup#branch from=25n to=40n
+let idd_ma = -isup * 1000
+echo "idd_ma = $&idd_ma"
+.endc
+.end

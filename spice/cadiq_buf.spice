@@ -1,0 +1,37 @@
+*------------------------------------------------------------------------------
+* cadiq_buf.spice
+* CML LO buffer with AC-coupled NMOS input pair
+*------------------------------------------------------------------------------
+
+.subckt cadiq_buf VDD VSS INP INN OUTP OUTN NB
+
+* Input coupling
+* The tank sits near 0.6 V, which leaves no headroom for a tailed NMOS pair, so
+* each input is AC-coupled and its gate is biased from GATE, near VDD - 0.45 V.
+* 200 fF against the 11 fF gate, so 95 % of the tank swing reaches the pair
+XCP  INP  GP   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN  INN  GN   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 29 kOhm, a 30 MHz corner and under 1 % of the tank loss
+XRGP GP   GATE VSS sky130_fd_pr__res_high_po w=0.35 l=28
+XRGN GN   GATE VSS sky130_fd_pr__res_high_po w=0.35 l=28
+
+* Gate bias
+* One unit through 8.9 kOhm sets GATE. With NB at VSS the leg is off and GATE
+* rests at VDD, so the disabled buffer draws no current.
+XRB  VDD  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XMB  GATE NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* Input pair
+* lvt, 16 um: fully switched by 0.27 V peak at the gate, tail kept above 0.3 V
+XM1  OUTN GP   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+XM2  OUTP GN   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+
+* Tail, 40 units for 2.0 mA
+XMT  TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=160 l=0.5  nf=40 ad=23.2  as=24.36 pd=171.6 ps=180.2
+
+* Loads
+* 300 Ohm: 0.6 V per side, pole near 6 GHz with the mixer quad and div2 clock
+XRLP VDD  OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4
+XRLN VDD  OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=4
+
+.ends cadiq_buf
