@@ -6,7 +6,7 @@
 .include cadiq_counter_xspice.inc
 
 * 1 mV charge step across the I tank at the enable edge
-Iseed  xdut.tip xdut.tin pulse(0 75u {ten} 5p 5p 15p)
+Iseed  xdut.tip xdut.tin pulse(0 {seed} {ten} 5p 5p 15p)
 
 * =========================== tester =========================================================
 * Reset released after the enable edge, then one window, each through 200 ohm

@@ -2,6 +2,8 @@
 * fixture.inc: supplies, reference, tuning port and loads around the macro
 * ------------------------------------------------------------------------------------------
 * The including deck sets ten (enable edge, s), test (TEST_EN level, 0 or 1) and vcx (Vc).
+* iref_dc and seed (the start-up kick, 75 uA for 20 ps, 1.5 fC or 1 mV on the tank) may be overridden.
+.param iref_dc=50u seed=75u
 
 * =========================== supply ========================================================
 Vsup   vdd_s 0    {vdd}
@@ -10,7 +12,7 @@ Csup   vdd   0    1n
 
 * =========================== reference current =============================================
 * 50 uA from a PMOS mirror, as a bandgap's output stage would give it
-Iref0  irp   0    50u
+Iref0  irp   0    {iref_dc}
 XMIR1  irp   irp  vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMIR2  iref  irp  vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

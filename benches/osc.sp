@@ -4,7 +4,7 @@
 .include ../spice/cadiq_qvco.spice
 
 * 1 mV charge step across the I tank at the enable edge
-Iseed  xdut.tip xdut.tin pulse(0 75u {ten} 5p 5p 15p)
+Iseed  xdut.tip xdut.tin pulse(0 {seed} {ten} 5p 5p 15p)
 
 .control
 set wr_singlescale

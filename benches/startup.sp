@@ -4,8 +4,8 @@
 .include ../spice/cadiq_qvco.spice
 
 * 1 mV charge steps at the enable edge, Q a quarter period ahead of I (the wrong sequence)
-Iseedq xdut.tqp xdut.tqn pulse(0 75u {ten} 5p 5p 15p)
-Iseedi xdut.tip xdut.tin pulse(0 75u {ten+100p} 5p 5p 15p)
+Iseedq xdut.tqp xdut.tqn pulse(0 {seed} {ten} 5p 5p 15p)
+Iseedi xdut.tip xdut.tin pulse(0 {seed} {ten+100p} 5p 5p 15p)
 
 .control
 set wr_singlescale

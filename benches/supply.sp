@@ -3,7 +3,7 @@
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
 
-Iseed  xdut.tip xdut.tin pulse(0 75u {ten} 5p 5p 15p)
+Iseed  xdut.tip xdut.tin pulse(0 {seed} {ten} 5p 5p 15p)
 
 * TSPC stages start from a defined state; their dynamic nodes have no DC path when idle
 .ic v(xdut.xtspc.qb1)={vdd} v(xdut.xtspc.qb2)={vdd} v(xdut.xtspc.qb3)={vdd}

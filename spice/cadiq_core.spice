@@ -10,27 +10,43 @@ XMENP  EN   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.
 XMENN  EN   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * =========================== varactor bias =================================================
-* About 0.75 Vc on the varactor gates, 1.8 Mohm in all so VC carries under 1 uA.
-XRDT   VC   VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=485
-XRDB   VBT  VSS  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1455
+* About 0.84 Vc on the varactor gates, 1.9 Mohm in all so VC carries under 1 uA. The ratio
+* centres the gate swing at Vc = 1.6 V on the flat bottom of the C-V curve, where the
+* capacitance barely follows the amplitude.
+XRDT   VC   VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=310
+XRDB   VBT  VSS  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1630
 * Filters the divider's thermal noise below 30 kHz
 XCBT   VBT  VSS       sky130_fd_pr__cap_mim_m3_1   w=70   l=70
 
+* =========================== feedback source ===============================================
+* One low-pass, transconductor and diode drive both feedback tails, so that a mismatch here
+* moves the I and Q currents together and not apart.
+* Low-pass on Vc, 1 Mohm and 5 pF
+XRLP   VC   VCF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1077
+XCLP   VCF  VSS       sky130_fd_pr__cap_mim_m3_1   w=49.8 l=49.8
+* Degenerated transconductor; the NBF sink clamps it at one unit, so K_I tops out at 0.4
+XMGM   PG   VCF  GS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRGM   GS   GC   VSS  sky130_fd_pr__res_high_po    w=0.35 l=8.6
+XMCL   GC   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Feedback diode, one eighth of each feedback tail, with a replica of a tail switch
+XMDB   SD   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=50   l=0.5  nf=5  ad=8.7 as=8.7 pd=61.74   ps=61.74
+XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.45  as=2.9  pd=10.58 ps=21.16
+
 * =========================== cores =========================================================
-XCI    VC  PBC NBF ENB EN VBT TIP TIN TQP TQN VDD VSS cadiq_core_half
+XCI    PBC PG  ENB EN VBT TIP TIN TQP TQN VDD VSS cadiq_core_half
 * Q is coupled from the inverted I tank, so I leads Q
-XCQ    VC  PBC NBF ENB EN VBT TQP TQN TIN TIP VDD VSS cadiq_core_half
+XCQ    PBC PG  ENB EN VBT TQP TQN TIN TIP VDD VSS cadiq_core_half
 
 .ends cadiq_core
 
 * ------------------------------------------------------------------------------------------
-* One core: tank capacitors, cross pairs, coupling pair, split tail and its transconductor
+* One core: tank capacitors, cross pairs, coupling pair and split tail
 * ------------------------------------------------------------------------------------------
-.subckt cadiq_core_half VC PBC NBF ENB EN VBT TP TN CP CN VDD VSS
+.subckt cadiq_core_half PBC PG ENB EN VBT TP TN CP CN VDD VSS
 
 * =========================== tank ==========================================================
-* Fixed MIM across the tank, 0.30 pF differential
-XCT    TP   TN        sky130_fd_pr__cap_mim_m3_1   w=12   l=12
+* Fixed MIM across the tank, 0.36 pF differential
+XCT    TP   TN        sky130_fd_pr__cap_mim_m3_1   w=13.3 l=13.3
 * Estimated wire load on each tank node before layout
 CWP    TP   VSS  150f
 CWN    TN   VSS  150f
@@ -51,11 +67,12 @@ XRGN   VGN  VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=21.5
 * =========================== NMOS cross pair and coupling ==================================
 XMNP   TP   TN   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
 XMNN   TN   TP   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
-* k = 7.5/30. The series resistors lag the injection against Cgs so one sequence wins.
-XMKP   TP   GKP  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 nf=3  ad=1.45 as=1.45 pd=11.16  ps=11.16
-XMKN   TN   GKN  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 nf=3  ad=1.45 as=1.45 pd=11.16  ps=11.16
-XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=0.35 l=2
-XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=0.35 l=2
+* k = 22.5/30. The series resistors lag the injection against Cgs so one sequence wins. They are
+* wide, because a res_high_po head mismatches by 6 % / sqrt(w) and shifts the I and Q lags apart.
+XMKP   TP   GKP  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
+XMKN   TN   GKN  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
+XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
+XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
 * Footer, about 4 ohm on
 XMFT   NS   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=60   l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
@@ -73,18 +90,6 @@ XMSF   TL   ENB  DF   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11
 * Feedback tail, sized like the fixed one: 8 times its diode, 0.4 mA at K_I = 0.4
 XMTB   DB   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=400  l=0.5  nf=40 ad=58   as=60.9 pd=411.6 ps=432.2
 XMSB   TL   ENB  DB   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-
-* =========================== feedback source ===============================================
-* Low-pass on Vc, 1 Mohm and 5 pF
-XRLP   VC   VCF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1077
-XCLP   VCF  VSS       sky130_fd_pr__cap_mim_m3_1   w=49.8 l=49.8
-* Degenerated transconductor; the NBF sink clamps it at one unit, so K_I tops out at 0.4
-XMGM   PG   VCF  GS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRGM   GS   GC   VSS  sky130_fd_pr__res_high_po    w=0.35 l=8.6
-XMCL   GC   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Feedback diode, one eighth of the feedback tail, with a replica of the tail switch
-XMDB   SD   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=50   l=0.5  nf=5  ad=8.7 as=8.7 pd=61.74   ps=61.74
-XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.45  as=2.9  pd=10.58 ps=21.16
 
 * =========================== hold while disabled ===========================================
 * The tank nodes sit at a replica of their running common mode while disabled, so the enable
