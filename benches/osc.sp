@@ -17,6 +17,8 @@ save all
 + @m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xci.xmtb.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xcq.xmtf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcore.xci.xmkp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xci.xmnp.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xcore.xci.xmpp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2p 45n 37n
 
 * Tail headroom over the cycle: V_SD - V_dsat, smallest of the four tail devices
@@ -41,6 +43,26 @@ let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)
 let tqn = v(xdut.tqn)
+* Varactor gate bias: mean offset of each gate from the divider tap over the window. The
+* gates recover through their resistors after the enable edge; a large offset means the
+* figures above were taken before the tank was settled.
+meas tran gate_ip avg v(xdut.xcore.xci.vgp)
+meas tran gate_in avg v(xdut.xcore.xci.vgn)
+meas tran gate_qp avg v(xdut.xcore.xcq.vgp)
+meas tran gate_qn avg v(xdut.xcore.xcq.vgn)
+meas tran gate_tap avg v(xdut.xcore.vbt)
+let gate_offset_mv = 1000 * abs(gate_ip - gate_tap)
+if 1000 * abs(gate_in - gate_tap) > gate_offset_mv
+  let gate_offset_mv = 1000 * abs(gate_in - gate_tap)
+end
+if 1000 * abs(gate_qp - gate_tap) > gate_offset_mv
+  let gate_offset_mv = 1000 * abs(gate_qp - gate_tap)
+end
+if 1000 * abs(gate_qn - gate_tap) > gate_offset_mv
+  let gate_offset_mv = 1000 * abs(gate_qn - gate_tap)
+end
+echo "gate_offset_mv = $&gate_offset_mv"
+
 wrdata osc.dat all
 .endc
 .end

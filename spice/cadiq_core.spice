@@ -93,9 +93,12 @@ XMSB   TL   ENB  DB   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11
 
 * =========================== hold while disabled ===========================================
 * The tank nodes sit at a replica of their running common mode while disabled, so the enable
-* edge does not kick the varactor gates off bias through the coupling MIMs.
+* edge does not kick the varactor gates off bias through the coupling MIMs. The gates' common
+* mode can only recover through the divider, in microseconds. The replica's current density
+* is set so that it matches the oscillating core's common mode (0.58 V at tt), which lies below
+* the quiescent V_GS.
 XMRS   RP   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
-XMRD   RP   RP   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1  ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRD   RP   RP   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.15 nf=4  ad=3.48 as=5.22 pd=25.16 ps=37.74
 * Weak holds (tens of kohm), so they neither load the tank nor swallow the start-up seed
 XMHP   TP   ENB  RP   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHN   TN   ENB  RP   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
