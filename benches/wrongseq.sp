@@ -1,10 +1,11 @@
 * Cadiq wrongseq: recovery from a full-amplitude wrong sequence, Q leading I
 .param vcx=0.9 ten=1n test=0
-.param fdrive=2.4e9 idrive=2m trel=15n
+.param fdrive=2.4e9 idrive=1.2m trel=15n
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
 
-* Both tanks are driven hard in the wrong sequence until trel, then released over 1 ns
+* Both tanks are driven at about their own amplitude in the wrong sequence until trel, then
+* released over 1 ns
 Bkickq xdut.tqp xdut.tqn i = {idrive} * sin(2*pi*{fdrive}*time + pi/2) * (time < {trel} ? 1 : max(0, 1 - (time - {trel})/1n))
 Bkicki xdut.tip xdut.tin i = {idrive} * sin(2*pi*{fdrive}*time) * (time < {trel} ? 1 : max(0, 1 - (time - {trel})/1n))
 

@@ -1,0 +1,119 @@
+=======================
+Cadiq design review
+=======================
+
+The plan was reviewed before design work, and reviewed again later against the specification.
+The table below keeps each finding with its failing case, its severity, the fix that the design
+carries, and the test or run of this project that covers it. Severity is "blocks" (a row of the
+specification fails), "margin" (a target or the stretch row is lost) or "minor".
+
+1 First review (DR1 to DR13)
+============================
+
+The findings are listed in the order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Standard pfet_01v8 cross pairs at ss_cold, 1.7 V: V_GS,N + V_SG,P leaves no tail headroom, so the cores are not current-limited.
+     - blocks
+     - Cross pairs in nfet_01v8_lvt and pfet_01v8_lvt, the PMOS pair in its own n-well on the tail node.
+     - The osc bench prints the smallest V_SD - V_dsat of all four tail devices (tail_fix_i_v and the like) at every corner. ``make iref-step`` records the swing at 50 and 55 uA of IREF.
+   * - DR2
+     - A current-limited core swings (4/pi) I R_p, so 2.1 mA per core overstresses the ff corners.
+     - blocks
+     - Tails of 1.0 mA fixed plus up to 0.4 mA feedback, with R_p near 470 ohm, for 1.1 to 1.6 Vpp.
+     - Rows swing and stress (osc) at all five corners and five Vc values.
+   * - DR3
+     - Varactor gate at 0.2 V against a 1.9 V well, plus its share of the swing, exceeds 1.98 V.
+     - blocks
+     - Gate bias from a res_high_po divider at 0.84 Vc, coupling MIM about equal to Cmax so the gate sees half the node swing.
+     - Row stress: the osc post script walks every kit device of the macro, gate to well of each varactor included, at both ff corners and all Vc values.
+   * - DR4
+     - A gate on VC itself nears flat-band at Vc = 1.6 V and 1.7 V, so the tuning curve folds back.
+     - blocks
+     - The divider keeps the gate below the well by at least 0.36 V at Vc = 1.6 V and 1.7 V.
+     - Rows tune_bottom and tune_top at ss_cold and ff_hot. ``make tuning-curve`` checks monotonic tuning in 0.1 V steps at every corner.
+   * - DR5
+     - The cap_mim_m3_1 corners move 12.5 to 13.6 % with the edge term, leaving little margin at the tuning edges.
+     - blocks
+     - Nominal span about 2.22 to 2.80 GHz at tt, wider than the plan's 2.22 to 2.68 GHz.
+     - Rows tune_bottom and tune_top at all five corners.
+   * - DR6
+     - A PMOS tail on the filtered Vc sits in triode at low Vc and gives K_I of 0.15 to 0.76 over corners.
+     - blocks
+     - A degenerated transconductor on the filtered Vc, clamped at one unit of the reference, mirrored into a feedback tail sized like the fixed one. The tank sweep found the lowest R_p at the top of the band, so K_I rises with Vc.
+     - The osc bench prints K_I and the tail margins at every corner and Vc. ``make tank-ac`` records R_p against Vc.
+   * - DR7
+     - A bare PMOS feedback source spreads the phase noise by 2.3 dB at tt.
+     - margin
+     - K_I shaped by the transconductor over the varactor's transition.
+     - Not covered yet: the Leeson model (row pn_spread) comes with the model.
+   * - DR8
+     - PBC parked at VDD needs 27 to 44 ns to slew onto the tail gates, so t90 exceeds 50 ns at ss_cold.
+     - blocks
+     - PBC, NBF and the transconductor stay biased while disabled. The enable switches sit on the tail drains, so the tail sources and gates do not move at the enable edge.
+     - Row startup at all corners, both Vc ends.
+   * - DR9
+     - An initial condition on the tank releases a larger ring through the coil, which flatters t90.
+     - blocks (false pass)
+     - The seed is a 1.5 fC charge step (1 mV) across each tank at the enable edge.
+     - ``make seed-halving`` records t90 at the full and half seed.
+   * - DR10
+     - With plain parallel coupling both sequences grow at almost the same rate, so a start can lock with Q leading.
+     - blocks
+     - Coupling gates behind res_high_po, against their Cgs, for a lag of 37 to 44 degrees at k = 0.75.
+     - The quad, lo and startup benches seed Q leading I; the quadrature rows then show I leading. ``make wrong-sequence`` and row sequence_recovery start from a full-amplitude wrong sequence.
+   * - DR11
+     - k = 0.25 gives m near 0.1 and about 10 degrees of error at 3 sigma.
+     - blocks
+     - k = 0.75. The error turned out to be set by the coupling resistors' head mismatch and by AM-to-PM in the varactor, not by the tank mismatch alone (design notes 1.5 and 1.6).
+     - Row quad_error (30 samples at tt) on the schematic. ``make quad-k`` records the error at k = 0.75 and k = 0.25. The extracted row comes with the drawn core.
+   * - DR12
+     - Back-to-back windows and a tester that reads at done see a doubled or short count.
+     - blocks
+     - Count cleared on the synchronised rising edge, done one clk16 after the synchronised falling edge, pass registered with it.
+     - The Icarus bench (row logic_bench) runs back-to-back windows, eight window phases, a window held through reset and reads count at done.
+   * - DR13
+     - The whole sign-off may exceed the 30-minute aim on 8 cores.
+     - minor
+     - Transients end when their measurements end, and only the needed nodes are saved.
+     - The README records the wall time of the whole run.
+
+2 Second review (R1 to R3)
+==========================
+
+Three further cases were found by reading the plan and the specification. Each was run on the
+built circuit and is kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At enable the tank common mode steps by several hundred mV, and the coupling MIMs kick the varactor gates, which recover only through the divider in microseconds. Benches of some tens of ns then measure an unsettled tank.
+     - blocks (false pass)
+     - The tank nodes are held at a replica of the running common mode while disabled, with footer switches so that the held tank draws no current. The replica density is set to the oscillating common mode.
+     - Row gate_settled: the osc bench prints the largest mean offset of a varactor gate from the divider tap over its window.
+   * - R2
+     - With m = 0.3, a coupling lag under 17.5 degrees leaves the wrong sequence stable, and a large kick at enable can lock it.
+     - blocks
+     - m is 0.16 to 0.21 at k = 0.75 (fundamental current ratio at tt) against a lag of 37 to 44 degrees, so sin(lag) is about three times m.
+     - Row sequence_recovery: the wrongseq bench drives both tanks at full amplitude in the wrong sequence for 15 ns, releases them and reads the quadrature error 42 to 45 ns later at every corner. A surviving wrong sequence reads near 180 degrees, the intended one within a few degrees.
+   * - R3
+     - clk16 stops after a passing window, the next window never reaches the synchroniser, and done and pass of the old window survive.
+     - blocks
+     - done and pass are cleared asynchronously while the raw window pin is high.
+     - The Icarus bench stops clk16 after a passing window and expects done and pass to stay low through the next window.
