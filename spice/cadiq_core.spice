@@ -71,13 +71,17 @@ XMNN   TN   TP   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.
 * wide, because a res_high_po head mismatches by 6 % / sqrt(w) and shifts the I and Q lags apart.
 XMKP   TP   GKP  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
 XMKN   TN   GKN  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
+* Estimated wire load of the coupling routes, which cross from the other core
+CWKP   GKP  VSS  5f
+CWKN   GKN  VSS  5f
 XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
 XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
 * Footer, about 4 ohm on
 XMFT   NS   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=60   l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * =========================== PMOS cross pair ===============================================
-* Own n-well on the tail node
+* Own n-well on the tail node, with its estimated wire load
+CWTL   TL   VSS  10f
 XMPP   TP   TN   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMPN   TN   TP   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 

@@ -23,6 +23,15 @@ XDIVQ  VDD VSS LOQP LOQN DQP DQN NBD                 cadiq_div2
 XC2C   VDD VSS DIP DIN CK8 NBD                       cadiq_c2c
 XTSPC  VDD VSS CK8 CLK16                             cadiq_tspc8
 
+* Estimated wire loads before layout: LO routes to the pins and the divider, bias lines
+CWLIP  LOIP VSS 20f
+CWLIN  LOIN VSS 20f
+CWLQP  LOQP VSS 20f
+CWLQN  LOQN VSS 20f
+CWNBB  NBB  VSS 10f
+CWNBD  NBD  VSS 10f
+CWCK8  CK8  VSS 5f
+
 * Dummy divider outputs see the converter's input gates
 XMDLP  VSS  DQP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDLN  VSS  DQN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
