@@ -59,7 +59,51 @@ spread between the I and Q cores under mismatch moved the two tank frequencies a
 error sigma was 3.5 degrees, with a correlation of 0.93 between amplitude ratio and error. A
 larger k did not help, since the error did not come from the tanks' own capacitance mismatch.
 The divider ratio was raised to 0.84, which centres the gate swing at the top on the flat
-bottom of the C-V curve.
+bottom of the C-V curve, and the tank holds were matched to the running common mode (note 1.7).
+Together they brought the sigma at Vc = 1.6 V to 1.0 degree.
+
+1.7 Hold level off the running common mode
+-------------------------------------------
+
+The first replica diode (3 um at 50 uA) held the disabled tank at 0.71 V, while the oscillating
+core settles near 0.58 V at tt. The 0.13 V step at enable reached the varactor gates through the
+coupling MIMs and left them 35 to 42 mV below their tap in the osc window, since they recover
+only through the divider. The replica is now 24 um at 50 uA, which holds the tank at 0.58 V and
+leaves 2 to 23 mV across the corners (row gate_settled, still open).
+
+1.8 Tuning curve folds back at ss_cold
+--------------------------------------
+
+With the 0.84 divider the tuning curve at ss, 1.7 V and -40 C peaks at 2.77 GHz near
+Vc = 1.3 V and falls to 2.72 GHz at 1.6 V (``make tuning-curve``), because the gate then sits
+0.36 V below a 1.7 V well, past the capacitance minimum, which lies near V_SG = 0.65 V for a cold
+slow PMOS. The tuning edges still hold there. Three ratios were run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Quadrature error at tt, Vc = 1.6 V, sigma (30 samples)
+     - ss_cold, f(1.5 V) to f(1.6 V)
+     - ff_hot, f at Vc = 1.6 V
+   * - 0.75
+     - 3.55 degrees (with the first replica)
+     - not run
+     - not run
+   * - 0.84
+     - 1.0 degree
+     - 2.748 to 2.719 GHz, folds back
+     - 2.586 GHz
+   * - 0.72
+     - not run
+     - 2.762 to 2.769 GHz, rising
+     - 2.417 GHz, under the 2.52 GHz limit
+
+The small-signal capacitance minimum lies near V_SG = 0.65 V at ss and -40 C and near 0.3 V at
+ff and 85 C, and the supply adds 0.2 V between the two corners. A gate bias in proportion to Vc
+alone cannot put the top of the range at the minimum at both corners, so the divider stays at
+0.84, which meets every tuning edge, and the fold-back is listed as open. A bias that follows the
+supply and the PMOS threshold is the candidate fix.
 
 2 Bias
 ======

@@ -25,7 +25,7 @@ The findings are listed in the order of the review.
      - Standard pfet_01v8 cross pairs at ss_cold, 1.7 V: V_GS,N + V_SG,P leaves no tail headroom, so the cores are not current-limited.
      - blocks
      - Cross pairs in nfet_01v8_lvt and pfet_01v8_lvt, the PMOS pair in its own n-well on the tail node.
-     - The osc bench prints the smallest V_SD - V_dsat of all four tail devices (tail_fix_i_v and the like) at every corner. ``make iref-step`` records the swing at 50 and 55 uA of IREF.
+     - The osc bench prints the smallest V_SD - V_dsat of all four tail devices (tail_fix_i_v and the like) at every corner. ``make iref-step`` records the swing at 50 and 55 uA of IREF: 8.9 to 11.5 % at four Vc points and 7.0 % at Vc = 1.25 V, which is listed as open.
    * - DR2
      - A current-limited core swings (4/pi) I R_p, so 2.1 mA per core overstresses the ff corners.
      - blocks
@@ -39,8 +39,8 @@ The findings are listed in the order of the review.
    * - DR4
      - A gate on VC itself nears flat-band at Vc = 1.6 V and 1.7 V, so the tuning curve folds back.
      - blocks
-     - The divider keeps the gate below the well by at least 0.36 V at Vc = 1.6 V and 1.7 V.
-     - Rows tune_bottom and tune_top at ss_cold and ff_hot. ``make tuning-curve`` checks monotonic tuning in 0.1 V steps at every corner.
+     - The divider (0.84 Vc) keeps the gate 0.36 V below the well at Vc = 1.6 V and 1.7 V. That is past the capacitance minimum of a cold slow PMOS, so the curve still folds back at ss_cold.
+     - Rows tune_bottom and tune_top at ss_cold and ff_hot. ``make tuning-curve`` checks monotonic tuning in 0.1 V steps at every corner. It fails at ss_cold above Vc = 1.3 V, which is listed as open (design notes 1.8).
    * - DR5
      - The cap_mim_m3_1 corners move 12.5 to 13.6 % with the edge term, leaving little margin at the tuning edges.
      - blocks
@@ -75,7 +75,7 @@ The findings are listed in the order of the review.
      - k = 0.25 gives m near 0.1 and about 10 degrees of error at 3 sigma.
      - blocks
      - k = 0.75. The error turned out to be set by the coupling resistors' head mismatch and by AM-to-PM in the varactor, not by the tank mismatch alone (design notes 1.5 and 1.6).
-     - Row quad_error (30 samples at tt) on the schematic. ``make quad-k`` records the error at k = 0.75 and k = 0.25. The extracted row comes with the drawn core.
+     - Row quad_error (30 samples at tt) on the schematic. ``make quad-k`` records the error at k = 0.75 and k = 0.25, where one sample of 30 locks in the wrong sequence. The extracted row comes with the drawn core.
    * - DR12
      - Back-to-back windows and a tester that reads at done see a doubled or short count.
      - blocks

@@ -76,7 +76,7 @@ CWKP   GKP  VSS  5f
 CWKN   GKN  VSS  5f
 XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
 XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
-* Footer, about 4 ohm on
+* Footer: opens the NMOS sources while disabled, so the held tank draws no current
 XMFT   NS   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=60   l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * =========================== PMOS cross pair ===============================================
