@@ -69,7 +69,7 @@ The first replica diode (3 um at 50 uA) held the disabled tank at 0.71 V, while 
 core settles near 0.58 V at tt. The 0.13 V step at enable reached the varactor gates through the
 coupling MIMs and left them 35 to 42 mV below their tap in the osc window, since they recover
 only through the divider. The replica is now 24 um at 50 uA, which holds the tank at 0.58 V and
-leaves 2 to 23 mV across the corners (row gate_settled, still open).
+leaves 2.5 to 21.3 mV across the corners (row gate_settled, still open).
 
 1.8 Tuning curve folds back at ss_cold
 --------------------------------------

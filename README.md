@@ -23,7 +23,37 @@ it over a window supplied by the tester.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone of commit dbf46ac
+(`signoff run signoff/cadiq.toml`, all five corners), on the schematic with estimated wire loads.
+No block is drawn yet, so no figure is extracted. The specification's rows marked extracted are
+therefore met on the schematic only. The verdict of that run was SIGNOFF OPEN: every row that it
+could not meet is in `signoff/pending`.
+
+| Row | Limit | tt | Worst of the corners | Source |
+|---|---|---|---|---|
+| tune_bottom | at most 2.36 GHz | 2.221 GHz | 2.304 GHz, ss_hot | schematic |
+| tune_top | at least 2.52 GHz | 2.801 GHz | 2.586 GHz, ff_hot | schematic |
+| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -4.23 to 4.60 (Vc = 0.2 V), -3.06 to 3.02 (Vc = 1.6 V) | tt only | schematic |
+| startup | at most 50 ns | 21.2 ns | 32.9 ns, ff_hot, Vc = 0.2 V | schematic |
+| swing | at least 0.6 Vpp | 1.08 Vpp | 0.81 Vpp, ff_hot, Vc = 0.2 V | schematic |
+| stress | at most 1.98 V | 1.803 V | 1.905 V, ff_hot, Vc = 1.6 V | schematic |
+| supply, test mode | at most 20 mA | 10.00 mA (Vc = 1.6 V) | tt only | schematic |
+| count, minus f T / 16 | -1 to 1 counts | -0.41 (Vc = 1.6 V) | -0.44, ss_hot, Vc = 0.2 V | schematic, counter cosimulated |
+| function_tt, LO quadrature error | -5 to 5 degrees | 0.001 | tt only | schematic |
+| function | -5 to 5 degrees | 0.001 | 0.022, ff_cold | schematic |
+| logic_bench | 0 failed checks | 0 | no corner | RTL in Icarus |
+| phase_noise, pn_spread, agreement | | not built | | model |
+| setup_slack, hold_slack, routed | | not built | | OpenROAD flow |
+
+The project adds two rows of its own, from the design review.
+
+| Row | Limit | tt | Worst of the corners | Status |
+|---|---|---|---|---|
+| gate_settled | at most 5 mV | 13.3 mV | 21.3 mV, ss_cold, Vc = 0.9 V | open |
+| sequence_recovery | -45 to 45 degrees | 0.64 | 0.64, tt | met |
+
+The longer sweeps (tank resistance, tuning curve in 0.1 V steps, start-up seed, reference step,
+coupling ratio and wrong-sequence recovery) are in `doc/characterisation.rst`.
 
 ## 3 Commands
 
@@ -55,7 +85,12 @@ make test               # python3 -m pytest -q tests
 bench at one corner runs with `make sim BENCH=osc` (`signoff sim signoff/cadiq.toml osc --corner tt`).
 The longer sweeps are `make characterise`, whose results are kept in `doc/results/`.
 
-RUN_TIME
+The run behind the results above took 690 s (11.5 minutes) from `bash .ci/run` to its last
+line on this machine's 8 cores, against the 30-minute aim. The sign-off's spec check took 652 s
+of it. Within that, the longest single runs are the count bench's 200 ns transients of the whole
+macro with the cosimulated counter (about 2.5 minutes each, two at each corner), and the largest
+block of work is the quadrature Monte Carlo (60 runs of about 25 s of one core each). The planted fault took 23 s,
+and the set-up and the tests about 15 s.
 
 ## 4 Files
 
