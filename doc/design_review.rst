@@ -69,7 +69,7 @@ The findings are listed in the order of the review.
    * - DR10
      - With plain parallel coupling both sequences grow at almost the same rate, so a start can lock with Q leading.
      - blocks
-     - Coupling gates behind res_high_po, against their Cgs, for a lag of 37 to 44 degrees at k = 0.75.
+     - Coupling gates behind res_high_po, against their Cgs, for a lag of 42 to 49 degrees at k = 0.75 (tt, from the osc runs of the clean-clone sign-off run).
      - The quad, lo and startup benches seed Q leading I; the quadrature rows then show I leading. ``make wrong-sequence`` and row sequence_recovery start from a full-amplitude wrong sequence.
    * - DR11
      - k = 0.25 gives m near 0.1 and about 10 degrees of error at 3 sigma.
@@ -110,7 +110,7 @@ built circuit and is kept below.
    * - R2
      - With m = 0.3, a coupling lag under 17.5 degrees leaves the wrong sequence stable, and a large kick at enable can lock it.
      - blocks
-     - m is 0.16 to 0.21 at k = 0.75 (fundamental current ratio at tt) against a lag of 37 to 44 degrees, so sin(lag) is about three times m.
+     - m is 0.14 to 0.18 at k = 0.75 (fundamental current ratio of the coupling device to the cross pair at tt, from the osc runs of the clean-clone sign-off run) against a coupling lag of 42 to 49 degrees, so sin(lag) is about four times m.
      - Row sequence_recovery: the wrongseq bench drives both tanks at full amplitude in the wrong sequence for 15 ns, releases them and reads the quadrature error 42 to 45 ns later at every corner. A surviving wrong sequence reads near 180 degrees, the intended one within a few degrees.
    * - R3
      - clk16 stops after a passing window, the next window never reaches the synchroniser, and done and pass of the old window survive.

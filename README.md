@@ -23,8 +23,8 @@ it over a window supplied by the tester.
 
 ## 2 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit dbf46ac
-(`signoff run signoff/cadiq.toml`, all five corners), on the schematic with estimated wire loads.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 31fb31f
+(`signoff run signoff/cadiq.toml`, all five corners; a run of commit dbf46ac, with the same circuits, gave the same figures), on the schematic with estimated wire loads.
 No block is drawn yet, so no figure is extracted. The specification's rows marked extracted are
 therefore met on the schematic only. The verdict of that run was SIGNOFF OPEN: every row that it
 could not meet is in `signoff/pending`.
@@ -85,12 +85,12 @@ make test               # python3 -m pytest -q tests
 bench at one corner runs with `make sim BENCH=osc` (`signoff sim signoff/cadiq.toml osc --corner tt`).
 The longer sweeps are `make characterise`, whose results are kept in `doc/results/`.
 
-The run behind the results above took 690 s (11.5 minutes) from `bash .ci/run` to its last
-line on this machine's 8 cores, against the 30-minute aim. The sign-off's spec check took 652 s
+The run behind the results above took 665 s (11 minutes) from `bash .ci/run` to its last
+line on this machine's 8 cores, against the 30-minute aim. The sign-off's spec check took 629 s
 of it. Within that, the longest single runs are the count bench's 200 ns transients of the whole
 macro with the cosimulated counter (about 2.5 minutes each, two at each corner), and the largest
 block of work is the quadrature Monte Carlo (60 runs of about 25 s of one core each). The planted fault took 23 s,
-and the set-up and the tests about 15 s.
+and the set-up and the tests about 13 s.
 
 ## 4 Files
 
