@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------
-# monotonic.py  Tuning-curve check on recorded tuning runs
+# monotonic.py  Tuning-curve check on recorded quad runs without mismatch
 # ------------------------------------------------------------------------------------------
 
 import re
 import sys
 
-LINE = re.compile(r"^tuning (\S+) vc=([0-9.]+): .*\bf_ghz=([0-9.eE+-]+)")
+LINE = re.compile(r"^quad (\S+) vc=([0-9.]+): .*\bf_ghz=([0-9.eE+-]+)")
 
 
 def curves(text):
@@ -16,10 +16,10 @@ def curves(text):
         if match:
             corner, vc, f_ghz = match[1], float(match[2]), float(match[3])
             found.setdefault(corner, {})[vc] = f_ghz
-        elif line.startswith("tuning ") and ": " in line:
-            raise ValueError(f"unread tuning line: {line}")
+        elif line.startswith("quad ") and ": " in line:
+            raise ValueError(f"unread quad line: {line}")
     if not found:
-        raise ValueError("no tuning line found")
+        raise ValueError("no quad line found")
     return found
 
 

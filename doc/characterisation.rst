@@ -48,8 +48,8 @@ because the gate swing reaches into higher capacitance.
 2 Tuning curve
 ==============
 
-``make tuning-curve`` runs the tuning bench in 0.1 V steps at every corner and checks that the
-frequency rises with Vc. The table gives the frequencies in GHz at five of the fifteen steps.
+``make tuning-curve`` runs the quad bench without mismatch in 0.1 V steps at every corner and
+checks that the frequency rises with Vc. The table gives the frequencies in GHz at five of the fifteen steps.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ frequency rises with Vc. The table gives the frequencies in GHz at five of the f
    * - ss_hot
      - 2.304
      - 2.336
-     - 2.492
+     - 2.491
      - 2.721
      - 2.863
      - yes
@@ -86,7 +86,7 @@ frequency rises with Vc. The table gives the frequencies in GHz at five of the f
      - 2.299
      - 2.312
      - 2.445
-     - 2.735
+     - 2.736
      - 2.911
      - yes
    * - ff_hot
@@ -94,7 +94,7 @@ frequency rises with Vc. The table gives the frequencies in GHz at five of the f
      - 2.156
      - 2.212
      - 2.363
-     - 2.586
+     - 2.585
      - yes
 
 The fold-back at ss_cold is explained in the design notes (1.8) and is listed as open.

@@ -93,7 +93,7 @@ slow PMOS. The tuning edges still hold there. Three ratios were run:
    * - 0.84
      - 1.0 degree
      - 2.748 to 2.719 GHz, folds back
-     - 2.586 GHz
+     - 2.585 GHz
    * - 0.72
      - not run
      - 2.762 to 2.769 GHz, rising

@@ -17,16 +17,16 @@ def run(tmp_path, text):
 
 
 def test_rising_curve_passes(tmp_path):
-    result = run(tmp_path, "tuning tt vc=0.2: error_deg=0.1, f_ghz=2.2200\n"
-                           "tuning tt vc=0.3: error_deg=0.1, f_ghz=2.2210\n"
-                           "tuning tt vc=0.4: error_deg=0.1, f_ghz=2.2300\n")
+    result = run(tmp_path, "quad tt vc=0.2: error_deg=0.1, f_ghz=2.2200\n"
+                           "quad tt vc=0.3: error_deg=0.1, f_ghz=2.2210\n"
+                           "quad tt vc=0.4: error_deg=0.1, f_ghz=2.2300\n")
     assert result.returncode == 0, result.stderr
     assert "tt: monotonic, smallest step 1.0 MHz from Vc = 0.2 to 0.3 V" in result.stdout
 
 
 def test_fold_back_fails_whichever_corner_holds_it(tmp_path):
-    good = "tuning tt vc=0.2: f_ghz=2.22\ntuning tt vc=0.3: f_ghz=2.23\n"
-    bad = "tuning ss_cold vc=1.5: f_ghz=2.60\ntuning ss_cold vc=1.6: f_ghz=2.59\n"
+    good = "quad tt vc=0.2: f_ghz=2.22\nquad tt vc=0.3: f_ghz=2.23\n"
+    bad = "quad ss_cold vc=1.5: f_ghz=2.60\nquad ss_cold vc=1.6: f_ghz=2.59\n"
     for text in (good + bad, bad + good):
         result = run(tmp_path, text)
         assert result.returncode == 1
@@ -35,13 +35,13 @@ def test_fold_back_fails_whichever_corner_holds_it(tmp_path):
 
 
 def test_points_out_of_order_are_sorted_by_vc(tmp_path):
-    result = run(tmp_path, "tuning tt vc=0.4: f_ghz=2.30\ntuning tt vc=0.2: f_ghz=2.20\n")
+    result = run(tmp_path, "quad tt vc=0.4: f_ghz=2.30\nquad tt vc=0.2: f_ghz=2.20\n")
     assert result.returncode == 0
 
 
 def test_missing_garbled_and_single_point_fail(tmp_path):
     assert run(tmp_path, "").returncode == 1
-    assert run(tmp_path, "tuning tt vc=0.2: f_ghz=abc\n").returncode == 1
-    assert run(tmp_path, "tuning tt vc=0.2: f_ghz=2.2\n").returncode == 1
+    assert run(tmp_path, "quad tt vc=0.2: f_ghz=abc\n").returncode == 1
+    assert run(tmp_path, "quad tt vc=0.2: f_ghz=2.2\n").returncode == 1
     missing = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.txt")], capture_output=True, text=True)
     assert missing.returncode == 1
