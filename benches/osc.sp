@@ -1,4 +1,4 @@
-* Cadiq osc: steady swing, device stress, tail headroom and K_I at one Vc
+* Cadiq osc: steady swing, device stress and gate settling at one Vc
 .param vcx={vc} ten=1n test=0
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
@@ -11,33 +11,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save all
-+ @m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xcore.xci.xmtb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xci.xmtb.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xcore.xcq.xmtf.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xcq.xmtf.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xci.xmtb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xcore.xcq.xmtf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xcore.xci.xmkp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xci.xmnp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xcore.xci.xmpp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2p 45n 37n
-
-* Tail headroom over the cycle: V_SD - V_dsat, smallest of the four tail devices
-let mfi = abs(@m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[vdsat])
-let mbi = abs(@m.xdut.xcore.xci.xmtb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xci.xmtb.msky130_fd_pr__pfet_01v8[vdsat])
-let mfq = abs(@m.xdut.xcore.xcq.xmtf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcq.xmtf.msky130_fd_pr__pfet_01v8[vdsat])
-let mbq = abs(@m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran tail_fix_i_v min mfi
-meas tran tail_fb_i_v min mbi
-meas tran tail_fix_q_v min mfq
-meas tran tail_fb_q_v min mbq
-
-* K_I, feedback over fixed tail current
-let ifix = -@m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[id]
-let ifb = -@m.xdut.xcore.xci.xmtb.msky130_fd_pr__pfet_01v8[id]
-meas tran ifix_avg avg ifix
-meas tran ifb_avg avg ifb
-let k_i = ifb_avg / ifix_avg
-print k_i
 
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)

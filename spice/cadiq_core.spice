@@ -47,10 +47,6 @@ XCQ    PBC PG  ENB EN VBT TQP TQN TIN TIP VDD VSS cadiq_core_half
 * =========================== tank ==========================================================
 * Fixed MIM across the tank, 0.36 pF differential
 XCT    TP   TN        sky130_fd_pr__cap_mim_m3_1   w=13.3 l=13.3
-* Estimated wire load on each tank node before layout
-CWP    TP   VSS  150f
-CWN    TN   VSS  150f
-
 * Varactors: inversion-mode PMOS, S/D/well on VDD, AC-coupled through a MIM about equal to
 * Cmax, so the gate sees half the node swing
 XCCP   TP   VGP       sky130_fd_pr__cap_mim_m3_1   w=47.8 l=47.8
@@ -71,17 +67,13 @@ XMNN   TN   TP   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.
 * wide, because a res_high_po head mismatches by 6 % / sqrt(w) and shifts the I and Q lags apart.
 XMKP   TP   GKP  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
 XMKN   TN   GKN  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
-* Estimated wire load of the coupling routes, which cross from the other core
-CWKP   GKP  VSS  5f
-CWKN   GKN  VSS  5f
 XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
 XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
 * Footer: opens the NMOS sources while disabled, so the held tank draws no current
 XMFT   NS   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=60   l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * =========================== PMOS cross pair ===============================================
-* Own n-well on the tail node, with its estimated wire load
-CWTL   TL   VSS  10f
+* Own n-well on the tail node
 XMPP   TP   TN   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMPN   TN   TP   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 

@@ -11,6 +11,11 @@ XCORE  VDD VSS ENB VC PBC NBF TIP TIN TQP TQN        cadiq_core
 * =========================== tank coils ====================================================
 XLI    TIP  TIN  cadiq_ind
 XLQ    TQP  TQN  cadiq_ind
+* Estimated load of the leads from the core's tank pins to the off-core coils
+CWTIP  TIP  VSS  150f
+CWTIN  TIN  VSS  150f
+CWTQP  TQP  VSS  150f
+CWTQN  TQN  VSS  150f
 
 * =========================== LO buffers ====================================================
 XBUFI  VDD VSS TIP TIN LOIP LOIN NBB                 cadiq_buf
