@@ -10,6 +10,17 @@ Iseed  xdut.tip xdut.tin pulse(0 {seed} {ten} 5p 5p 15p)
 set wr_singlescale
 set wr_vecnames
 option method=gear
+
+* Varactor gates' DC bias before the enable edge
+set gates = ( xci.vg1p xci.vg1n xci.vg2p xci.vg2n xcq.vg1p xcq.vg1n xcq.vg2p xcq.vg2n )
+op
+let bias = vector(8)
+let k = 0
+foreach gate $gates
+  let bias[k] = v(xdut.xcore.{$gate})
+  let k = k + 1
+end
+
 save all
 tran 2p 45n 37n
 
@@ -17,23 +28,19 @@ let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)
 let tqn = v(xdut.tqn)
-* Varactor gate bias: mean offset of each gate from the divider tap over the window. The
-* gates recover through their resistors after the enable edge; a large offset means the
-* figures above were taken before the tank was settled.
-meas tran gate_ip avg v(xdut.xcore.xci.vgp)
-meas tran gate_in avg v(xdut.xcore.xci.vgn)
-meas tran gate_qp avg v(xdut.xcore.xcq.vgp)
-meas tran gate_qn avg v(xdut.xcore.xcq.vgn)
-meas tran gate_tap avg v(xdut.xcore.vbt)
-let gate_offset_mv = 1000 * abs(gate_ip - gate_tap)
-if 1000 * abs(gate_in - gate_tap) > gate_offset_mv
-  let gate_offset_mv = 1000 * abs(gate_in - gate_tap)
-end
-if 1000 * abs(gate_qp - gate_tap) > gate_offset_mv
-  let gate_offset_mv = 1000 * abs(gate_qp - gate_tap)
-end
-if 1000 * abs(gate_qn - gate_tap) > gate_offset_mv
-  let gate_offset_mv = 1000 * abs(gate_qn - gate_tap)
+
+* Gate settling: largest mean offset of a varactor gate over the window from its own DC bias
+* before the enable edge. The gates and taps recover only through their resistors, in
+* microseconds, so a large offset means the figures above were taken on an unsettled tank.
+let gate_offset_mv = 0
+let k = 0
+foreach gate $gates
+  meas tran window_mean avg v(xdut.xcore.{$gate})
+  let offset = 1000 * abs(window_mean - op1.bias[k])
+  let k = k + 1
+  if offset > gate_offset_mv
+    let gate_offset_mv = offset
+  end
 end
 echo "gate_offset_mv = $&gate_offset_mv"
 

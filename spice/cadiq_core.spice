@@ -10,13 +10,22 @@ XMENP  EN   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.
 XMENN  EN   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * =========================== varactor bias =================================================
-* About 0.84 Vc on the varactor gates, 1.9 Mohm in all so VC carries under 1 uA. The ratio
-* centres the gate swing at Vc = 1.6 V on the flat bottom of the C-V curve, where the
-* capacitance barely follows the amplitude.
-XRDT   VC   VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=310
-XRDB   VBT  VSS  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1630
-* Filters the divider's thermal noise below 30 kHz
-XCBT   VBT  VSS       sky130_fd_pr__cap_mim_m3_1   w=70   l=70
+* Two taps, shared by I and Q, spread the varactors' C-V step over the Vc range. VB1 feeds the
+* large slice and sits between VC and VREF, a PMOS diode below VDD that follows the varactor's
+* own threshold over corners. VB2 feeds the small slice and sits between VC and VDD. Both keep a
+* positive floor at Vc = 0 V. VC carries under 1 uA. The filter MIMs go to VDD, the varactors'
+* well, so supply noise above the tap corner leaves V_SG alone.
+XMRF   VREF VREF VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
+* One fifth of a bias unit, 10 uA
+XMRS0  VREF NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.8  l=0.5  nf=1  ad=0.232 as=0.232 pd=2.18 ps=2.18
+* VB1 = 0.49 Vc + 0.51 VREF
+XRC1   VC   VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
+XRR1   VB1  VREF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1032
+XCB1   VB1  VDD       sky130_fd_pr__cap_mim_m3_1   w=77.5 l=77.5
+* VB2 = 0.78 Vc + 0.22 VDD
+XRC2   VC   VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
+XRD2   VB2  VDD  VSS  sky130_fd_pr__res_high_po    w=0.35 l=3817
+XCB2   VB2  VDD       sky130_fd_pr__cap_mim_m3_1   w=54.8 l=54.8
 
 * =========================== feedback source ===============================================
 * One low-pass, transconductor and diode drive both feedback tails, so that a mismatch here
@@ -33,32 +42,41 @@ XMDB   SD   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=50   l=0.5  nf=5  ad=8.
 XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.45  as=2.9  pd=10.58 ps=21.16
 
 * =========================== cores =========================================================
-XCI    PBC PG  ENB EN VBT TIP TIN TQP TQN VDD VSS cadiq_core_half
+XCI    PBC PG  ENB EN VB1 VB2 TIP TIN TQP TQN VDD VSS cadiq_core_half
 * Q is coupled from the inverted I tank, so I leads Q
-XCQ    PBC PG  ENB EN VBT TQP TQN TIN TIP VDD VSS cadiq_core_half
+XCQ    PBC PG  ENB EN VB1 VB2 TQP TQN TIN TIP VDD VSS cadiq_core_half
 
 .ends cadiq_core
 
 * ------------------------------------------------------------------------------------------
 * One core: tank capacitors, cross pairs, coupling pair and split tail
 * ------------------------------------------------------------------------------------------
-.subckt cadiq_core_half PBC PG ENB EN VBT TP TN CP CN VDD VSS
+.subckt cadiq_core_half PBC PG ENB EN VB1 VB2 TP TN CP CN VDD VSS
 
 * =========================== tank ==========================================================
-* Fixed MIM across the tank, 0.36 pF differential
-XCT    TP   TN        sky130_fd_pr__cap_mim_m3_1   w=13.3 l=13.3
-* Varactors: inversion-mode PMOS, S/D/well on VDD, AC-coupled through a MIM about equal to
-* Cmax, so the gate sees half the node swing
-XCCP   TP   VGP       sky130_fd_pr__cap_mim_m3_1   w=47.8 l=47.8
-XCCN   TN   VGN       sky130_fd_pr__cap_mim_m3_1   w=47.8 l=47.8
-* Two halves each, since the kit's bins stop at W = 1010
-XMVP1  VDD  VGP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=580  l=0.5  nf=58 ad=84.1  as=87  pd=596.8 ps=617.4
-XMVP2  VDD  VGP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=580  l=0.5  nf=58 ad=84.1  as=87  pd=596.8 ps=617.4
-XMVN1  VDD  VGN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=580  l=0.5  nf=58 ad=84.1  as=87  pd=596.8 ps=617.4
-XMVN2  VDD  VGN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=580  l=0.5  nf=58 ad=84.1  as=87  pd=596.8 ps=617.4
-* Gate bias from the divider tap; the pair meets at VBT, a virtual ground at the fundamental
-XRGP   VGP  VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=21.5
-XRGN   VGN  VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=21.5
+* Fixed MIM across the tank, 0.29 pF differential
+XCT    TP   TN        sky130_fd_pr__cap_mim_m3_1   w=12.1 l=12.1
+
+* Varactors: inversion-mode PMOS, S/D/well on VDD, each slice AC-coupled through a MIM 1.3 times
+* its Cmax, so the gate sees most of the node swing
+* Slice 1, 880 um in two halves, since the kit's bins stop at W = 1010
+XCC1P  TP   VG1P      sky130_fd_pr__cap_mim_m3_1   w=47.5 l=47.5
+XCC1N  TN   VG1N      sky130_fd_pr__cap_mim_m3_1   w=47.5 l=47.5
+XMV1P1 VDD  VG1P VDD  VDD  sky130_fd_pr__pfet_01v8     w=440  l=0.5  nf=44 ad=63.8  as=66.7 pd=452.6 ps=473.2
+XMV1P2 VDD  VG1P VDD  VDD  sky130_fd_pr__pfet_01v8     w=440  l=0.5  nf=44 ad=63.8  as=66.7 pd=452.6 ps=473.2
+XMV1N1 VDD  VG1N VDD  VDD  sky130_fd_pr__pfet_01v8     w=440  l=0.5  nf=44 ad=63.8  as=66.7 pd=452.6 ps=473.2
+XMV1N2 VDD  VG1N VDD  VDD  sky130_fd_pr__pfet_01v8     w=440  l=0.5  nf=44 ad=63.8  as=66.7 pd=452.6 ps=473.2
+* Slice 2, 240 um
+XCC2P  TP   VG2P      sky130_fd_pr__cap_mim_m3_1   w=24.8 l=24.8
+XCC2N  TN   VG2N      sky130_fd_pr__cap_mim_m3_1   w=24.8 l=24.8
+XMV2P  VDD  VG2P VDD  VDD  sky130_fd_pr__pfet_01v8     w=240  l=0.5  nf=24 ad=34.8  as=37.7 pd=246.6 ps=267.2
+XMV2N  VDD  VG2N VDD  VDD  sky130_fd_pr__pfet_01v8     w=240  l=0.5  nf=24 ad=34.8  as=37.7 pd=246.6 ps=267.2
+* Gate bias from the taps; each pair meets at its tap, a virtual ground at the fundamental. The
+* resistors sit far above 1/(2 pi 1 MHz C_gate), so their noise at 1 MHz is filtered by the gate.
+XRG1P  VG1P VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=323
+XRG1N  VG1N VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=323
+XRG2P  VG2P VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=645
+XRG2N  VG2N VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=645
 
 * =========================== NMOS cross pair and coupling ==================================
 XMNP   TP   TN   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
