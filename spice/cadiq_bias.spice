@@ -7,15 +7,16 @@
 * =========================== reference =====================================================
 * IREF (50 uA) into one unit diode; every NMOS current source is a whole number of units
 XMREF  IREF IREF VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Bias line filter, corner near 1 MHz, keeps reference noise out of the tails
-XRNF   IREF NBF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=50
-XCNF   NBF  VSS       sky130_fd_pr__cap_mim_m3_1   w=40   l=40
+* Bias line filter, corner 71 kHz (93 kHz at the low resistor and cap corner), keeps reference
+* noise out of the tails. NBF only drives gates, and stays biased while disabled.
+XRNF   IREF NBF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=602
+XCNF   NBF  VSS       sky130_fd_pr__cap_mim_m3_1   w=44.7 l=44.7
 
 * =========================== PMOS tail bias ================================================
 * PBC diode carries one unit; the core tails are 20 of it. PBC stays biased while disabled,
 * so the tails need no slew at the enable edge.
 XMPM   PBC  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD   SPD  PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
+XMPD   SPD  PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
 * Replica of a tail switch at one twentieth of its width
 XMPS   PBC  VSS  SPD  VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCPB   PBC  VDD       sky130_fd_pr__cap_mim_m3_1   w=70   l=70
@@ -32,12 +33,12 @@ XMNAN2 TSM  TEST_EN VSS VSS sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1  ad=0.
 * =========================== gated NMOS bias lines =========================================
 * Each line has its own diode at two units, fed from PBC through a switch, so it charges the
 * block tails it serves within about 10 ns of the enable edge. Held at VSS while off.
-XMBF   SBF  PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
+XMBF   SBF  PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=80   l=1    nf=8  ad=11.6 as=14.5 pd=82.3 ps=102.9
 XMBS   NBB  ENB  SBF  VDD  sky130_fd_pr__pfet_01v8     w=8    l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMBD   NBB  NBB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=0.5  nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMBOF  NBB  ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Divider chain: NBD in test mode only
-XMDF   SDF  PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
+XMDF   SDF  PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=80   l=1    nf=8  ad=11.6 as=14.5 pd=82.3 ps=102.9
 XMDS   NBD  TSB  SDF  VDD  sky130_fd_pr__pfet_01v8     w=8    l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMDD   NBD  NBD  VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=0.5  nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMDOF  NBD  TSB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -38,7 +38,7 @@ XMGM   PG   VCF  GS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1  ad=0.
 XRGM   GS   GC   VSS  sky130_fd_pr__res_high_po    w=0.35 l=8.6
 XMCL   GC   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Feedback diode, one eighth of each feedback tail, with a replica of a tail switch
-XMDB   SD   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=50   l=0.5  nf=5  ad=8.7 as=8.7 pd=61.74   ps=61.74
+XMDB   SD   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=100  l=1    nf=10 ad=14.5 as=17.4 pd=116.9 ps=140.3
 XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.45  as=2.9  pd=10.58 ps=21.16
 
 * =========================== cores =========================================================
@@ -75,18 +75,19 @@ XMV2N  VDD  VG2N VDD  VDD  sky130_fd_pr__pfet_01v8     w=240  l=0.5  nf=24 ad=34
 * resistors sit far above 1/(2 pi 1 MHz C_gate), so their noise at 1 MHz is filtered by the gate.
 XRG1P  VG1P VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=323
 XRG1N  VG1N VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=323
-XRG2P  VG2P VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=645
-XRG2N  VG2N VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=645
+* The small slice's gates ride near VDD at the top of Vc, so their resistors sit in an n-well on VDD
+XRG2P  VG2P VB2  VDD  sky130_fd_pr__res_high_po    w=0.35 l=645
+XRG2N  VG2N VB2  VDD  sky130_fd_pr__res_high_po    w=0.35 l=645
 
 * =========================== NMOS cross pair and coupling ==================================
 XMNP   TP   TN   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
 XMNN   TN   TP   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
-* k = 22.5/30. The series resistors lag the injection against Cgs so one sequence wins. They are
+* k = 30/30. The series resistors lag the injection against Cgs so one sequence wins. They are
 * wide, because a res_high_po head mismatches by 6 % / sqrt(w) and shifts the I and Q lags apart.
-XMKP   TP   GKP  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
-XMKN   TN   GKN  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
-XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
-XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
+XMKP   TP   GKP  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=6  ad=4.35 as=5.8   pd=31.74 ps=42.32
+XMKN   TN   GKN  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=6  ad=4.35 as=5.8   pd=31.74 ps=42.32
+XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=1.41 l=6
+XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=1.41 l=6
 * Footer: opens the NMOS sources while disabled, so the held tank draws no current
 XMFT   NS   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=60   l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
@@ -98,11 +99,12 @@ XMPN   TN   TP   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.
 * =========================== split tail ====================================================
 * The enable switches sit on the drain side, so the tail sources stay on VDD and the enable
 * edge does not kick PBC and PG through the tails' gate capacitance.
-* Fixed tail: 20 times the bias diode, 1.0 mA
-XMTF   DF   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=400  l=0.5  nf=40 ad=58   as=60.9 pd=411.6 ps=432.2
+* Fixed tail: 20 times the bias diode, 1.0 mA. L = 1 um, since the I and Q tail currents'
+* mismatch sets their swing ratio, which the varactors turn into quadrature error at the Vc ends.
+XMTF   DF   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=800  l=1    nf=80 ad=116  as=118.9 pd=823.2 ps=843.8
 XMSF   TL   ENB  DF   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * Feedback tail, sized like the fixed one: 8 times its diode, 0.4 mA at K_I = 0.4
-XMTB   DB   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=400  l=0.5  nf=40 ad=58   as=60.9 pd=411.6 ps=432.2
+XMTB   DB   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=800  l=1    nf=80 ad=116  as=118.9 pd=823.2 ps=843.8
 XMSB   TL   ENB  DB   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * =========================== hold while disabled ===========================================
@@ -111,7 +113,7 @@ XMSB   TL   ENB  DB   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11
 * mode can only recover through the divider, in microseconds. The replica's current density
 * is set so that it matches the oscillating core's common mode (0.58 V at tt), which lies below
 * the quiescent V_GS.
-XMRS   RP   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
+XMRS   RP   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
 XMRD   RP   RP   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.15 nf=4  ad=3.48 as=5.22 pd=25.16 ps=37.74
 * Weak holds (tens of kohm), so they neither load the tank nor swallow the start-up seed
 XMHP   TP   ENB  RP   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
