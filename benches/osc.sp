@@ -22,7 +22,7 @@ foreach gate $gates
 end
 
 save all
-tran 2p 45n 37n
+tran 2p 55n 47n
 
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)

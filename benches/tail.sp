@@ -17,7 +17,7 @@ save xdut.tip xdut.tin
 + @m.xdut.xcore.xcq.xmtf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcq.xmtb.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xci.xmkp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xci.xmnp.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xcore.xci.xmpp.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 2p 45n 37n
+tran 2p 55n 47n
 
 * Tail headroom over the cycle: V_SD - V_dsat, smallest of the four tail devices
 let mfi = abs(@m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xci.xmtf.msky130_fd_pr__pfet_01v8[vdsat])

@@ -13,12 +13,13 @@ XRNF   IREF NBF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=602
 XCNF   NBF  VSS       sky130_fd_pr__cap_mim_m3_1   w=44.7 l=44.7
 
 * =========================== PMOS tail bias ================================================
-* PBC diode carries one unit; the core tails are 20 of it. PBC stays biased while disabled,
-* so the tails need no slew at the enable edge.
-XMPM   PBC  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD   SPD  PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
-* Replica of a tail switch at one twentieth of its width
-XMPS   PBC  VSS  SPD  VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PBC diode carries four units, 200 uA; the core tails are 5 of it. The large diode keeps its own
+* noise low and recovers PBC quickly from the enable edge. PBC stays biased while disabled, so
+* the tails need no slew at the enable edge.
+XMPM   PBC  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=16   l=0.5  nf=4  ad=3.48 as=4.64 pd=25.16 ps=33.74
+XMPD   SPD  PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=160  l=1    nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+* Replica of a tail switch at one fifth of its width
+XMPS   PBC  VSS  SPD  VDD  sky130_fd_pr__pfet_01v8     w=16   l=0.15 nf=2  ad=2.32 as=4.64 pd=17.16 ps=34.32
 XCPB   PBC  VDD       sky130_fd_pr__cap_mim_m3_1   w=70   l=70
 
 * =========================== enable logic ==================================================

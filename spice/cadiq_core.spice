@@ -41,10 +41,42 @@ XMCL   GC   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.
 XMDB   SD   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=100  l=1    nf=10 ad=14.5 as=17.4 pd=116.9 ps=140.3
 XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.45  as=2.9  pd=10.58 ps=21.16
 
+* =========================== tail gate filters =============================================
+* The bias lines' noise at 1 MHz reaches the tank common mode through the tail currents, and the
+* gates follow the common mode through their coupling MIMs. The tail gates therefore sit behind
+* 1 Mohm against their own 14 pF and a MIM, a corner near 8 kHz. The enable edge kicks them
+* through the tails' gate capacitance, so a timed bypass ties them to the diodes for about 30 ns
+* after the edge and then lets go.
+XRFP   PBC  PBCF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
+XCFP   PBCF VDD       sky130_fd_pr__cap_mim_m3_1   w=50   l=50
+XRFB   PG   PGF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
+XCFB   PGF  VDD       sky130_fd_pr__cap_mim_m3_1   w=50   l=50
+XMBPN  PBC  FS   PBCF VSS  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=2.9  as=4.35 pd=21.5 ps=32.3
+XMBPP  PBC  FSB  PBCF VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.15 nf=4  ad=2.9  as=4.35 pd=21.5 ps=32.3
+XMBBN  PG   FS   PGF  VSS  sky130_fd_pr__nfet_01v8     w=10   l=0.15 nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMBBP  PG   FSB  PGF  VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
+* The tails leave triode at the enable edge and pull their gates down by about 0.9 pC. EN lifts
+* them back through these MIMs, so the bypass has only the remainder to restore.
+XCKP   EN   PBCF      sky130_fd_pr__cap_mim_m3_1   w=15.8 l=15.8
+XCKB   EN   PGF       sky130_fd_pr__cap_mim_m3_1   w=11.2 l=11.2
+
+* Bypass timer: FS is high from the enable edge until EN, delayed by 430 kohm and 100 fF,
+* crosses the inverter's threshold
+XRTD   EN   END  VSS  sky130_fd_pr__res_high_po    w=0.35 l=462
+XCTD   END  VSS       sky130_fd_pr__cap_mim_m3_1   w=7.1  l=7.1
+XMT1P  ENDB END  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1N  ENDB END  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT2P1 FSB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2P2 FSB  ENDB VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2N1 FSB  EN   FSM  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2N2 FSM  ENDB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3P  FS   FSB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3N  FS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * =========================== cores =========================================================
-XCI    PBC PG  ENB EN VB1 VB2 TIP TIN TQP TQN VDD VSS cadiq_core_half
+XCI    PBCF PGF ENB EN VB1 VB2 TIP TIN TQP TQN VDD VSS cadiq_core_half
 * Q is coupled from the inverted I tank, so I leads Q
-XCQ    PBC PG  ENB EN VB1 VB2 TQP TQN TIN TIP VDD VSS cadiq_core_half
+XCQ    PBCF PGF ENB EN VB1 VB2 TQP TQN TIN TIP VDD VSS cadiq_core_half
 
 .ends cadiq_core
 
@@ -99,7 +131,7 @@ XMPN   TN   TP   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.
 * =========================== split tail ====================================================
 * The enable switches sit on the drain side, so the tail sources stay on VDD and the enable
 * edge does not kick PBC and PG through the tails' gate capacitance.
-* Fixed tail: 20 times the bias diode, 1.0 mA. L = 1 um, since the I and Q tail currents'
+* Fixed tail: 5 times the bias diode, 1.0 mA. L = 1 um, since the I and Q tail currents'
 * mismatch sets their swing ratio, which the varactors turn into quadrature error at the Vc ends.
 XMTF   DF   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=800  l=1    nf=80 ad=116  as=118.9 pd=823.2 ps=843.8
 XMSF   TL   ENB  DF   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
