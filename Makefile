@@ -6,7 +6,7 @@ CONFIG ?= signoff/cadiq.toml
 PYTHON ?= python3
 
 .PHONY: all signoff test sim clean characterise tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
-        tail-margins
+        tail-margins fm-tone
 all: cosim
 
 include rtl/cosim.mk
@@ -39,9 +39,10 @@ TUNING_ARGS    = quad --samples 0 --corner $(CORNERS) --at vc=$(VC_STEPS)
 SEED_ARGS      = startup --corner tt --at seed=75u,37.5u
 IREF_ARGS      = osc --corner tt --at iref_dc=50u,55u
 WRONGSEQ_ARGS  = wrongseq --corner $(CORNERS)
+FM_TONE_ARGS   = fm_tone --corner tt --at vc=1.2
 
 characterise: all
-	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins
+	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone
 
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))
@@ -62,6 +63,10 @@ iref-step: all
 
 wrong-sequence: all
 	$(call record,$(WRONGSEQ_ARGS))
+
+# Tones into a varactor gate and the fixed tail line, against the fm bench's slopes
+fm-tone: all
+	$(call record,$(FM_TONE_ARGS))
 
 # Quadrature Monte Carlo at the drawn k and at k = 0.25, the latter on a patched copy
 quad-k: all
