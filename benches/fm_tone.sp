@@ -54,12 +54,12 @@ echo "tail_tone_a = $tail_amp" >> fm_tones.txt
 echo "tail_tone_hz = $tail_hz" >> fm_tones.txt
 
 alter itoneg sin = [ 0 $gate_amp $gate_hz ]
-tran 2p 112n
+tran 2p 116n
 wrdata fm_tone_gate.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_gate) v(fm_cm) v(xdut.pbc) v(xdut.xcore.pg) v(vc)
 alter itoneg sin = [ 0 0 $gate_hz ]
 
 alter itonet sin = [ 0 $tail_amp $tail_hz ]
-tran 2p 412n
+tran 2p 416n
 wrdata fm_tone_tail.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_gate) v(fm_cm) v(xdut.pbc) v(xdut.xcore.pg) v(vc)
 alter itonet sin = [ 0 0 $tail_hz ]
 
