@@ -400,7 +400,7 @@ def tone_figures(folder, start):
     tones = read_values(path)
     lines = [f"kg_ghz_v = {slopes.kg * 1e-9:.6f}",
              f"push_khz_pct = {slopes.push_per_step * 1e-3 / (100 * IREF_STEP):.3f}"]
-    for kind in ("gate", "tail"):
+    for kind in ("gate", "tap", "tail"):
         amplitude = value(tones, f"{kind}_tone_a", path)
         frequency = value(tones, f"{kind}_tone_hz", path)
         record = waveform.read_record(os.path.join(folder, f"fm_tone_{kind}.dat"))
@@ -421,11 +421,11 @@ def tone_figures(folder, start):
                   f"{kind}_predicted_khz = {abs(predicted) * 1e-3:.3f}",
                   f"{kind}_agreement_db = {agreement_db(tone.fm, predicted):.3f}",
                   f"{kind}_phase_deg = {phase_deg(tone.fm, predicted):.2f}"]
-        if kind == "gate":
+        if kind != "tail":
             # Small signal at the operating point, as .noise sees it
             model = (slopes.kg * g_ac + slopes.push * x_ac) * source
-            lines += [f"gate_ac_agreement_db = {agreement_db(tone.fm, model):.3f}",
-                      f"gate_ac_phase_deg = {phase_deg(tone.fm, model):.2f}"]
+            lines += [f"{kind}_ac_agreement_db = {agreement_db(tone.fm, model):.3f}",
+                      f"{kind}_ac_phase_deg = {phase_deg(tone.fm, model):.2f}"]
         else:
             # The running tail path of the fm bench, and the operating point's, on the measured tail tone
             running = (slopes.push + slopes.kg * (g_ac / cm_ac) * slopes.cm_per_tail) * tone.tail

@@ -4,8 +4,10 @@
 .include ../spice/cadiq_qvco.spice
 .include fm_nodes.inc
 
-* Tones into one varactor gate and into the fixed tail line, off until the control turns them on
+* Tones into one varactor gate, the bias tap and the fixed tail line, off until the control
+* turns them on
 Itoneg 0 xdut.xcore.xci.vgp dc 0 ac 0 sin(0 0 1meg)
+Itonea 0 xdut.xcore.vbt     dc 0 ac 0 sin(0 0 1meg)
 Itonet 0 xdut.pbc           dc 0 ac 0 sin(0 0 1meg)
 
 .control
@@ -38,18 +40,23 @@ tran 2p 24n
 wrdata fm_step.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_gate) v(fm_cm) v(xdut.pbc) v(xdut.xcore.pg) v(vc)
 
 * =========================== tones at Vc ==================================================
-* The gate tone is short enough to simulate. The tail tone is slower, because the running
-* common mode lags the tail current by tens of degrees at 20 MHz.
+* The gate and tap tones are short enough to simulate. The tail tone is slower, because the
+* running common mode lags the tail current by tens of degrees at 20 MHz. The tap tone must be
+* large, since the gates' own capacitance filters it 30 times at 20 MHz.
 let value = $vc_row
 alter vtune dc = value
 let value = $iref_row
 alter iref0 dc = value
-set gate_amp = 20e-6
+set gate_amp = 5e-6
 set gate_hz  = 20e6
+set tap_amp  = 80e-6
+set tap_hz   = 20e6
 set tail_amp = 5e-6
 set tail_hz  = 5e6
 echo "gate_tone_a = $gate_amp"  > fm_tones.txt
 echo "gate_tone_hz = $gate_hz" >> fm_tones.txt
+echo "tap_tone_a = $tap_amp"   >> fm_tones.txt
+echo "tap_tone_hz = $tap_hz"   >> fm_tones.txt
 echo "tail_tone_a = $tail_amp" >> fm_tones.txt
 echo "tail_tone_hz = $tail_hz" >> fm_tones.txt
 
@@ -57,6 +64,11 @@ alter itoneg sin = [ 0 $gate_amp $gate_hz ]
 tran 2p 116n
 wrdata fm_tone_gate.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_gate) v(fm_cm) v(xdut.pbc) v(xdut.xcore.pg) v(vc)
 alter itoneg sin = [ 0 0 $gate_hz ]
+
+alter itonea sin = [ 0 $tap_amp $tap_hz ]
+tran 2p 116n
+wrdata fm_tone_tap.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_gate) v(fm_cm) v(xdut.pbc) v(xdut.xcore.pg) v(vc)
+alter itonea sin = [ 0 0 $tap_hz ]
 
 alter itonet sin = [ 0 $tail_amp $tail_hz ]
 tran 2p 416n
@@ -88,6 +100,10 @@ alter itoneg ac = 1
 ac lin 1 $gate_hz $gate_hz
 print v(fm_gate) v(fm_cm) v(fm_tail) > fm_ac_tone_gate.txt
 alter itoneg ac = 0
+alter itonea ac = 1
+ac lin 1 $tap_hz $tap_hz
+print v(fm_gate) v(fm_cm) v(fm_tail) > fm_ac_tone_tap.txt
+alter itonea ac = 0
 alter itonet ac = 1
 ac lin 1 $tail_hz $tail_hz
 print v(fm_gate) v(fm_cm) v(fm_tail) > fm_ac_tone_tail.txt

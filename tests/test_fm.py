@@ -270,3 +270,24 @@ def test_agreement_known():
     assert fm.agreement_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
     assert fm.agreement_db(1.0, 2.0) == pytest.approx(-6.0206, abs=1e-4)
     assert fm.phase_deg(1j, 1.0) == pytest.approx(90.0)
+
+
+@pytest.mark.parametrize("deviation", [2e6, -2e6])
+def test_tone_run_known(tmp_path, deviation):
+    # Instantaneous frequency F0 + deviation cos(w t), gate 0.7 + 3 mV cos(w t)
+    rate = 50e6
+    time = sampled(60e-9, step=1 / (F0 * 96))
+    phase = 2 * np.pi * F0 * time + deviation / rate * np.sin(2 * np.pi * rate * time)
+    tone = np.cos(2 * np.pi * rate * time)
+    i_signal, q_signal = 0.6 * np.sin(phase), 0.6 * np.sin(phase - np.pi / 2)
+    columns = {
+        "v(xdut.tip)": 0.6 + 0.5 * i_signal, "v(xdut.tin)": 0.6 - 0.5 * i_signal,
+        "v(xdut.tqp)": 0.6 + 0.5 * q_signal, "v(xdut.tqn)": 0.6 - 0.5 * q_signal,
+        "v(fm_gate)": 0.7 + 3e-3 * tone, "v(fm_cm)": 0.55, "v(xdut.pbc)": 0.64 - 1e-3 * tone,
+        "v(xdut.xcore.pg)": 0.82, "v(vc)": 0.9,
+    }
+    tone_run = fm.Tone(read_record(write_wrdata(tmp_path / "tone.dat", time, columns)), START, rate, WEIGHTS)
+    assert tone_run.fm.real == pytest.approx(deviation, rel=1e-2)
+    assert abs(tone_run.fm.imag) < 2e-2 * abs(deviation)
+    assert tone_run.node[fm.GATE] == pytest.approx(3e-3, rel=1e-2, abs=5e-5)
+    assert tone_run.tail == pytest.approx(WEIGHTS[0] * -1e-3, rel=1e-2, abs=5e-5)
