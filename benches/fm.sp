@@ -18,7 +18,9 @@ let row = @vsup[dc]
 set vdd_row = "$&row"
 
 * =========================== slopes ========================================================
-* Vc - 50 mV, Vc + 50 mV, then Vc + 50 mV with IREF 1 % up
+* Vc - 50 mV, Vc + 50 mV, then Vc + 50 mV with IREF 1 % up. The frequency is taken from 12 ns
+* on, once the kick has built the swing. Each step moves it by K_g dG + P dX (G the mean gate, X
+* the tail bias), so the two steps give both slopes.
 let value = $vc_row - 0.05
 alter vtune dc = value
 tran 2p 24n
