@@ -41,7 +41,7 @@ wrdata fm_step.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_gate) v(
 
 * =========================== tones at Vc ==================================================
 * The gate and tap tones are short enough to simulate. The tail tone is slower, because the
-* running common mode lags the tail current by tens of degrees at 20 MHz. The tap tone must be
+* running common mode lags the tail current by tens of degrees at tens of MHz. The tap tone must be
 * large, since the gates' own capacitance filters it 30 times at 20 MHz.
 let value = $vc_row
 alter vtune dc = value
