@@ -6,8 +6,8 @@
 
 * Tones into one varactor gate, the bias tap and the fixed tail line, off until the control
 * turns them on
-Itoneg 0 xdut.xcore.xci.vgp dc 0 ac 0 sin(0 0 1meg)
-Itonea 0 xdut.xcore.vbt     dc 0 ac 0 sin(0 0 1meg)
+Itoneg 0 xdut.xcore.xci_vg1p dc 0 ac 0 sin(0 0 1meg)
+Itonea 0 xdut.xcore.vb1     dc 0 ac 0 sin(0 0 1meg)
 Itonet 0 xdut.pbc           dc 0 ac 0 sin(0 0 1meg)
 
 .control

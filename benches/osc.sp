@@ -12,7 +12,7 @@ set wr_vecnames
 option method=gear
 
 * Varactor gates' DC bias before the enable edge
-set gates = ( xci.vg1p xci.vg1n xci.vg2p xci.vg2n xcq.vg1p xcq.vg1n xcq.vg2p xcq.vg2n )
+set gates = ( xci_vg1p xci_vg1n xci_vg2p xci_vg2n xcq_vg1p xcq_vg1n xcq_vg2p xcq_vg2n )
 op
 let bias = vector(8)
 let k = 0

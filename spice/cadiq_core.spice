@@ -73,71 +73,64 @@ XMT2N2 FSM  ENDB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.
 XMT3P  FS   FSB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT3N  FS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* =========================== cores =========================================================
-XCI    PBCF PGF ENB EN VB1 VB2 TIP TIN TQP TQN VDD VSS cadiq_core_half
-* Q is coupled from the inverted I tank, so I leads Q
-XCQ    PBCF PGF ENB EN VB1 VB2 TQP TQN TIN TIP VDD VSS cadiq_core_half
-
-.ends cadiq_core
-
 * ------------------------------------------------------------------------------------------
-* One core: tank capacitors, cross pairs, coupling pair and split tail
+* I core: tank capacitors, cross pairs, coupling pair and split tail
 * ------------------------------------------------------------------------------------------
-.subckt cadiq_core_half PBC PG ENB EN VB1 VB2 TP TN CP CN VDD VSS
-
+* The two cores are written out flat, so that their inner nets (XCI_VG1P and the like) keep
+* the same names in the schematic and in the flat extraction of the drawn core.
 * =========================== tank ==========================================================
-* Fixed MIM across the tank, 0.29 pF differential
-XCT    TP   TN        sky130_fd_pr__cap_mim_m3_1   w=12.1 l=12.1
+* Fixed MIM across the tank, 0.16 pF differential, centres the band for the drawn wiring
+XCT_I     TIP       TIN       sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 
 * Varactors: inversion-mode PMOS, S/D/well on VDD, each slice AC-coupled through a MIM 1.3 times
 * its Cmax, so the gate sees most of the node swing
 * Slice 1, 880 um in two halves, since the kit's bins stop at W = 1010
-XCC1P  TP   VG1P      sky130_fd_pr__cap_mim_m3_1   w=47.5 l=47.5
-XCC1N  TN   VG1N      sky130_fd_pr__cap_mim_m3_1   w=47.5 l=47.5
-XMV1P1 VDD  VG1P VDD  VDD  sky130_fd_pr__pfet_01v8     w=440  l=0.5  nf=44 ad=63.8  as=66.7 pd=452.6 ps=473.2
-XMV1P2 VDD  VG1P VDD  VDD  sky130_fd_pr__pfet_01v8     w=440  l=0.5  nf=44 ad=63.8  as=66.7 pd=452.6 ps=473.2
-XMV1N1 VDD  VG1N VDD  VDD  sky130_fd_pr__pfet_01v8     w=440  l=0.5  nf=44 ad=63.8  as=66.7 pd=452.6 ps=473.2
-XMV1N2 VDD  VG1N VDD  VDD  sky130_fd_pr__pfet_01v8     w=440  l=0.5  nf=44 ad=63.8  as=66.7 pd=452.6 ps=473.2
+XCC1P_I   TIP       XCI_VG1P  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+XCC1N_I   TIN       XCI_VG1N  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+XMV1P1_I  VDD       XCI_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1P2_I  VDD       XCI_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1N1_I  VDD       XCI_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1N2_I  VDD       XCI_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
 * Slice 2, 240 um
-XCC2P  TP   VG2P      sky130_fd_pr__cap_mim_m3_1   w=24.8 l=24.8
-XCC2N  TN   VG2N      sky130_fd_pr__cap_mim_m3_1   w=24.8 l=24.8
-XMV2P  VDD  VG2P VDD  VDD  sky130_fd_pr__pfet_01v8     w=240  l=0.5  nf=24 ad=34.8  as=37.7 pd=246.6 ps=267.2
-XMV2N  VDD  VG2N VDD  VDD  sky130_fd_pr__pfet_01v8     w=240  l=0.5  nf=24 ad=34.8  as=37.7 pd=246.6 ps=267.2
+XCC2P_I   TIP       XCI_VG2P  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XCC2N_I   TIN       XCI_VG2N  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XMV2P_I   VDD       XCI_VG2P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
+XMV2N_I   VDD       XCI_VG2N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
 * Gate bias from the taps; each pair meets at its tap, a virtual ground at the fundamental. The
 * resistors sit far above 1/(2 pi 1 MHz C_gate), so their noise at 1 MHz is filtered by the gate.
-XRG1P  VG1P VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=323
-XRG1N  VG1N VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=323
+XRG1P_I   XCI_VG1P  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
+XRG1N_I   XCI_VG1N  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
 * The small slice's gates ride near VDD at the top of Vc, so their resistors sit in an n-well on VDD
-XRG2P  VG2P VB2  VDD  sky130_fd_pr__res_high_po    w=0.35 l=645
-XRG2N  VG2N VB2  VDD  sky130_fd_pr__res_high_po    w=0.35 l=645
+XRG2P_I   XCI_VG2P  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
+XRG2N_I   XCI_VG2N  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
 
 * =========================== NMOS cross pair and coupling ==================================
-XMNP   TP   TN   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
-XMNN   TN   TP   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
+XMNP_I    TIP       TIN       XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
+XMNN_I    TIN       TIP       XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
 * k = 30/30. The series resistors lag the injection against Cgs so one sequence wins. They are
 * wide, because a res_high_po head mismatches by 6 % / sqrt(w) and shifts the I and Q lags apart.
-XMKP   TP   GKP  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=6  ad=4.35 as=5.8   pd=31.74 ps=42.32
-XMKN   TN   GKN  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=6  ad=4.35 as=5.8   pd=31.74 ps=42.32
-XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=1.41 l=6
-XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=1.41 l=6
+XMKP_I    TIP       XCI_GKP   XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMKN_I    TIN       XCI_GKN   XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XRKP_I    TQP       XCI_GKP   VSS       sky130_fd_pr__res_high_po w=1.41 l=6
+XRKN_I    TQN       XCI_GKN   VSS       sky130_fd_pr__res_high_po w=1.41 l=6
 * Footer: opens the NMOS sources while disabled, so the held tank draws no current
-XMFT   NS   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=60   l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMFT_I    XCI_NS    EN        VSS       VSS       sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * =========================== PMOS cross pair ===============================================
 * Own n-well on the tail node
-XMPP   TP   TN   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMPN   TN   TP   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMPP_I    TIP       TIN       XCI_TL    XCI_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMPN_I    TIN       TIP       XCI_TL    XCI_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * =========================== split tail ====================================================
 * The enable switches sit on the drain side, so the tail sources stay on VDD and the enable
 * edge does not kick PBC and PG through the tails' gate capacitance.
 * Fixed tail: 5 times the bias diode, 1.0 mA. L = 1 um, since the I and Q tail currents'
 * mismatch sets their swing ratio, which the varactors turn into quadrature error at the Vc ends.
-XMTF   DF   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=800  l=1    nf=80 ad=116  as=118.9 pd=823.2 ps=843.8
-XMSF   TL   ENB  DF   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMTF_I    XCI_DF    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+XMSF_I    XCI_TL    ENB       XCI_DF    VDD       sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * Feedback tail, sized like the fixed one: 8 times its diode, 0.4 mA at K_I = 0.4
-XMTB   DB   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=800  l=1    nf=80 ad=116  as=118.9 pd=823.2 ps=843.8
-XMSB   TL   ENB  DB   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMTB_I    XCI_DB    PGF       VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+XMSB_I    XCI_TL    ENB       XCI_DB    VDD       sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * =========================== hold while disabled ===========================================
 * The tank nodes sit at a replica of their running common mode while disabled, so the enable
@@ -145,10 +138,56 @@ XMSB   TL   ENB  DB   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11
 * mode can only recover through the divider, in microseconds. The replica's current density
 * is set so that it matches the oscillating core's common mode (0.58 V at tt), which lies below
 * the quiescent V_GS.
-XMRS   RP   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
-XMRD   RP   RP   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.15 nf=4  ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMRS_I    XCI_RP    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMRD_I    XCI_RP    XCI_RP    VSS       VSS       sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * Weak holds (tens of kohm), so they neither load the tank nor swallow the start-up seed
-XMHP   TP   ENB  RP   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHN   TN   ENB  RP   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHP_I    TIP       ENB       XCI_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN_I    TIN       ENB       XCI_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.ends cadiq_core_half
+* ------------------------------------------------------------------------------------------
+* Q core: the I core again, coupled from the inverted I tank, so I leads Q
+* ------------------------------------------------------------------------------------------
+* =========================== tank ==========================================================
+XCT_Q     TQP       TQN       sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+
+XCC1P_Q   TQP       XCQ_VG1P  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+XCC1N_Q   TQN       XCQ_VG1N  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+XMV1P1_Q  VDD       XCQ_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1P2_Q  VDD       XCQ_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1N1_Q  VDD       XCQ_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1N2_Q  VDD       XCQ_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XCC2P_Q   TQP       XCQ_VG2P  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XCC2N_Q   TQN       XCQ_VG2N  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XMV2P_Q   VDD       XCQ_VG2P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
+XMV2N_Q   VDD       XCQ_VG2N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
+XRG1P_Q   XCQ_VG1P  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
+XRG1N_Q   XCQ_VG1N  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
+XRG2P_Q   XCQ_VG2P  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
+XRG2N_Q   XCQ_VG2N  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
+
+* =========================== NMOS cross pair and coupling ==================================
+XMNP_Q    TQP       TQN       XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
+XMNN_Q    TQN       TQP       XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
+XMKP_Q    TQP       XCQ_GKP   XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMKN_Q    TQN       XCQ_GKN   XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XRKP_Q    TIN       XCQ_GKP   VSS       sky130_fd_pr__res_high_po w=1.41 l=6
+XRKN_Q    TIP       XCQ_GKN   VSS       sky130_fd_pr__res_high_po w=1.41 l=6
+XMFT_Q    XCQ_NS    EN        VSS       VSS       sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* =========================== PMOS cross pair ===============================================
+XMPP_Q    TQP       TQN       XCQ_TL    XCQ_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMPN_Q    TQN       TQP       XCQ_TL    XCQ_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* =========================== split tail ====================================================
+XMTF_Q    XCQ_DF    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+XMSF_Q    XCQ_TL    ENB       XCQ_DF    VDD       sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMTB_Q    XCQ_DB    PGF       VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+XMSB_Q    XCQ_TL    ENB       XCQ_DB    VDD       sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* =========================== hold while disabled ===========================================
+XMRS_Q    XCQ_RP    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMRD_Q    XCQ_RP    XCQ_RP    VSS       VSS       sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMHP_Q    TQP       ENB       XCQ_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN_Q    TQN       ENB       XCQ_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends cadiq_core
