@@ -45,7 +45,7 @@ XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.
 * The bias lines' noise at 1 MHz reaches the tank common mode through the tail currents, and the
 * gates follow the common mode through their coupling MIMs. The tail gates therefore sit behind
 * 1 Mohm against their own 14 pF and a MIM, a corner near 8 kHz. The enable edge kicks them
-* through the tails' gate capacitance, so a timed bypass ties them to the diodes for about 30 ns
+* through the tails' gate capacitance, so a timed bypass ties them to the diodes for 40 ns at tt (54 ns at ff_hot)
 * after the edge and then lets go.
 XRFP   PBC  PBCF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XCFP   PBCF VDD       sky130_fd_pr__cap_mim_m3_1   w=50   l=50
@@ -122,8 +122,8 @@ XMPP_I    TIP       TIN       XCI_TL    XCI_TL    sky130_fd_pr__pfet_01v8_lvt w=
 XMPN_I    TIN       TIP       XCI_TL    XCI_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * =========================== split tail ====================================================
-* The enable switches sit on the drain side, so the tail sources stay on VDD and the enable
-* edge does not kick PBC and PG through the tails' gate capacitance.
+* The enable switches sit on the drain side, so the tail sources stay on VDD. The tails still
+* leave triode at the enable edge and kick their gates, which the timed bypass restores.
 * Fixed tail: 5 times the bias diode, 1.0 mA. L = 1 um, since the I and Q tail currents'
 * mismatch sets their swing ratio, which the varactors turn into quadrature error at the Vc ends.
 XMTF_I    XCI_DF    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
