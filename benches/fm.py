@@ -19,19 +19,27 @@ import waveform                                # noqa: E402
 from waveform import MeasureError              # noqa: E402
 
 OFFSET_HZ     = 1e6       # offset of the phase-noise figure
-IREF_STEP     = 0.01      # relative IREF step of the third transient
+IREF_STEP     = 0.01      # relative IREF step of the fourth transient
 VC_STEP_V     = 0.1       # Vc + 50 mV less Vc - 50 mV
 NOISE_MATCH   = 1e-5      # sum of the listed sources against ngspice's total, relative
 GROWTH_LIMIT  = 1.02      # envelope at the end of the window over its start
 COHERENCE     = (0.8, 1.25)
+FS_LOW_V      = 0.1       # tail-gate bypass open below this
+START_NS      = 47.0      # frequency window from here to the end of the run
+SLICE_ALONE   = 0.2       # the VB2 step moves slice 1 by at most this share of slice 2
 
 TANK_I   = ("xdut.tip", "xdut.tin")
 TANK_Q   = ("xdut.tqp", "xdut.tqn")
-GATE     = "fm_gate"
+GATE1    = "fm_g1"
+GATE2    = "fm_g2"
 CM       = "fm_cm"
-PBC      = "xdut.pbc"
-PG       = "xdut.xcore.pg"
+PBCF     = "xdut.xcore.pbcf"
+PGF      = "xdut.xcore.pgf"
 VC       = "vc"
+FS       = "xdut.xcore.fs"
+
+RUN_FILES   = ("fm_lo.dat", "fm_hi.dat", "fm_vb2.dat", "fm_step.dat")
+NOISE_RUNS  = ("g1", "g2", "tail", "g12", "g1x", "g2x", "vb1", "vb2")
 
 
 # ---------------------------------------------------------------------------
@@ -153,6 +161,14 @@ class Run:
 
     def __init__(self, record, start):
         time = record.time
+        fast = record.column(FS)
+        after = time >= start
+        if not after.any():
+            raise MeasureError(f"{record.path}: the run ends before {start * 1e9:.1f} ns")
+        if np.max(fast[after]) > FS_LOW_V:
+            raise MeasureError(f"{record.path}: the tail-gate bypass is still closed in the window "
+                               f"(fs up to {np.max(fast[after]):.3f} V)")
+
         i_signal = record.difference(*TANK_I)
         q_signal = record.difference(*TANK_Q)
         crossings = waveform.cycles(time, i_signal, start, name="tip - tin")
@@ -171,47 +187,63 @@ class Run:
                                f"to {np.mean(swings[-3:]):.4f} V across the window, still starting")
 
         self.mean = {name: span_mean(time, record.column(name), crossings[0], crossings[-1])
-                     for name in (GATE, CM, PBC, PG, VC)}
+                     for name in (GATE1, GATE2, CM, PBCF, PGF, VC)}
 
     def tail(self, weights):
-        return weights[0] * self.mean[PBC] + weights[1] * self.mean[PG]
+        return weights[0] * self.mean[PBCF] + weights[1] * self.mean[PGF]
 
 
 class Slopes:
-    """Gate slope and tail pushing from three transients: Vc - 50 mV, Vc + 50 mV, and the
-    latter with IREF up by IREF_STEP. Each step moves the frequency by kg dG + push dX, with G
-    the mean gate voltage and X the tail bias; the two steps give both slopes."""
+    """Slice slopes K1 and K2 and tail pushing P from four transients: Vc - 50 mV, Vc + 50 mV,
+    the latter with VB2 pulled back, and the latter with IREF up by IREF_STEP instead. Each
+    step moves the frequency by K1 dG1 + K2 dG2 + P dX, with G1 and G2 the mean gates of the
+    two slices and X the tail bias, so the three steps give the three slopes. kg = K1 + K2 is
+    the slope per volt of all eight gates moving together."""
 
-    def __init__(self, low, high, step, weights):
-        d_f = np.array([high.frequency - low.frequency, step.frequency - high.frequency])
-        d_gate = np.array([high.mean[GATE] - low.mean[GATE], step.mean[GATE] - high.mean[GATE]])
-        d_tail = np.array([high.tail(weights) - low.tail(weights),
-                           step.tail(weights) - high.tail(weights)])
-        if abs(d_gate[0]) < 1e-3:
-            raise MeasureError(f"the Vc step moved the mean gate by {d_gate[0] * 1e3:.3f} mV only")
-        if abs(d_tail[1]) < 1e-5:
-            raise MeasureError(f"the IREF step moved the tail bias by {d_tail[1] * 1e6:.3f} uV only")
-        matrix = np.column_stack((d_gate, d_tail))
-        self.kg, self.push = np.linalg.solve(matrix, d_f)
+    def __init__(self, low, high, vb2, step, weights):
+        runs = ((low, high), (high, vb2), (high, step))
+        d_f = np.array([b.frequency - a.frequency for a, b in runs])
+        matrix = np.array([[b.mean[GATE1] - a.mean[GATE1], b.mean[GATE2] - a.mean[GATE2],
+                            b.tail(weights) - a.tail(weights)] for a, b in runs])
+        if abs(matrix[0, 0]) < 1e-3:
+            raise MeasureError(f"the Vc step moved slice 1 by {matrix[0, 0] * 1e3:.3f} mV only")
+        if abs(matrix[1, 1]) < 1e-3:
+            raise MeasureError(f"the VB2 step moved slice 2 by {matrix[1, 1] * 1e3:.3f} mV only")
+        if abs(matrix[1, 0]) > SLICE_ALONE * abs(matrix[1, 1]):
+            raise MeasureError(f"the VB2 step moved slice 1 by {matrix[1, 0] * 1e3:.3f} mV against "
+                               f"{matrix[1, 1] * 1e3:.3f} mV of slice 2")
+        if abs(matrix[2, 2]) < 1e-5:
+            raise MeasureError(f"the IREF step moved the tail bias by {matrix[2, 2] * 1e6:.3f} uV only")
+        self.k1, self.k2, self.push = np.linalg.solve(matrix, d_f)
+        self.kg = self.k1 + self.k2
 
-        self.kg_path = d_f[0] / d_gate[0]
         d_vc = high.mean[VC] - low.mean[VC]
         if abs(d_vc) < 0.5 * VC_STEP_V:
             raise MeasureError(f"Vc moved by {d_vc * 1e3:.3f} mV between the slope runs")
         self.kvco = d_f[0] / d_vc
         self.frequency = 0.5 * (low.frequency + high.frequency)
-        self.push_per_step = self.push * d_tail[1]
-        self.cm_per_tail = (step.mean[CM] - high.mean[CM]) / d_tail[1]
+        self.push_per_step = self.push * matrix[2, 2]
+        self.cm_per_tail = (step.mean[CM] - high.mean[CM]) / matrix[2, 2]
 
 
-def read_runs(folder, start, names=("fm_lo.dat", "fm_hi.dat", "fm_step.dat")):
+def read_runs(folder, start, names=RUN_FILES):
     return [Run(waveform.read_record(os.path.join(folder, name)), start) for name in names]
 
 
 def read_weights(folder):
     path = os.path.join(folder, "fm_weights.txt")
     values = read_values(path)
+    fast = value(values, "fs_dc", path)
+    if fast > FS_LOW_V:
+        raise MeasureError(f"{path}: the tail-gate bypass is closed at the enabled operating point "
+                           f"(fs = {fast:.3f} V)")
     return value(values, "weight_fixed", path), value(values, "weight_feedback", path)
+
+
+def read_ac(folder, name, nodes):
+    path = os.path.join(folder, name)
+    values = read_values(path)
+    return tuple(value(values, f"v({node})", path, complex) for node in nodes)
 
 
 # ---------------------------------------------------------------------------
@@ -221,89 +253,109 @@ def read_weights(folder):
 class Noise:
     """Frequency noise at the offset, source by source.
 
+    Each source moves slice 1, slice 2 and the tail bias X, and the frequency by
+    K1 g1 + K2 g2 + P x. The noise of each of the three and of their pairwise sums gives
+    each source's powers and cross terms.
+
     The enabled operating point moves the tank common mode with the tail current one way, the
     running cores the other, and the gates follow the common mode through their coupling
-    capacitors. That path is therefore taken out of the gate noise as computed at the operating
-    point (gamma_dc per volt of tail bias X) and put back as it acts while running: the running
-    common-mode slope from the IREF step times the common mode's pull on the gates at the
-    offset. Each source is then kg^2 times its gate noise left over plus the running tail slope
-    squared times its tail noise.
+    capacitors. That path is therefore taken out of each slice's noise as computed at the
+    operating point (gamma_dc per volt of X) and put back as it acts while running: the running
+    common-mode slope from the IREF step times the common mode's pull on the slice at the
+    offset. What is left of the gates is taken as uncorrelated with X, which the coherence
+    check confirms.
     """
 
-    def __init__(self, slopes, gate, tail, total, tap, ac_tail, ac_tap, top="xdut"):
+    def __init__(self, slopes, runs, ac_tail, ac_vb1, ac_vb2, top="xdut"):
         self.slopes = slopes
-        g_ac, cm_ac, x_ac, tap_ac = ac_tail
+        missing = [key for key in NOISE_RUNS if key not in runs]
+        if missing:
+            raise MeasureError(f"no noise run for {', '.join(missing)}")
+        g1_ac, g2_ac, cm_ac, x_ac = ac_tail
         if abs(x_ac) == 0 or abs(cm_ac) == 0:
             raise MeasureError("the tail injection moved neither the tail bias nor the common mode")
-        g_tap, v_tap = ac_tap
-        if abs(v_tap) == 0:
-            raise MeasureError("the tap injection did not move the tap")
-        self.gamma_dc = g_ac / x_ac
-        self.gamma_run = (g_ac / cm_ac) * slopes.cm_per_tail
-        self.tail_slope = slopes.push + slopes.kg * self.gamma_run
-        tap_to_gate = abs(g_tap / v_tap) ** 2
+        if abs(ac_vb1[2]) == 0 or abs(ac_vb2[3]) == 0:
+            raise MeasureError("a tap injection did not move its tap")
+        k1, k2, push = slopes.k1, slopes.k2, slopes.push
+        self.gamma_dc = (g1_ac / x_ac, g2_ac / x_ac)
+        self.gamma_run = (g1_ac / cm_ac * slopes.cm_per_tail, g2_ac / cm_ac * slopes.cm_per_tail)
+        self.tail_slope = push + k1 * self.gamma_run[0] + k2 * self.gamma_run[1]
+        # Weighted gate per volt of each tap
+        per_vb1 = abs((k1 * ac_vb1[0] + k2 * ac_vb1[1]) / ac_vb1[2]) ** 2
+        per_vb2 = abs((k1 * ac_vb2[0] + k2 * ac_vb2[1]) / ac_vb2[3]) ** 2
 
-        names = set(gate) | set(tail) | set(total) | set(tap)
+        names = set().union(*(runs[key] for key in NOISE_RUNS))
         self.inside = {name for name in names if inside(name, top)}
         if not self.inside:
             raise MeasureError(f"no noise source inside {top}")
-        sums = {key: [sum(runs.get(name, 0.0) for name in self.inside),
-                      sum(runs.get(name, 0.0) for name in names - self.inside)]
-                for key, runs in (("gate", gate), ("tail", tail), ("total", total))}
-        self.gate, self.tail = sums["gate"], sums["tail"]
 
-        kg2 = self.slopes.kg ** 2
+        def total(key, side):
+            chosen = self.inside if side == 0 else names - self.inside
+            return sum(runs[key].get(name, 0.0) for name in chosen)
+
+        self.density = {key: [total(key, 0), total(key, 1)] for key in NOISE_RUNS}
+        self.tail = self.density["tail"]
+
+        gd1, gd2 = self.gamma_dc
+        # Cross terms come from differences of printed sums, and a few small sources reach X other
+        # than through the tail gates, so a source may fall short of zero by this much
+        floor = 1e-3 * (k1 ** 2 * self.density["g1"][0] + k2 ** 2 * self.density["g2"][0])
         self.psd = [0.0, 0.0]
         self.network = [0.0, 0.0]
+        self.psd_dc = [0.0, 0.0]
         groups = {"tail": 0.0, "tap": 0.0, "gates": 0.0}
-        push = 0.0
+        push_psd = 0.0
+        cross_weighted = 0.0
         for name in names:
-            g, x, t = gate.get(name, 0.0), tail.get(name, 0.0), tap.get(name, 0.0)
-            own = g - abs(self.gamma_dc) ** 2 * x
-            if own < -0.01 * g - 1e-4 * self.gate[0]:
-                raise MeasureError(f"{name}: the tail lines explain more of its gate noise than there is")
-            own = max(own, 0.0)
-            psd = kg2 * own + abs(self.tail_slope) ** 2 * x
+            g1, g2, x, s12, s1x, s2x, b1, b2 = (runs[key].get(name, 0.0) for key in NOISE_RUNS)
+            c12, c1x, c2x = 0.5 * (s12 - g1 - g2), 0.5 * (s1x - g1 - x), 0.5 * (s2x - g2 - x)
+            own1 = g1 - abs(gd1) ** 2 * x
+            own2 = g2 - abs(gd2) ** 2 * x
+            for own, g in ((own1, g1), (own2, g2)):
+                if own < -0.01 * g - 1e-4 * (self.density["g1"][0] + self.density["g2"][0]):
+                    raise MeasureError(f"{name}: the tail lines explain more of its gate noise than there is")
+            own12 = c12 - (gd1 * gd2.conjugate()).real * x
+            gate = k1 ** 2 * own1 + k2 ** 2 * own2 + 2 * k1 * k2 * own12
+            scale = k1 ** 2 * g1 + k2 ** 2 * g2
+            if gate < -0.01 * scale - floor:
+                raise MeasureError(f"{name}: its weighted gate noise is negative ({gate:.3e} Hz^2/Hz)")
+            gate = max(gate, 0.0)
+            psd = gate + abs(self.tail_slope) ** 2 * x
+
             side = 0 if name in self.inside else 1
             self.psd[side] += psd
-            self.network[side] += own
+            self.network[side] += gate
+            self.psd_dc[side] += (k1 ** 2 * g1 + k2 ** 2 * g2 + push ** 2 * x + 2 * k1 * k2 * c12
+                                  + 2 * k1 * push * c1x + 2 * k2 * push * c2x)
             if side:
                 continue
-            push += slopes.push ** 2 * x
+            push_psd += push ** 2 * x
+            cross_weighted += k1 * c1x + k2 * c2x
+            from_taps = per_vb1 * b1 + per_vb2 * b2
             if x > 1e-6 * self.tail[0]:
                 groups["tail"] += psd
-            elif g > 0 and abs(g - tap_to_gate * t) <= 0.05 * g:
+            elif gate > 0 and abs(gate - from_taps) <= 0.05 * gate:
                 groups["tap"] += psd
             else:
                 groups["gates"] += psd
         self.groups = groups
-        self.psd_push = push
+        self.psd_push = push_psd
 
-        # What the operating point alone gives: gate and tail lines summed with their own
-        # correlation, from the run of their sum
-        cross = 0.5 * (sums["total"][0] - self.gate[0] - self.tail[0])
-        self.psd_dc = kg2 * self.gate[0] + slopes.push ** 2 * self.tail[0] \
-            + 2 * slopes.kg * slopes.push * cross
-        self.coherence = cross / (self.gamma_dc.real * self.tail[0]) \
-            if self.gamma_dc.real * self.tail[0] else math.inf
+        # Gate noise coherent with X, against what the operating point's tail path explains
+        expected = (k1 * gd1 + k2 * gd2).real * self.tail[0]
+        self.coherence = cross_weighted / expected if expected else math.inf
 
 
 def noise_figures(folder, start, top="xdut"):
-    low, high, step = read_runs(folder, start)
+    runs = read_runs(folder, start)
     weights = read_weights(folder)
-    slopes = Slopes(low, high, step, weights)
+    slopes = Slopes(*runs, weights)
 
-    path = os.path.join(folder, "fm_ac_tail.txt")
-    values = read_values(path)
-    ac_tail = tuple(value(values, name, path, complex)
-                    for name in ("v(fm_gate)", "v(fm_cm)", "v(fm_tail)", "v(fm_tap)"))
-    path = os.path.join(folder, "fm_ac_tap.txt")
-    values = read_values(path)
-    ac_tap = tuple(value(values, name, path, complex) for name in ("v(fm_gate)", "v(fm_tap)"))
-
-    runs = [read_sources(os.path.join(folder, f"fm_noise_{name}.txt"))
-            for name in ("gate", "tail", "sum", "tap")]
-    noise = Noise(slopes, *runs, ac_tail, ac_tap, top)
+    ac_tail = read_ac(folder, "fm_ac_tail.txt", ("fm_g1", "fm_g2", "fm_cm", "fm_tail"))
+    ac_vb1 = read_ac(folder, "fm_ac_vb1.txt", ("fm_g1", "fm_g2", "fm_vb1", "fm_vb2"))
+    ac_vb2 = read_ac(folder, "fm_ac_vb2.txt", ("fm_g1", "fm_g2", "fm_vb1", "fm_vb2"))
+    noise_runs = {key: read_sources(os.path.join(folder, f"fm_noise_{key}.txt")) for key in NOISE_RUNS}
+    noise = Noise(slopes, noise_runs, ac_tail, ac_vb1, ac_vb2, top)
     if not COHERENCE[0] <= noise.coherence <= COHERENCE[1]:
         raise MeasureError(f"the gate noise from the tail lines is {noise.coherence:.3f} times the "
                            "part coherent with the tail bias; the tail lines reach the gates some other way")
@@ -315,21 +367,24 @@ def print_noise(slopes, noise, weights):
         f"pn_fm_dbc_hz = {dbc_hz(noise.psd[0]):.3f}",
         f"kvco_ghz_v = {slopes.kvco * 1e-9:.6f}",
         f"kg_ghz_v = {slopes.kg * 1e-9:.6f}",
+        f"k1_ghz_v = {slopes.k1 * 1e-9:.6f}",
+        f"k2_ghz_v = {slopes.k2 * 1e-9:.6f}",
         f"pn_fm_gates_dbc_hz = {dbc_hz(noise.groups['gates']):.3f}",
         f"pn_fm_tap_dbc_hz = {dbc_hz(noise.groups['tap']):.3f}",
         f"pn_fm_tail_dbc_hz = {dbc_hz(noise.groups['tail']):.3f}",
         f"pn_fm_push_dbc_hz = {dbc_hz(noise.psd_push):.3f}",
-        f"pn_fm_dc_op_dbc_hz = {dbc_hz(noise.psd_dc):.3f}",
+        f"pn_fm_dc_op_dbc_hz = {dbc_hz(noise.psd_dc[0]):.3f}",
         f"pn_fm_outside_dbc_hz = {dbc_hz(noise.psd[1]):.3f}",
         f"f_ghz = {slopes.frequency * 1e-9:.6f}",
-        f"kg_vc_path_ghz_v = {slopes.kg_path * 1e-9:.6f}",
         f"push_khz_pct = {slopes.push_per_step * 1e-3 / (100 * IREF_STEP):.3f}",
-        f"gate_nv_rthz = {math.sqrt(noise.gate[0]) * 1e9:.4f}",
-        f"gate_network_nv_rthz = {math.sqrt(noise.network[0]) * 1e9:.4f}",
+        f"g1_nv_rthz = {math.sqrt(noise.density['g1'][0]) * 1e9:.4f}",
+        f"g2_nv_rthz = {math.sqrt(noise.density['g2'][0]) * 1e9:.4f}",
+        f"gate_network_hz_rthz = {math.sqrt(noise.network[0]):.4f}",
         f"tail_nv_rthz = {math.sqrt(noise.tail[0]) * 1e9:.4f}",
-        f"# tail weights {weights[0]:.5g} (PBC) and {weights[1]:.5g} (PG); common mode per volt of "
-        f"tail bias {noise.slopes.cm_per_tail:.4f} running; gates per volt of tail bias at 1 MHz "
-        f"{abs(noise.gamma_dc):.4f} at the operating point, {abs(noise.gamma_run):.4f} running; "
+        f"# tail weights {weights[0]:.5g} (PBCF) and {weights[1]:.5g} (PGF); common mode per volt of "
+        f"tail bias {slopes.cm_per_tail:.4f} running; slices per volt of tail bias at 1 MHz "
+        f"{abs(noise.gamma_dc[0]):.4f} and {abs(noise.gamma_dc[1]):.4f} at the operating point, "
+        f"{abs(noise.gamma_run[0]):.4f} and {abs(noise.gamma_run[1]):.4f} running; "
         f"coherence {noise.coherence:.4f}",
     ]
     print("\n".join(lines))
@@ -377,8 +432,8 @@ class Tone:
         self.fm = 0.5 * (fm[0] + fm[1])
         self.node = {name: tone_phasor(i_middles, cycle_means(time, record.column(name), i_crossings),
                                        frequency)
-                     for name in (GATE, CM, PBC, PG)}
-        self.tail = weights[0] * self.node[PBC] + weights[1] * self.node[PG]
+                     for name in (GATE1, GATE2, CM, PBCF, PGF)}
+        self.tail = weights[0] * self.node[PBCF] + weights[1] * self.node[PGF]
 
 
 def agreement_db(measured, predicted):
@@ -391,31 +446,35 @@ def phase_deg(measured, predicted):
     return math.degrees(cmath.phase(measured / predicted))
 
 
+TONES = ("gate1", "gate2", "tap", "tail")
+
+
 def tone_figures(folder, start):
-    low, high, step = read_runs(folder, start)
+    runs = read_runs(folder, start)
     weights = read_weights(folder)
-    slopes = Slopes(low, high, step, weights)
+    slopes = Slopes(*runs, weights)
+    k1, k2, push = slopes.k1, slopes.k2, slopes.push
 
     path = os.path.join(folder, "fm_tones.txt")
     tones = read_values(path)
-    lines = [f"kg_ghz_v = {slopes.kg * 1e-9:.6f}",
+    lines = [f"k1_ghz_v = {k1 * 1e-9:.6f}",
+             f"k2_ghz_v = {k2 * 1e-9:.6f}",
              f"push_khz_pct = {slopes.push_per_step * 1e-3 / (100 * IREF_STEP):.3f}"]
-    for kind in ("gate", "tap", "tail"):
+    for kind in TONES:
         amplitude = value(tones, f"{kind}_tone_a", path)
         frequency = value(tones, f"{kind}_tone_hz", path)
         record = waveform.read_record(os.path.join(folder, f"fm_tone_{kind}.dat"))
         tone = Tone(record, start, frequency, weights)
 
-        ac_path = os.path.join(folder, f"fm_ac_tone_{kind}.txt")
-        values = read_values(ac_path)
-        g_ac, cm_ac, x_ac = (value(values, name, ac_path, complex)
-                             for name in ("v(fm_gate)", "v(fm_cm)", "v(fm_tail)"))
+        g1_ac, g2_ac, cm_ac, x_ac = read_ac(folder, f"fm_ac_tone_{kind}.txt",
+                                            ("fm_g1", "fm_g2", "fm_cm", "fm_tail"))
         source = -1j * amplitude
 
         # From the tones measured at the gates and the tail lines, with the bench's slopes
-        predicted = slopes.kg * tone.node[GATE] + slopes.push * tone.tail
+        predicted = k1 * tone.node[GATE1] + k2 * tone.node[GATE2] + push * tone.tail
         lines += [f"{kind}_tone_mhz = {frequency * 1e-6:.3f}",
-                  f"{kind}_tone_gate_mv = {abs(tone.node[GATE]) * 1e3:.4f}",
+                  f"{kind}_tone_g1_mv = {abs(tone.node[GATE1]) * 1e3:.4f}",
+                  f"{kind}_tone_g2_mv = {abs(tone.node[GATE2]) * 1e3:.4f}",
                   f"{kind}_tone_tail_mv = {abs(tone.tail) * 1e3:.4f}",
                   f"{kind}_fm_khz = {abs(tone.fm) * 1e-3:.3f}",
                   f"{kind}_predicted_khz = {abs(predicted) * 1e-3:.3f}",
@@ -423,13 +482,13 @@ def tone_figures(folder, start):
                   f"{kind}_phase_deg = {phase_deg(tone.fm, predicted):.2f}"]
         if kind != "tail":
             # Small signal at the operating point, as .noise sees it
-            model = (slopes.kg * g_ac + slopes.push * x_ac) * source
+            model = (k1 * g1_ac + k2 * g2_ac + push * x_ac) * source
             lines += [f"{kind}_ac_agreement_db = {agreement_db(tone.fm, model):.3f}",
                       f"{kind}_ac_phase_deg = {phase_deg(tone.fm, model):.2f}"]
         else:
             # The running tail path of the fm bench, and the operating point's, on the measured tail tone
-            running = (slopes.push + slopes.kg * (g_ac / cm_ac) * slopes.cm_per_tail) * tone.tail
-            operating = (slopes.push + slopes.kg * g_ac / x_ac) * tone.tail
+            running = (push + (k1 * g1_ac + k2 * g2_ac) / cm_ac * slopes.cm_per_tail) * tone.tail
+            operating = (push + (k1 * g1_ac + k2 * g2_ac) / x_ac) * tone.tail
             lines += [f"tail_running_agreement_db = {agreement_db(tone.fm, running):.3f}",
                       f"tail_running_phase_deg = {phase_deg(tone.fm, running):.2f}",
                       f"tail_dc_op_agreement_db = {agreement_db(tone.fm, operating):.3f}",
@@ -446,7 +505,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["noise", "tone"])
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--top", default="xdut", help="instance path of the macro")
-    parser.add_argument("--start-ns", type=float, default=12.0, help="start of the measuring window")
+    parser.add_argument("--start-ns", type=float, default=START_NS, help="start of the measuring window")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")

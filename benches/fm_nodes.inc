@@ -5,28 +5,35 @@
 * benches, so that .noise, .ac and the transients see sums of nodes with their correlations.
 
 * =========================== varactor gates and taps =======================================
-* Every varactor gate once. Alike varactors move the frequency alike, so the frequency follows
-* the mean of their gates, and the bench's K_g is per volt of that mean. Slices of unequal
-* slope would each need their own weight in this sum.
-Bgate  fm_gate  0  V = (v(xdut.xcore.xci.vgp) + v(xdut.xcore.xci.vgn)
-+                     + v(xdut.xcore.xcq.vgp) + v(xdut.xcore.xcq.vgn)) / 4
-* Every bias tap once, as a mean
-Btap   fm_tap   0  V = v(xdut.xcore.vbt)
+* The two slices move the frequency by unequal slopes, so each slice's gates are averaged
+* on their own. Alike gates within a slice move the frequency alike.
+Bg1    fm_g1    0  V = (v(xdut.xcore.xci.vg1p) + v(xdut.xcore.xci.vg1n)
++                     + v(xdut.xcore.xcq.vg1p) + v(xdut.xcore.xcq.vg1n)) / 4
+Bg2    fm_g2    0  V = (v(xdut.xcore.xci.vg2p) + v(xdut.xcore.xci.vg2n)
++                     + v(xdut.xcore.xcq.vg2p) + v(xdut.xcore.xcq.vg2n)) / 4
+Bvb1   fm_vb1   0  V = v(xdut.xcore.vb1)
+Bvb2   fm_vb2   0  V = v(xdut.xcore.vb2)
 
 * =========================== tank and tail bias ============================================
 Bcm    fm_cm    0  V = (v(xdut.tip) + v(xdut.tin) + v(xdut.tqp) + v(xdut.tqn)) / 4
 Btails fm_tails 0  V = (v(xdut.xcore.xci.tl) + v(xdut.xcore.xcq.tl)) / 2
-* Tail current from its two gate lines, weighted by their pull on the tails' common node.
-* The weights are set by the deck after its transfer-function runs.
+* Tail current from the two filtered gate lines at the tails, weighted by their pull on the
+* tails' common node. The weights are set by the deck after its transfer-function runs.
 Vwfix  fm_wfix  0  dc 0
 Vwfb   fm_wfb   0  dc 0
-Btail  fm_tail  0  V = v(fm_wfix) * v(xdut.pbc) + v(fm_wfb) * v(xdut.xcore.pg)
-Bsum   fm_sum   0  V = v(fm_gate) + v(fm_tail)
+Btail  fm_tail  0  V = v(fm_wfix) * v(xdut.xcore.pbcf) + v(fm_wfb) * v(xdut.xcore.pgf)
+
+* Pairwise sums, whose noise gives the cross-spectra
+Bg12   fm_g12   0  V = v(fm_g1) + v(fm_g2)
+Bg1x   fm_g1x   0  V = v(fm_g1) + v(fm_tail)
+Bg2x   fm_g2x   0  V = v(fm_g2) + v(fm_tail)
 
 * =========================== injection points ==============================================
-Ifix   0 xdut.pbc       dc 0 ac 0
-Ifb    0 xdut.xcore.pg  dc 0 ac 0
-Itapin 0 xdut.xcore.vbt dc 0 ac 0
+* Ivb2 also carries the DC current of the bench's small-slice step.
+Ifix   0 xdut.xcore.pbcf dc 0 ac 0
+Ifb    0 xdut.xcore.pgf  dc 0 ac 0
+Ivb1   0 xdut.xcore.vb1  dc 0 ac 0
+Ivb2   0 xdut.xcore.vb2  dc 0 ac 0
 
 * =========================== start ==========================================================
 * 100 mV charge steps on both tanks, I a quarter period ahead of Q, so that the intended
