@@ -21,10 +21,12 @@ set vdd_row = "$&row"
 * Four runs: Vc - 50 mV, Vc + 50 mV, the latter with VB2 pulled back to its Vc - 50 mV level
 * by a DC current, and the latter with IREF 1 % up instead. Each step moves the frequency by
 * K1 dG1 + K2 dG2 + P dX (G1 and G2 the mean gates of the large and small slice, X the tail
-* bias), so the three steps give all three slopes. The gates settle in microseconds, so every
-* change is made in the operating point ahead of the run. The frequency is taken from 47 ns
-* on, after the tail-gate bypass has opened. A 5 ps step reads the slopes within 1 % and the
-* figure within 0.05 dB of a 2 ps step, in half the time.
+* bias), so the three steps give all three slopes. The printed kg is K1 + K2, the slope per
+* volt of all eight gates moving together, as from VDD or the tank common mode.
+* The gates settle in microseconds, so every change is made in the operating point ahead of
+* the run. The frequency is taken from 47 ns on, after the tail-gate bypass has opened. A 5 ps
+* step reads the slopes within 1 % and the figure within 0.05 dB of a 2 ps step, in half the
+* time.
 let value = $vc_row - 0.05
 alter vtune dc = value
 op
