@@ -25,7 +25,7 @@ NOISE_MATCH   = 1e-5      # sum of the listed sources against ngspice's total, r
 GROWTH_LIMIT  = 1.02      # envelope at the end of the window over its start
 COHERENCE     = (0.8, 1.25)
 FS_LOW_V      = 0.1       # tail-gate bypass open below this
-START_NS      = 47.0      # frequency window from here to the end of the run
+START_NS      = 52.0      # frequency window from here to the end of the run
 SLICE_ALONE   = 0.2       # the VB2 step moves slice 1 by at most this share of slice 2
 
 TANK_I   = ("xdut.tip", "xdut.tin")
