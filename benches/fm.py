@@ -23,7 +23,6 @@ IREF_STEP     = 0.01      # relative IREF step of the fourth transient
 VC_STEP_V     = 0.1       # Vc + 50 mV less Vc - 50 mV
 NOISE_MATCH   = 1e-5      # sum of the listed sources against ngspice's total, relative
 GROWTH_LIMIT  = 1.02      # envelope at the end of the window over its start
-COHERENCE     = (0.8, 1.25)
 FS_LOW_V      = 0.1       # tail-gate bypass open below this
 START_NS      = 52.0      # frequency window from here to the end of the run
 SLICE_ALONE   = 0.2       # the VB2 step moves slice 1 by at most this share of slice 2
@@ -39,7 +38,7 @@ VC       = "vc"
 FS       = "xdut.xcore.fs"
 
 RUN_FILES   = ("fm_lo.dat", "fm_hi.dat", "fm_vb2.dat", "fm_step.dat")
-NOISE_RUNS  = ("g1", "g2", "tail", "g12", "g1x", "g2x", "vb1", "vb2")
+NOISE_RUNS  = ("g1", "g2", "tail", "g12", "g1x", "g2x", "g1q", "g2q", "vb1", "vb2")
 
 
 # ---------------------------------------------------------------------------
@@ -254,16 +253,18 @@ class Noise:
     """Frequency noise at the offset, source by source.
 
     Each source moves slice 1, slice 2 and the tail bias X, and the frequency by
-    K1 g1 + K2 g2 + P x. The noise of each of the three and of their pairwise sums gives
-    each source's powers and cross terms.
+    K1 g1 + K2 g2 + P x. The noise of each of the three and of their pairwise sums gives each
+    source's powers and the real parts of its cross-spectra, and the sums of each slice with X
+    turned by 90 degrees give the imaginary parts of the slice-to-X cross-spectra, which the
+    bias lines need, since they reach the gates through the reference tap as well.
 
     The enabled operating point moves the tank common mode with the tail current one way, the
     running cores the other, and the gates follow the common mode through their coupling
-    capacitors. That path is therefore taken out of each slice's noise as computed at the
-    operating point (gamma_dc per volt of X) and put back as it acts while running: the running
+    capacitors. That path is therefore taken out of each slice as computed at the operating
+    point (gamma_dc per volt of X) and put back as it acts while running: the running
     common-mode slope from the IREF step times the common mode's pull on the slice at the
-    offset. What is left of the gates is taken as uncorrelated with X, which the coherence
-    check confirms.
+    offset. The frequency noise of a source is then |W + T x|^2, with W = K1 g1 + K2 g2 and
+    T = P + K1 (gamma_run1 - gamma_dc1) + K2 (gamma_run2 - gamma_dc2).
     """
 
     def __init__(self, slopes, runs, ac_tail, ac_vb1, ac_vb2, top="xdut"):
@@ -271,15 +272,22 @@ class Noise:
         missing = [key for key in NOISE_RUNS if key not in runs]
         if missing:
             raise MeasureError(f"no noise run for {', '.join(missing)}")
-        g1_ac, g2_ac, cm_ac, x_ac = ac_tail
+        g1_ac, g2_ac, cm_ac, x_ac, quad_ac = ac_tail
         if abs(x_ac) == 0 or abs(cm_ac) == 0:
             raise MeasureError("the tail injection moved neither the tail bias nor the common mode")
+        turn = quad_ac / x_ac
+        if not (0.99 < abs(turn) < 1.01 and abs(turn.imag) > 0.999 * abs(turn)):
+            raise MeasureError(f"the turned tail bias is {abs(turn):.4f} times X at "
+                               f"{math.degrees(cmath.phase(turn)):.2f} degrees, not 1 at 90")
         if abs(ac_vb1[2]) == 0 or abs(ac_vb2[3]) == 0:
             raise MeasureError("a tap injection did not move its tap")
         k1, k2, push = slopes.k1, slopes.k2, slopes.push
         self.gamma_dc = (g1_ac / x_ac, g2_ac / x_ac)
         self.gamma_run = (g1_ac / cm_ac * slopes.cm_per_tail, g2_ac / cm_ac * slopes.cm_per_tail)
-        self.tail_slope = push + k1 * self.gamma_run[0] + k2 * self.gamma_run[1]
+        weighted_dc = k1 * self.gamma_dc[0] + k2 * self.gamma_dc[1]
+        weighted_run = k1 * self.gamma_run[0] + k2 * self.gamma_run[1]
+        self.tail_slope = push + weighted_run
+        tail_term = push + weighted_run - weighted_dc
         # Weighted gate per volt of each tap
         per_vb1 = abs((k1 * ac_vb1[0] + k2 * ac_vb1[1]) / ac_vb1[2]) ** 2
         per_vb2 = abs((k1 * ac_vb2[0] + k2 * ac_vb2[1]) / ac_vb2[3]) ** 2
@@ -296,54 +304,57 @@ class Noise:
         self.density = {key: [total(key, 0), total(key, 1)] for key in NOISE_RUNS}
         self.tail = self.density["tail"]
 
-        gd1, gd2 = self.gamma_dc
-        # Cross terms come from differences of printed sums, and a few small sources reach X other
-        # than through the tail gates, so a source may fall short of zero by this much
+        # Cross terms come from differences of printed sums, good to a few digits, so a source
+        # may fall short of zero by this much
         floor = 1e-3 * (k1 ** 2 * self.density["g1"][0] + k2 ** 2 * self.density["g2"][0])
+        rounding = 1e-9 * (self.density["g1"][0] + self.density["g2"][0] + self.tail[0])
         self.psd = [0.0, 0.0]
         self.network = [0.0, 0.0]
         self.psd_dc = [0.0, 0.0]
         groups = {"tail": 0.0, "tap": 0.0, "gates": 0.0}
         push_psd = 0.0
-        cross_weighted = 0.0
+        tail_cross = 0.0
         for name in names:
-            g1, g2, x, s12, s1x, s2x, b1, b2 = (runs[key].get(name, 0.0) for key in NOISE_RUNS)
-            c12, c1x, c2x = 0.5 * (s12 - g1 - g2), 0.5 * (s1x - g1 - x), 0.5 * (s2x - g2 - x)
-            own1 = g1 - abs(gd1) ** 2 * x
-            own2 = g2 - abs(gd2) ** 2 * x
-            for own, g in ((own1, g1), (own2, g2)):
-                if own < -0.01 * g - 1e-4 * (self.density["g1"][0] + self.density["g2"][0]):
-                    raise MeasureError(f"{name}: the tail lines explain more of its gate noise than there is")
-            own12 = c12 - (gd1 * gd2.conjugate()).real * x
-            gate = k1 ** 2 * own1 + k2 ** 2 * own2 + 2 * k1 * k2 * own12
-            scale = k1 ** 2 * g1 + k2 ** 2 * g2
-            if gate < -0.01 * scale - floor:
-                raise MeasureError(f"{name}: its weighted gate noise is negative ({gate:.3e} Hz^2/Hz)")
-            gate = max(gate, 0.0)
-            psd = gate + abs(self.tail_slope) ** 2 * x
+            g1, g2, x, s12, s1x, s2x, s1q, s2q, b1, b2 = (runs[key].get(name, 0.0) for key in NOISE_RUNS)
+            c12 = 0.5 * (s12 - g1 - g2)
+            crosses = []
+            for g, s_x, s_q in ((g1, s1x, s1q), (g2, s2x, s2q)):
+                real = 0.5 * (s_x - g - x)
+                turned = 0.5 * (s_q - g - abs(turn) ** 2 * x)
+                cross = complex(real, (turned - real * turn.real) / turn.imag)
+                if abs(cross) ** 2 > 1.02 * g * x + (1e-5 * (g + x) + rounding) ** 2:
+                    raise MeasureError(f"{name}: its gate and tail cross-spectrum exceeds their powers")
+                crosses.append(cross)
+            gate_tail = k1 * crosses[0] + k2 * crosses[1]
+            gate = k1 ** 2 * g1 + k2 ** 2 * g2 + 2 * k1 * k2 * c12
+            network = gate + abs(weighted_dc) ** 2 * x - 2 * (weighted_dc.conjugate() * gate_tail).real
+            psd = gate + abs(tail_term) ** 2 * x + 2 * (tail_term.conjugate() * gate_tail).real
+            for label, number in (("weighted gate", gate), ("gate network", network), ("FM", psd)):
+                if number < -0.01 * (k1 ** 2 * g1 + k2 ** 2 * g2) - floor:
+                    raise MeasureError(f"{name}: its {label} noise is negative ({number:.3e} Hz^2/Hz)")
+            network, psd = max(network, 0.0), max(psd, 0.0)
 
             side = 0 if name in self.inside else 1
             self.psd[side] += psd
-            self.network[side] += gate
-            self.psd_dc[side] += (k1 ** 2 * g1 + k2 ** 2 * g2 + push ** 2 * x + 2 * k1 * k2 * c12
-                                  + 2 * k1 * push * c1x + 2 * k2 * push * c2x)
+            self.network[side] += network
+            self.psd_dc[side] += gate + push ** 2 * x + 2 * push * gate_tail.real
             if side:
                 continue
             push_psd += push ** 2 * x
-            cross_weighted += k1 * c1x + k2 * c2x
+            tail_cross += (weighted_dc.conjugate() * gate_tail).real
             from_taps = per_vb1 * b1 + per_vb2 * b2
             if x > 1e-6 * self.tail[0]:
                 groups["tail"] += psd
-            elif gate > 0 and abs(gate - from_taps) <= 0.05 * gate:
+            elif network > 0 and abs(network - from_taps) <= 0.05 * network:
                 groups["tap"] += psd
             else:
                 groups["gates"] += psd
         self.groups = groups
         self.psd_push = push_psd
 
-        # Gate noise coherent with X, against what the operating point's tail path explains
-        expected = (k1 * gd1 + k2 * gd2).real * self.tail[0]
-        self.coherence = cross_weighted / expected if expected else math.inf
+        # Share of the gates' correlation with X that the tail-gate path explains
+        expected = abs(weighted_dc) ** 2 * self.tail[0]
+        self.coherence = tail_cross / expected if expected else math.inf
 
 
 def noise_figures(folder, start, top="xdut"):
@@ -351,14 +362,11 @@ def noise_figures(folder, start, top="xdut"):
     weights = read_weights(folder)
     slopes = Slopes(*runs, weights)
 
-    ac_tail = read_ac(folder, "fm_ac_tail.txt", ("fm_g1", "fm_g2", "fm_cm", "fm_tail"))
+    ac_tail = read_ac(folder, "fm_ac_tail.txt", ("fm_g1", "fm_g2", "fm_cm", "fm_tail", "fm_quad"))
     ac_vb1 = read_ac(folder, "fm_ac_vb1.txt", ("fm_g1", "fm_g2", "fm_vb1", "fm_vb2"))
     ac_vb2 = read_ac(folder, "fm_ac_vb2.txt", ("fm_g1", "fm_g2", "fm_vb1", "fm_vb2"))
     noise_runs = {key: read_sources(os.path.join(folder, f"fm_noise_{key}.txt")) for key in NOISE_RUNS}
     noise = Noise(slopes, noise_runs, ac_tail, ac_vb1, ac_vb2, top)
-    if not COHERENCE[0] <= noise.coherence <= COHERENCE[1]:
-        raise MeasureError(f"the gate noise from the tail lines is {noise.coherence:.3f} times the "
-                           "part coherent with the tail bias; the tail lines reach the gates some other way")
     return slopes, noise, weights
 
 

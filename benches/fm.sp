@@ -93,7 +93,7 @@ echo "fs_dc = $&fs_dc" >> fm_weights.txt
 * Transfers at 1 MHz from the fixed tail line and from each tap
 alter ifix ac = 1
 ac lin 1 1meg 1meg
-print v(fm_g1) v(fm_g2) v(fm_cm) v(fm_tail) > fm_ac_tail.txt
+print v(fm_g1) v(fm_g2) v(fm_cm) v(fm_tail) v(fm_quad) > fm_ac_tail.txt
 alter ifix ac = 0
 alter ivb1 ac = 1
 ac lin 1 1meg 1meg
@@ -104,8 +104,8 @@ ac lin 1 1meg 1meg
 print v(fm_g1) v(fm_g2) v(fm_vb1) v(fm_vb2) > fm_ac_vb2.txt
 alter ivb2 ac = 0
 
-* Noise at 1 MHz, every source listed: each slice, the tail bias, their pairwise sums for the
-* cross-spectra, and the taps
+* Noise at 1 MHz, every source listed: each slice, the tail bias, their pairwise sums and the
+* sums with the turned tail bias for the cross-spectra, and the taps
 noise v(fm_g1) vnin lin 1 1meg 1meg 1
 print all > fm_noise_g1.txt
 noise v(fm_g2) vnin lin 1 1meg 1meg 1
@@ -118,6 +118,10 @@ noise v(fm_g1x) vnin lin 1 1meg 1meg 1
 print all > fm_noise_g1x.txt
 noise v(fm_g2x) vnin lin 1 1meg 1meg 1
 print all > fm_noise_g2x.txt
+noise v(fm_g1q) vnin lin 1 1meg 1meg 1
+print all > fm_noise_g1q.txt
+noise v(fm_g2q) vnin lin 1 1meg 1meg 1
+print all > fm_noise_g2q.txt
 noise v(fm_vb1) vnin lin 1 1meg 1meg 1
 print all > fm_noise_vb1.txt
 noise v(fm_vb2) vnin lin 1 1meg 1meg 1

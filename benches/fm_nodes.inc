@@ -23,10 +23,18 @@ Vwfix  fm_wfix  0  dc 0
 Vwfb   fm_wfb   0  dc 0
 Btail  fm_tail  0  V = v(fm_wfix) * v(xdut.xcore.pbcf) + v(fm_wfb) * v(xdut.xcore.pgf)
 
-* Pairwise sums, whose noise gives the cross-spectra
+* Pairwise sums, whose noise gives the cross-spectra. The bias lines reach the gates through
+* the reference tap as well as through the tails, so each slice's cross-spectrum with the tail
+* bias is needed whole: the sums with fm_quad, the tail bias turned 90 degrees at 1 MHz by an
+* inductor, give its imaginary part.
+.param quad_gm=1m quad_l={1 / (2 * 3.14159265358979 * 1meg * quad_gm)}
+Gquad  0        fm_quad  fm_tail 0  {quad_gm}
+Lquad  fm_quad  0        {quad_l}
 Bg12   fm_g12   0  V = v(fm_g1) + v(fm_g2)
 Bg1x   fm_g1x   0  V = v(fm_g1) + v(fm_tail)
 Bg2x   fm_g2x   0  V = v(fm_g2) + v(fm_tail)
+Bg1q   fm_g1q   0  V = v(fm_g1) + v(fm_quad)
+Bg2q   fm_g2q   0  V = v(fm_g2) + v(fm_quad)
 
 * =========================== injection points ==============================================
 * Ivb2 also carries the DC current of the bench's small-slice step.

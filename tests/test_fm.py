@@ -79,6 +79,7 @@ VB2_GAIN  = (0.002, complex(0.2, -0.1))
 CM_AC     = 25.0
 X_AC      = 100.0
 TAIL_X    = 1e-7
+OTHER_ROUTE = 0.5e-9 * complex(math.cos(0.7), math.sin(0.7))
 
 # Amplitude of each source at slice 1, slice 2, the tail bias and the two taps, V/rtHz
 SOURCES = {
@@ -89,16 +90,19 @@ SOURCES = {
     "onoise.m.xdut.xbias.xmpm.msky130_fd_pr__nfet_01v8":
         (GAMMA_DC[0] * TAIL_X, GAMMA_DC[1] * TAIL_X, TAIL_X, 0, 0),
     "onoise_rlf1": (0.5e-9, 0.8e-9, 0, 1e-8, 2e-8),
+    # A bias line that reaches slice 1 through its tap as well as through the tails
+    "onoise_r.xdut.xbias.xrnf.rbody": (GAMMA_DC[0] * 1e-8 + OTHER_ROUTE, GAMMA_DC[1] * 1e-8, 1e-8, 0, 0),
 }
 # Each noise run as a combination of slice 1, slice 2, tail, VB1 and VB2
 COMBINATIONS = {
     "g1": (1, 0, 0, 0, 0), "g2": (0, 1, 0, 0, 0), "tail": (0, 0, 1, 0, 0),
     "g12": (1, 1, 0, 0, 0), "g1x": (1, 0, 1, 0, 0), "g2x": (0, 1, 1, 0, 0),
+    "g1q": (1, 0, 1j, 0, 0), "g2q": (0, 1, 1j, 0, 0),
     "vb1": (0, 0, 0, 1, 0), "vb2": (0, 0, 0, 0, 1),
 }
 AC = {
     "fm_ac_tail.txt": {"v(fm_g1)": GAMMA_DC[0] * X_AC, "v(fm_g2)": GAMMA_DC[1] * X_AC,
-                       "v(fm_cm)": CM_AC, "v(fm_tail)": X_AC},
+                       "v(fm_cm)": CM_AC, "v(fm_tail)": X_AC, "v(fm_quad)": 1j * X_AC},
     "fm_ac_vb1.txt": {"v(fm_g1)": VB1_GAIN[0] * 50, "v(fm_g2)": VB1_GAIN[1] * 50,
                       "v(fm_vb1)": 50, "v(fm_vb2)": 0.01},
     "fm_ac_vb2.txt": {"v(fm_g1)": VB2_GAIN[0] * 50, "v(fm_g2)": VB2_GAIN[1] * 50,
@@ -140,12 +144,13 @@ def expected_psd(k1, k2, push, cm_per_tail):
     """Groups and total of the inside sources, worked by hand from SOURCES"""
     running = [gamma * X_AC / CM_AC * cm_per_tail for gamma in GAMMA_DC]
     tail_slope = push + k1 * running[0] + k2 * running[1]
+    at_dc = push + k1 * GAMMA_DC[0] + k2 * GAMMA_DC[1]
     gates = (k1 * 2e-9) ** 2 + (k2 * 5e-9) ** 2 + ((k1 + k2) * 1e-9) ** 2
     taps = abs(k1 * VB1_GAIN[0] + k2 * VB1_GAIN[1]) ** 2 * 9e-18
-    tail = abs(tail_slope) ** 2 * TAIL_X ** 2
+    tail = abs(tail_slope) ** 2 * TAIL_X ** 2 + abs(tail_slope * 1e-8 + k1 * OTHER_ROUTE) ** 2
+    dc_tail = abs(at_dc) ** 2 * TAIL_X ** 2 + abs(at_dc * 1e-8 + k1 * OTHER_ROUTE) ** 2
     return {"gates": gates, "tap": taps, "tail": tail, "total": gates + taps + tail,
-            "outside": (k1 * 0.5e-9 + k2 * 0.8e-9) ** 2,
-            "dc_op": gates + taps + abs(k1 * GAMMA_DC[0] + k2 * GAMMA_DC[1] + push) ** 2 * TAIL_X ** 2}
+            "outside": (k1 * 0.5e-9 + k2 * 0.8e-9) ** 2, "dc_op": gates + taps + dc_tail}
 
 
 def run_noise(capsys, folder):
@@ -243,7 +248,7 @@ def test_source_totals_and_sides(tmp_path):
     sources = fm.read_sources(path)
     assert set(sources) == set(SOURCES)
     assert sources["onoise_rlf1"] == pytest.approx(1e-16, rel=1e-8)
-    assert [fm.inside(name) for name in sorted(sources)] == [True] * 5 + [False]
+    assert [fm.inside(name) for name in sorted(sources)] == [True] * 6 + [False]
 
 
 class FakeSlopes:
@@ -270,8 +275,7 @@ def test_noise_known(cm_per_tail, k1, k2):
     assert noise.psd[0] == pytest.approx(expected["total"], rel=1e-8)
     assert noise.psd[1] == pytest.approx(expected["outside"], rel=1e-8)
     assert noise.psd_dc[0] == pytest.approx(expected["dc_op"], rel=1e-8)
-    assert noise.psd_push == pytest.approx(PUSH ** 2 * TAIL_X ** 2, rel=1e-8)
-    assert noise.coherence == pytest.approx(1.0, rel=1e-8)
+    assert noise.psd_push == pytest.approx(PUSH ** 2 * (TAIL_X ** 2 + 1e-16), rel=1e-8)
 
 
 def test_noise_keeps_slice_correlation():
@@ -279,6 +283,31 @@ def test_noise_keeps_slice_correlation():
     noise = noise_of(FakeSlopes(K1, K2, PUSH, -0.2))
     uncorrelated = (K1 * 2e-9) ** 2 + (K2 * 5e-9) ** 2 + (K1 ** 2 + K2 ** 2) * 1e-18
     assert noise.groups["gates"] != pytest.approx(uncorrelated, rel=1e-3)
+
+
+def test_noise_needs_the_turned_sums():
+    # Without the imaginary part of the cross-spectrum the bias line through the tap reads wrong
+    runs = {key: run_densities(key) for key in COMBINATIONS}
+    runs["g1q"] = {name: g + x for name, g, x in zip(runs["g1"], runs["g1"].values(),
+                                                          runs["tail"].values())}
+    ac = [tuple(complex(v) for v in AC[name].values())
+          for name in ("fm_ac_tail.txt", "fm_ac_vb1.txt", "fm_ac_vb2.txt")]
+    slopes = FakeSlopes(K1, K2, PUSH, -0.2)
+    try:
+        noise = fm.Noise(slopes, runs, *ac)
+    except MeasureError:
+        return
+    assert noise.groups["tail"] != pytest.approx(expected_psd(K1, K2, PUSH, -0.2)["tail"], rel=1e-3)
+
+
+@pytest.mark.parametrize("quad", [1.0 * X_AC, 2j * X_AC])
+def test_bad_turn_fails(quad):
+    runs = {key: run_densities(key) for key in COMBINATIONS}
+    ac = [tuple(complex(v) for v in AC[name].values())
+          for name in ("fm_ac_tail.txt", "fm_ac_vb1.txt", "fm_ac_vb2.txt")]
+    ac[0] = ac[0][:4] + (complex(quad),)
+    with pytest.raises(MeasureError, match="turned tail bias"):
+        fm.Noise(FakeSlopes(K1, K2, PUSH, -0.2), runs, *ac)
 
 
 def test_bench_end_to_end(tmp_path, capsys):
