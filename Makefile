@@ -39,7 +39,7 @@ TUNING_ARGS    = quad --samples 0 --corner $(CORNERS) --at vc=$(VC_STEPS)
 SEED_ARGS      = startup --corner tt --at seed=75u,37.5u
 IREF_ARGS      = osc --corner tt --at iref_dc=50u,55u
 WRONGSEQ_ARGS  = wrongseq --corner $(CORNERS)
-FM_TONE_ARGS   = fm_tone --corner tt,ss_cold --at vc=1.0,1.2 -j 4
+FM_TONE_ARGS   = fm_tone --corner tt,ss_cold --at vc=1.0,1.2 -j 2
 
 characterise: all
 	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone

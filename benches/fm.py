@@ -24,7 +24,7 @@ VC_STEP_V     = 0.1       # Vc + 50 mV less Vc - 50 mV
 NOISE_MATCH   = 1e-5      # sum of the listed sources against ngspice's total, relative
 GROWTH_LIMIT  = 1.02      # envelope at the end of the window over its start
 FS_LOW_V      = 0.1       # tail-gate bypass open below this
-START_NS      = 52.0      # frequency window from here to the end of the run
+START_NS      = 58.0      # frequency window from here to the end of the run
 SLICE_ALONE   = 0.2       # the VB2 step moves slice 1 by at most this share of slice 2
 
 TANK_I   = ("xdut.tip", "xdut.tin")

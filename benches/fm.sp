@@ -24,20 +24,20 @@ set vdd_row = "$&row"
 * bias), so the three steps give all three slopes. The printed kg is K1 + K2, the slope per
 * volt of all eight gates moving together, as from VDD or the tank common mode.
 * The gates settle in microseconds, so every change is made in the operating point ahead of
-* the run. The frequency is taken from 52 to 60 ns, because the tail-gate bypass opens 40 ns
-* after the enable edge at tt but 48 ns after it at ss_cold. A 5 ps step reads the slopes
+* the run. The frequency is taken from 58 to 65 ns, because the tail-gate bypass opens 40 ns
+* after the enable edge at tt but 54 ns after it at ff_hot. A 5 ps step reads the slopes
 * within 1 % and the figure within 0.05 dB of a 2 ps step, in half the time.
 let value = $vc_row - 0.05
 alter vtune dc = value
 op
 let row = v(xdut.xcore.vb2)
 set vb2_low = "$&row"
-tran 5p 60n 51n
+tran 5p 65n 57n
 wrdata fm_lo.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 let value = $vc_row + 0.05
 alter vtune dc = value
-tran 5p 60n 51n
+tran 5p 65n 57n
 wrdata fm_hi.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 * The tap's resistance from a trial current, so that the step takes VB2 back by its Vc step
@@ -50,13 +50,13 @@ let row = (v(xdut.xcore.vb2) - $vb2_high) / -100n
 set vb2_ohm = "$&row"
 let value = ($vb2_low - $vb2_high) / $vb2_ohm
 alter ivb2 dc = value
-tran 5p 60n 51n
+tran 5p 65n 57n
 wrdata fm_vb2.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter ivb2 dc = 0
 
 let value = 1.01 * $iref_row
 alter iref0 dc = value
-tran 5p 60n 51n
+tran 5p 65n 57n
 wrdata fm_step.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 * =========================== small signal at the enabled operating point ==================

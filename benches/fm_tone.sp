@@ -30,12 +30,12 @@ alter vtune dc = value
 op
 let row = v(xdut.xcore.vb2)
 set vb2_low = "$&row"
-tran 5p 60n 51n
+tran 5p 65n 57n
 wrdata fm_lo.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 let value = $vc_row + 0.05
 alter vtune dc = value
-tran 5p 60n 51n
+tran 5p 65n 57n
 wrdata fm_hi.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 * The tap's resistance from a trial current, so that the step takes VB2 back by its Vc step
@@ -48,17 +48,17 @@ let row = (v(xdut.xcore.vb2) - $vb2_high) / -100n
 set vb2_ohm = "$&row"
 let value = ($vb2_low - $vb2_high) / $vb2_ohm
 alter ivb2 dc = value
-tran 5p 60n 51n
+tran 5p 65n 57n
 wrdata fm_vb2.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter ivb2 dc = 0
 
 let value = 1.01 * $iref_row
 alter iref0 dc = value
-tran 5p 60n 51n
+tran 5p 65n 57n
 wrdata fm_step.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 * =========================== tones at Vc ==================================================
-* Every fit window opens at 52 ns, after the tail-gate bypass, and holds two tone periods. The
+* Every fit window opens at 58 ns, after the tail-gate bypass, and holds two tone periods. The
 * tail tone is slower, because the running common mode lags the tail current by tens of
 * degrees at tens of MHz. The tap tone must be large, since the gates' own capacitance filters
 * it 30 times at 20 MHz.
@@ -84,22 +84,22 @@ echo "tail_tone_a = $tail_amp"   >> fm_tones.txt
 echo "tail_tone_hz = $tail_hz"   >> fm_tones.txt
 
 alter itoneg1 sin = [ 0 $gate1_amp $gate1_hz ]
-tran 5p 156n 51n
+tran 5p 162n 57n
 wrdata fm_tone_gate1.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter itoneg1 sin = [ 0 0 $gate1_hz ]
 
 alter itoneg2 sin = [ 0 $gate2_amp $gate2_hz ]
-tran 5p 156n 51n
+tran 5p 162n 57n
 wrdata fm_tone_gate2.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter itoneg2 sin = [ 0 0 $gate2_hz ]
 
 alter itonea sin = [ 0 $tap_amp $tap_hz ]
-tran 5p 156n 51n
+tran 5p 162n 57n
 wrdata fm_tone_tap.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter itonea sin = [ 0 0 $tap_hz ]
 
 alter itonet sin = [ 0 $tail_amp $tail_hz ]
-tran 5p 456n 51n
+tran 5p 462n 57n
 wrdata fm_tone_tail.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter itonet sin = [ 0 0 $tail_hz ]
 
