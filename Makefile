@@ -67,6 +67,9 @@ wrong-sequence: all
 # Tones into a varactor gate and the fixed tail line, against the fm bench's slopes
 fm-tone: all
 	$(call record,$(FM_TONE_ARGS))
+	for log in build/signoff/cadiq.sim.fm_tone/spec/fm_tone/*/post.log; do \
+	  echo "$$(basename $$(dirname $$log)): $$(grep agreement_db $$log | tr '\n' ' ')"; \
+	done >> $(RESULTS)/$@.txt
 
 # Quadrature Monte Carlo at the drawn k and at k = 0.25, the latter on a patched copy
 quad-k: all
