@@ -15,14 +15,26 @@ XM3  TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=16   l=0.5  nf=4 ad=2.32  
 * PMOS diodes and 1:1 mirrors
 * The input common mode sits near VDD, so the diodes are wide lvt devices that
 * hold DA and DB above the tail node at ss and -40 C.
-XM4  DA   DA   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74
-XM5  DB   DB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74
-XM6  X    DA   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74
-XM7  DN   DB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74
+XM4  DA   DA   SP   VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74
+XM5  DB   DB   SP   VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74
+XM6  X    DA   SP   VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74
+XM7  DN   DB   SP   VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74
 
 * NMOS mirror to the pull-down, 4 um: sinks 0.2 mA from a small DN node
 XM8  DN   DN   VSS  VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XM9  X    DN   VSS  VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* Supply switch
+* A disabled diode has no current and so no V_SG, and the two lvt mirror outputs
+* then leak several uA at ff and 85 C. The four PMOS therefore take their
+* sources from SP, which a standard-vt switch cuts from VDD while NB is low.
+XM15 SP   OFF  VDD  VDD sky130_fd_pr__pfet_01v8     w=40   l=0.15 nf=8 ad=5.8    as=7.25   pd=42.32 ps=52.9
+
+* Enable sense
+* NB is the only enable the block receives. A one-unit device on it pulls OFF
+* low against a weak PMOS, which draws current only while NB is high.
+XM16 OFF  NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XM17 OFF  VSS  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * Keeper
 * A weak pull-down (12 to 16 uA) holds X low while NB is at VSS, so OUT rests at
