@@ -15,8 +15,8 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save vdd xdut.tip xdut.tin xdut.tqp xdut.tqn loip loin loqp loqn xdut.nbb
-+ xdut.xbufi.gp xdut.xbufi.gn xdut.xbufi.gate xdut.xbufi.tail
-+ xdut.xbufq.gp xdut.xbufq.gn xdut.xbufq.gate xdut.xbufq.tail
++ xdut.xbufi.gp xdut.xbufi.gn xdut.xbufi.gate xdut.xbufi.tail xdut.xbufi.top xdut.xbufi.off
++ xdut.xbufq.gp xdut.xbufq.gn xdut.xbufq.gate xdut.xbufq.tail xdut.xbufq.top xdut.xbufq.off
 tran 2p 45n
 
 let tip = v(xdut.tip)
@@ -24,7 +24,7 @@ let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)
 let tqn = v(xdut.tqn)
 wrdata osc.dat vdd tip tin tqp tqn xdut.tip xdut.tin xdut.tqp xdut.tqn loip loin loqp loqn xdut.nbb
-+ xdut.xbufi.gp xdut.xbufi.gn xdut.xbufi.gate xdut.xbufi.tail
-+ xdut.xbufq.gp xdut.xbufq.gn xdut.xbufq.gate xdut.xbufq.tail
++ xdut.xbufi.gp xdut.xbufi.gn xdut.xbufi.gate xdut.xbufi.tail xdut.xbufi.top xdut.xbufi.off
++ xdut.xbufq.gp xdut.xbufq.gn xdut.xbufq.gate xdut.xbufq.tail xdut.xbufq.top xdut.xbufq.off
 .endc
 .end

@@ -16,10 +16,30 @@ XRGP GP   GATE VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRGN GN   GATE VSS sky130_fd_pr__res_high_po w=0.35 l=28
 
 * Gate bias
-* One unit through 8.9 kOhm sets GATE. With NB at VSS the leg is off and GATE
-* rests at VDD, so the disabled buffer draws no current.
-XRB  VDD  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=8
+* One unit through XRB and the feed switch, 8.9 kOhm together, sets GATE.
+XRB  TOP  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=7.8
 XMB  GATE NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* Bias feed
+* A gate resting at VDD is kicked above it at the enable edge, by the tank's
+* common-mode step through XCP and by the tail turning on, and a gate resting at
+* VSS swings below it while the tank grows. XMTP therefore opens while NB is low,
+* and a weak leg holds TOP near its running level instead: an lvt diode from VDD
+* into a long PMOS whose gate is NB. Both are PMOS, so the rest level tracks the
+* running one within 0.15 V at every corner, for at most 1.2 uA.
+XMTP TOP  OFF  VDD  VDD sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+XMRD TOP  TOP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS VSS  NB   TOP  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Enable sense
+* NB is the only enable the block receives. An lvt unit on it pulls OFF low
+* against a weak PMOS, which draws current only while NB is high. Its low
+* threshold closes XMTP before XMB draws current, so TOP does not sag.
+XMS  OFF  NB   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMK  OFF  VSS  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NB rises through the overlap of XMS before it conducts. 50 fF to VDD holds
+* that kick on OFF near 10 mV.
+XCO  OFF  VDD  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Input pair
 * lvt, 16 um: fully switched by 0.27 V peak at the gate, tail kept above 0.3 V
