@@ -84,8 +84,8 @@ echo "delay_fall_ps = $&delay_fall_ps"
 echo "idd_ma = $&idd_ma"
 
 * Disabled
-* Idle current is taken from a transient, after the operating point, so that a
-* failed operating point cannot pass as a settled one.
+* Idle current comes from a transient, because a failed operating point turns
+* silently into one.
 alterparam en = 0
 reset
 tran 10p 20n
