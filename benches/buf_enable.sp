@@ -1,7 +1,7 @@
-* Cadiq buf_enable: LO buffer device stress over the enable transient
+* Cadiq buf_enable: LO buffer device stress over enable, disable and re-enable
 *------------------------------------------------------------------------------
 * buf_enable.sp
-* Buffer stress from the enable edge, whole macro
+* Buffer stress from the enable edges, whole macro
 *------------------------------------------------------------------------------
 .param vcx={vc} ten=1n test=0
 .include fixture.inc
@@ -10,6 +10,12 @@
 * 1 mV charge step across the I tank at the enable edge
 Iseed  xdut.tip xdut.tin pulse(0 {seed} {ten} 5p 5p 15p)
 
+* Disable and quick re-enable
+* The fixture's enable rises once. VDD / 200 Ohm into its 200 Ohm source pulls EN
+* to VSS from 30 to 50 ns, so the second enable edge finds the buffer only 20 ns
+* after its disable edge.
+Idis   en 0 pulse(0 {vdd / 200} 30n 200p 200p 20n 1)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -17,7 +23,7 @@ option method=gear
 save vdd xdut.tip xdut.tin xdut.tqp xdut.tqn loip loin loqp loqn xdut.nbb
 + xdut.xbufi.gp xdut.xbufi.gn xdut.xbufi.gate xdut.xbufi.tail xdut.xbufi.top xdut.xbufi.off
 + xdut.xbufq.gp xdut.xbufq.gn xdut.xbufq.gate xdut.xbufq.tail xdut.xbufq.top xdut.xbufq.off
-tran 2p 45n
+tran 2p 95n
 
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)

@@ -32,14 +32,12 @@ XMRD TOP  TOP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1  ad=0.1218
 XMRS VSS  NB   TOP  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Enable sense
-* NB is the only enable the block receives. An lvt unit on it pulls OFF low
-* against a weak PMOS, which draws current only while NB is high. Its low
-* threshold closes XMTP before XMB draws current, so TOP does not sag.
-XMS  OFF  NB   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMK  OFF  VSS  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NB rises through the overlap of XMS before it conducts. 50 fF to VDD holds
-* that kick on OFF near 10 mV.
-XCO  OFF  VDD  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* NB is the only enable the block receives. A half-unit device on it pulls OFF
+* low against a PMOS whose gate is NB too, so the pull-up is strong only while
+* NB is low. OFF then rises within a few ns of the disable edge, before the
+* gates have moved far toward VDD, and a quick re-enable finds them at rest.
+XMS  OFF  NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMK  OFF  NB   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1   nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Input pair
 * lvt, 16 um: fully switched by 0.27 V peak at the gate, tail kept above 0.3 V
