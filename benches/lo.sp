@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save loip loin loqp loqn
-tran 2p 45n 33n
+tran 2p 68n 60n
 wrdata lo.dat loip loin loqp loqn
 .endc
 .end

@@ -22,7 +22,7 @@ foreach gate $gates
 end
 
 save all
-tran 2p 55n 47n
+tran 2p 68n 60n
 
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)

@@ -20,7 +20,7 @@ LO_Q    = ("loqp", "loqn")
 BITS    = 20
 
 # Decimal places by unit, so that no figure is printed in exponent form
-PLACES  = {"ghz": 6, "vpp": 4, "v": 4, "deg": 3, "ns": 3, "counts": 4}
+PLACES  = {"ghz": 6, "mhz": 3, "vpp": 4, "v": 4, "deg": 3, "ns": 3, "counts": 4}
 
 
 class Figures:
@@ -50,6 +50,17 @@ def frequency_ghz(record, pair):
     return 1e-9 * waveform.frequency(time, differential(record, pair), start, name=" - ".join(pair))
 
 
+def drift_mhz(record, pair):
+    """Frequency over the second half of the record less that over the first half"""
+    time = record.time
+    middle = waveform.fraction_time(time, 0.5)
+    signal = differential(record, pair)
+    name = " - ".join(pair)
+    first = waveform.frequency(time, signal, time[0], middle, name=name)
+    second = waveform.frequency(time, signal, middle, name=name)
+    return 1e-6 * (second - first)
+
+
 def swing_vpp(record, pair):
     time = record.time
     start = waveform.fraction_time(time, 0.5)
@@ -58,7 +69,7 @@ def swing_vpp(record, pair):
 
 def error_deg(record, i_pair, q_pair):
     time = record.time
-    start = waveform.fraction_time(time, 0.75)
+    start = waveform.fraction_time(time, 0.5)
     error = waveform.quadrature_error(time, differential(record, i_pair), differential(record, q_pair),
                                   start, names=(" - ".join(i_pair), " - ".join(q_pair)))
 
@@ -95,6 +106,7 @@ def osc(folder, options, figures):
                  f"{stress.pair[0]}-{stress.pair[1]} at {stress.time * 1e9:.3f} ns, "
                  f"{len(devices)} devices checked")
     figures.add("f_ghz", frequency)
+    figures.add("drift_mhz", drift_mhz(record, TANK_I))
 
 
 def quad(folder, options, figures):

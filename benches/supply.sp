@@ -11,7 +11,7 @@ Iseed  xdut.tip xdut.tin pulse(0 {seed} {ten} 5p 5p 15p)
 .control
 option method=gear
 save vsup#branch
-tran 2p 40n 25n
+tran 2p 68n 60n
 meas tran isup avg vsup#branch from=25n to=40n
 let idd_ma = -isup * 1000
 echo "idd_ma = $&idd_ma"

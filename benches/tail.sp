@@ -17,7 +17,7 @@ save xdut.tip xdut.tin
 + @m.xdut.xcore.xmtf_q.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmtb_q.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xmkp_i.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmnp_i.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xcore.xmpp_i.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 2p 55n 47n
+tran 2p 68n 60n
 
 * Tail headroom over the cycle: V_SD - V_dsat, smallest of the four tail devices
 let mfi = abs(@m.xdut.xcore.xmtf_i.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmtf_i.msky130_fd_pr__pfet_01v8[vdsat])

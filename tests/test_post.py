@@ -106,6 +106,23 @@ def test_osc_swing_both_orders_and_stress(stress_case, capsys, i_amplitude, q_am
     assert "# stress_v set by xdut.xhalf.xm2 (sky130_fd_pr__nfet_01v8_lvt) d-b" in text
 
 
+def test_osc_drift_sees_a_frequency_step(stress_case, capsys):
+    time = sampled(10e-9)
+    nets = {name: value for name, value in stress_nets(time).items() if "(TI" not in name}
+    middle = 5e-9
+    phase = 2 * np.pi * (F0 * time + np.where(time > middle, 2e6 * (time - middle), 0.0))
+    signal = 0.5 * np.sin(phase)
+    write_wrdata(stress_case / "osc.dat", time, {**tanks(time, signal, -np.cos(phase) * 0.5), **nets})
+    values, _ = measured(capsys, stress_case, "osc")
+    assert values["drift_mhz"] == pytest.approx(2.0, abs=0.2)
+
+
+def test_osc_steady_tone_has_no_drift(stress_case, capsys):
+    osc_record(stress_case, 0.5, 0.5)
+    values, _ = measured(capsys, stress_case, "osc")
+    assert abs(values["drift_mhz"]) < 0.05
+
+
 def test_osc_unsaved_net_fails(stress_case, capsys):
     osc_record(stress_case, 0.5, 0.5, drop="xdut.xhalf.tail")
     refused(capsys, stress_case, "osc", message="net xdut.xhalf.tail (terminal s of xdut.xhalf.xm2)")
