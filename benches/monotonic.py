@@ -6,6 +6,9 @@
 import re
 import sys
 
+# Largest slope over any 0.1 V step, so that FM from the gate network stays bounded
+SLOPE_LIMIT_GHZ_V = 0.6
+
 LINE = re.compile(r"^quad (\S+) vc=([0-9.]+): .*\bf_ghz=([0-9.eE+-]+)")
 
 
@@ -34,11 +37,16 @@ def report(found):
         worst = min(steps(curve), key=lambda step: step[2], default=None)
         if worst is None:
             raise ValueError(f"{corner}: one point is no curve")
+        steep = max(steps(curve), key=lambda step: step[2] / (step[1] - step[0]))
+        slope = steep[2] / (steep[1] - steep[0])
         rising = worst[2] > 0
-        monotonic &= rising
+        flat = slope <= SLOPE_LIMIT_GHZ_V
+        monotonic &= rising and flat
         points = " ".join(f"{f_ghz:.4f}" for _, f_ghz in sorted(curve.items()))
         lines.append(f"{corner}: {'monotonic' if rising else 'NOT monotonic'}, smallest step "
-                     f"{1e3 * worst[2]:.1f} MHz from Vc = {worst[0]:g} to {worst[1]:g} V; GHz: {points}")
+                     f"{1e3 * worst[2]:.1f} MHz from Vc = {worst[0]:g} to {worst[1]:g} V, "
+                     f"steepest {slope:.3f} GHz/V from Vc = {steep[0]:g} to {steep[1]:g} V"
+                     f"{'' if flat else f' (OVER {SLOPE_LIMIT_GHZ_V} GHz/V)'}; GHz: {points}")
     return lines, monotonic
 
 

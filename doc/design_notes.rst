@@ -105,6 +105,28 @@ alone cannot put the top of the range at the minimum at both corners, so the div
 0.84, which meets every tuning edge, and the fold-back is listed as open. A bias that follows the
 supply and the PMOS threshold is the candidate fix.
 
+1.9 One divider could not fit every corner
+------------------------------------------
+
+With every varactor on one tap at 0.84 Vc, the steepest 0.1 V step of the tuning curve was 0.77
+to 1.07 GHz/V across the corners, so the gate network's noise gave too much FM, and ss_cold still
+folded back (note 1.8). Each tank node now carries two slices on two taps that I and Q share. The
+large slice's tap is 0.49 Vc + 0.51 VREF, where VREF is a PMOS diode below VDD that follows the
+varactor threshold and the supply over corners. The small slice's tap is 0.78 Vc + 0.22 VDD, so it
+takes over near the top. Both taps keep a positive floor at Vc = 0, which also mends the rail
+stress of R5. The gate resistors are 300 and 600 kohm, above the varactor's reactance at 1 MHz,
+and the taps are filtered by MIMs to VDD. The tuning curve after the change is given in the
+characterisation report, section 2.
+
+1.10 Band moved up by a smaller tank MIM
+----------------------------------------
+
+The fixed tank MIM was cut from 12.1 to 8.9 um to leave room for the drawn core's wiring, and the
+tuning curve was not run again. The clean-clone run of commit b68d016 then failed tune_bottom at
+ss_hot (2.397 GHz against 2.36). The MIM is back at 12.2 um, which gives 2.304 GHz at ss_hot and
+2.589 GHz at the top of ff_hot (``signoff sim signoff/cadiq.toml tune`` at each corner on commit
+1dece5d). The drawn core is centred on its own extraction.
+
 2 Bias
 ======
 
@@ -123,6 +145,42 @@ its tails in about 10 ns.
 The 0.5 um tail devices carry about 0.9 mA instead of 1.0 mA, since they run with 0.5 V across
 them while the PBC diode has 1.2 V. The swing and the stress rows are met with this current, so
 the ratio was left as drawn.
+
+2.3 Tail-current FM from the bias lines
+---------------------------------------
+
+The fm bench found that the first circuit's FM at 1 MHz was set by the bias lines, not by the
+gate network: -88.2 dBc/Hz at ss_cold, Vc = 1.0 V, with the gate network alone at -113 dBc/Hz or
+better. Noise on PBC and PG moves the tail currents, the tail currents move the tank common mode,
+and the common mode reaches the varactor gates through the coupling MIMs. NBF is now filtered at
+71 kHz, and each tail gate line sits behind 1 Mohm against its own gate capacitance and a MIM.
+The fm bench then gave -111.8 dBc/Hz at the worst of 40 points (ff_cold, Vc = 1.4 V; fm branch,
+commit d092710).
+
+2.4 Filtered tail gates kicked at the enable edge
+-------------------------------------------------
+
+Behind 1 Mohm, the tail gates took microseconds to recover from the charge that the tails pull
+through their gate capacitance as they leave triode at the enable edge, so start-up and every
+steady-state figure moved. A timer now closes transmission gates across the two filter resistors
+for about 40 ns after the edge (49 ns at ss_cold, 55 ns at ff_hot), and MIMs from EN return most
+of the charge at the edge itself. The first osc window (47 to 55 ns) still lay inside the bypass
+at ss_cold and ff_hot, where the fm run found the envelope still growing, so every steady-state
+bench now measures from 60 ns.
+
+2.5 Varactor gates off their bias after the enable edge
+-------------------------------------------------------
+
+The tank common mode while oscillating differs from the disabled hold by some tens of mV and
+depends on the swing, and the varactors' own large-signal capacitance shifts their mean gate
+voltage. The coupling MIMs pass both steps to the gates, which return to their tap only through
+300 and 600 kohm, in microseconds. The row gate_settled reads 31.6 mV at tt, Vc = 0.9 V, and up
+to 67.3 mV at ss_cold (clean-clone run of commit b68d016). Three changes were run: a resized hold
+replica (2.5 to 21.3 mV on the first circuit, against the tap), slices with larger gate
+resistors (24.5 mV at tt) and the tail filters with the timed bypass (31.6 mV). Lower gate
+resistors would settle faster but fail pn_fm. A timed fast-settle path needs a low-offset buffer
+on each tap over 0.3 to 1.7 V with its own stability check, and is not built, so the row is
+listed as open.
 
 3 Test path and counter
 =======================
@@ -163,3 +221,19 @@ Icarus 13 returned 1 from ``$isunknown`` on a clean concatenation after its firs
 reported unknown outputs that were not there. The bench tests ``(^{count, done, pass}) === 1'bx``
 instead. Icarus also aborts on a field read from an element of an array of packed structs, so the
 bench copies the element into a plain struct first.
+
+3.6 Converter leaked while disabled
+-----------------------------------
+
+A disabled diode carries no current and so sets no V_SG, and the converter's two lvt mirror
+outputs then leaked 6.9 uA at ff and 85 C. The four PMOS now take their sources from a node that
+a standard-vt switch cuts from VDD while NB is low, which leaves 0.22 uA
+(``doc/results/c2c-idle.txt``).
+
+3.7 Buffer gates kicked above VDD at enable
+-------------------------------------------
+
+While disabled, the LO buffer's input gates rested at VDD, and the tank's common-mode step and the
+tail turning on kicked them to 1.95 V at ff_cold, 30 mV under the stress limit. A weak PMOS leg
+now holds the bias node near its running level while NB is low, and the feed switch opens within
+a few ns of a disable. The worst gate then reaches 1.92 V (``doc/results/buffer-enable.txt``).

@@ -117,3 +117,54 @@ built circuit and is kept below.
      - blocks
      - done and pass are cleared asynchronously while the raw window pin is high.
      - The Icarus bench stops clk16 after a passing window and expects done and pass to stay low through the next window.
+
+3 Review of the first circuit (R4 to R10)
+=========================================
+
+The first circuit was reviewed as a netlist and as waveforms. Each case below was then run on the
+circuit as changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - The FM from the varactor gate resistors and the divider tap sets the phase noise at 1 MHz near the steepest Vc, and the Leeson estimate cannot see it.
+     - blocks
+     - Two varactor slices on two shared taps flatten the tuning curve, the gate resistors are 300 and 600 kohm, and the taps are filtered by MIMs.
+     - Bench fm and the project row pn_fm (at most -110 dBc/Hz) at every corner, Vc from 0.2 to 1.6 V in 0.2 V steps. ``make fm-tone`` checks the bench's sum against injected tones at tt and ss_cold.
+   * - R5
+     - With Vc at 0 V the divider puts the varactor gates at 0 V, and drain to gate reaches 2.06 V at ff_cold.
+     - blocks
+     - Both taps keep a positive floor at Vc = 0 (VREF and VDD terms).
+     - Project row stress_rails: the osc bench's stress at Vc = 0.0 and 1.7 V, every corner.
+   * - R6
+     - quad_error at tt, Vc = 0.2 V, uses 4.6 of its 5 degrees on the schematic.
+     - margin
+     - See the design notes, 1.11.
+     - Row quad_error at tt. ``make quad-corners`` records 30 samples at ss_cold and ff_hot, both Vc ends.
+   * - R7
+     - gate_settled compared a gate with its tap, which the gates' own charge also moves, and the time constant that 5 mV needs conflicts with pn_fm.
+     - blocks
+     - The row judges each gate against its own DC bias before the enable edge, and the osc bench prints the frequency drift across its window. The row is not met yet (design notes, 2.5).
+     - Row gate_settled and the osc figure drift_mhz, every corner.
+   * - R8
+     - Noise of the bias lines moves the tail currents, and with them the tank common mode and the varactor gates, in no bench.
+     - blocks
+     - NBF filtered at 71 kHz, tail gates behind 1 Mohm with a timed bypass after the enable edge (design notes, 2.3 and 2.4).
+     - The fm bench includes the tail terms, from .noise of the filtered tail gates times the pushing of a 1 % IREF step.
+   * - R9
+     - Flattening the curve moves slope to the Vc ends, where quad_error is judged, and per-tank offsets give I and Q different gate bias.
+     - blocks
+     - One pair of taps shared by I and Q, with positive floors.
+     - stress_rails, quad_error at both Vc ends, and ``make tuning-curve``, which also fails on a 0.1 V step steeper than 0.6 GHz/V.
+   * - R10
+     - Device probes by name, ideal wire loads inside the core, and one coupling pair crossing alone all break or bias the extracted rows.
+     - blocks
+     - Tail probes moved to the schematic-only bench tail, wire loads moved to the top level, cores written out flat, and a dummy crossover on the other coupling pair.
+     - LVS through signoff on the drawn core, and the project row quad_nominal on the extraction, both Vc ends, every corner.

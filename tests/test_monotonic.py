@@ -34,6 +34,16 @@ def test_fold_back_fails_whichever_corner_holds_it(tmp_path):
         assert "tt: monotonic" in result.stdout
 
 
+def test_steepest_step_is_printed_and_bounded(tmp_path):
+    result = run(tmp_path, "quad tt vc=0.2: f_ghz=2.20\nquad tt vc=0.3: f_ghz=2.25\n"
+                           "quad tt vc=0.4: f_ghz=2.30\n")
+    assert result.returncode == 0
+    assert "steepest 0.500 GHz/V from Vc = 0.2 to 0.3 V" in result.stdout
+    steep = run(tmp_path, "quad ff_cold vc=1.0: f_ghz=2.40\nquad ff_cold vc=1.1: f_ghz=2.47\n")
+    assert steep.returncode == 1
+    assert "steepest 0.700 GHz/V from Vc = 1 to 1.1 V (OVER 0.6 GHz/V)" in steep.stdout
+
+
 def test_points_out_of_order_are_sorted_by_vc(tmp_path):
     result = run(tmp_path, "quad tt vc=0.4: f_ghz=2.30\nquad tt vc=0.2: f_ghz=2.20\n")
     assert result.returncode == 0
