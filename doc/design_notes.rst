@@ -127,6 +127,48 @@ ss_hot (2.397 GHz against 2.36). The MIM is back at 12.2 um, which gives 2.304 G
 2.589 GHz at the top of ff_hot (``signoff sim signoff/cadiq.toml tune`` at each corner on commit
 1dece5d). The drawn core is centred on its own extraction.
 
+1.11 Quadrature error at the bottom of the band
+-----------------------------------------------
+
+With k = 1.0, tails at L = 1 um and the windows after the tail-gate bypass, quad_error at tt
+reads -4.57 to 4.19 degrees at Vc = 0.2 V and -2.91 to 3.13 at Vc = 1.6 V (mean and 3 sigma of
+30 samples, ``signoff sim signoff/cadiq.toml quad --corner tt`` on commit 1dece5d). At 0.2 V the
+worst samples have I and Q amplitudes within 0.2 %, so AM-to-PM is not the cause there. Variants
+were run on the same 30 mismatch draws at Vc = 0.2 V, and each sample's error compared with the
+drawn circuit's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Error against the drawn circuit
+     - Sigma at 0.2 V
+   * - Coupling resistors of twice the area, same value
+     - 0.98 times
+     - 1.47 degrees
+   * - k = 1.25
+     - 1.14 times
+     - 1.66 degrees
+   * - Coupling resistors at half the value
+     - 1.54 times
+     - 2.29 degrees
+   * - Half the value and k = 1.25
+     - 2.39 times
+     - 3.62 degrees
+   * - Twice the value
+     - 0.41 times
+     - 0.82 degree
+   * - Twice the value and k = 0.75
+     - 0.56 times
+     - 0.97 degree
+
+A longer coupling lag makes the bottom of the band far less sensitive to mismatch. At twice the
+value, though, the error at Vc = 1.6 V grew to -6.45 to 7.14 degrees, and t90 at ff_hot,
+Vc = 0.2 V grew from 45.0 to 59.8 ns. At 1.33 times the value t90 there was 49.6 ns, too close to
+the 50 ns limit. The resistors therefore stay at their value, and the 3.5 degree target at 0.2 V
+is listed as open. Earlier attempts at the top of the band were k from 0.75 to 1.0 (5.24 to 4.26
+degrees), a slice bias with less AM-to-PM (worse, reverted) and tails at L = 1 um (3.96 degrees).
+
 2 Bias
 ======
 
