@@ -6,7 +6,7 @@ CONFIG ?= signoff/cadiq.toml
 PYTHON ?= python3
 
 .PHONY: all signoff test sim clean characterise tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
-        tail-margins
+        tail-margins layout layout-png
 all: cosim
 
 include rtl/cosim.mk
@@ -22,6 +22,20 @@ test: all
 # One bench at the typical corner while designing, e.g. make sim BENCH=osc
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner tt
+
+# =========================== layout =======================================================
+# The drawn core, written by Magic from the kit's device generators, and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cadiq_core.gds
+
+build/layout/cadiq_core.gds: layout/cadiq_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cadiq_core.tcl \
+	  > magic.log 2>&1 < /dev/null; test -s cadiq_core.gds || { tail -20 magic.log; exit 1; }
+
+layout-png: build/layout/cadiq_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png
 
 # =========================== characterisation =============================================
 # Longer sweeps kept out of CI. Each writes what signoff sim printed to doc/results/, which is
