@@ -4,7 +4,8 @@
 
 # =========================== sizes ========================================================
 # Netlist sizes: total width, length and fingers. Each finger keeps the netlist's w/nf, so that
-# the extraction falls in the same model bin as the schematic.
+# the extraction falls in the same model bin as the schematic. A pair's first device stands for
+# both (MNP and MNN, MKP and MKN, MPP and MPN, MTF and MTB, MSF and MSB, MHP and MHN).
 #                 model                      w      l      nf
 array set size {
     MENP   {pfet_01v8                    4      0.15   1}
@@ -44,8 +45,8 @@ array set mim {
     CC     {47.8   2  2}
 }
 
-# Varactor slices of one tank side: gate resistor length and a finger count for each slice,
-# all with the finger width and length below
+# Varactor slices of one tank side: fingers of each slice, all of the finger width and length
+# below
 set varactor_finger  {10 0.5}
 set varactor_slices  {58 58}
 
@@ -154,13 +155,6 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3   [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
     rect m4   [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
-
-proc mcon {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1   [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
 }
 
 # Stack from metal 1 up to the named metal
@@ -618,7 +612,7 @@ proc holds {gap} {
 
 # =========================== core half ===================================================
 # Rows of the core column from the bottom: replica, holds, footer, coupling pair, cross pair,
-# PMOS cross pair in its own well, tail switches, then the tails in common centroid.
+# PMOS cross pair in its own well, then the tail.
 proc core_half {bottom} {
     global trunk column
     array unset ::ends
@@ -659,7 +653,15 @@ proc core_half {bottom} {
     next_tap n TL $x1 $x2 0.8
     rect nwell [expr {$x1 - 0.3}] $well [expr {$x2 + 0.3}] [expr {$::cursor + 0.5}]
 
-    # tail switches and tails, in the supply well
+    tail $x1 $x2
+}
+
+# =========================== tail ========================================================
+# Tail switches and tails of one core in the supply well, above the PMOS cross pair's well.
+# The tails are common centroid: rows alternate which device starts, so both centroids sit
+# mid-block. The replica's PMOS closes the last row.
+proc tail {x1 x2} {
+    global trunk column
     set well [expr {$::cursor + 0.5 + 1.4}]
     set row [next_row MSF 1 DABABABABABABABABD $column [expr {0.5 + 1.4 + 0.8}] {A DF B DB GA ENB GB ENB S TL}]
     foreach net {TL DF DB} {reach $net [strap_to $row $net $trunk($net)]}
@@ -668,7 +670,6 @@ proc core_half {bottom} {
     foreach net {TL DF DB} {reach $net [strap_to $row $net $trunk($net)]}
     reach ENB [bar_to $row ENB $trunk(ENB)]
     next_tap n VDD $x1 $x2 1.0
-    # Common centroid: rows alternate which device starts, so both centroids sit mid-block
     foreach pattern {DABABABABABD DBABABABABAD - DABABABABABD DBABABABABACD} {
         if {$pattern eq "-"} {
             # well tap mid-block, for the 15 um latch-up reach
