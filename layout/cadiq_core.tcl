@@ -241,9 +241,7 @@ proc place {name x y} {
 # placed with the centre of its diffusion at (x, y). Returns its source and drain strips
 # {x ...}, their span {y1 y2}, its gate pads {x y} and its outline.
 proc mos {model w l nf gate x y} {
-    set top [expr {$gate eq "t" || $gate eq "tb"}]
-    set bottom [expr {$gate eq "b" || $gate eq "tb"}]
-    lassign [generate $model w $w l $l nf $nf guard 0 topc $top botc $bottom] name shapes
+    lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate eq "t"}] botc [expr {$gate eq "b"}]] name shapes
     if {[dict exists $shapes ndiffc]} {
         set contacts [dict get $shapes ndiffc]
         set diffusion [bbox [dict get $shapes ndiff]]
@@ -479,6 +477,7 @@ proc mim_array {side columns rows x y} {
     return [dict create outline [list $x $y [expr {$x + $width}] [expr {$y + $height}]] plates $plates capm $capm gap $gap]
 }
 
+# =========================== core column =================================================
 # Vertical extent of a unit row about its diffusion centre: {below above}
 proc row_extent {model w l nf pattern} {
     set below 0
