@@ -273,8 +273,8 @@ proc mos {model w l nf gate x y} {
 
 # A row of units, left to right from x0, diffusion centres on y. pattern holds one letter for
 # each unit: A, B and C are devices (gates on top, at the bottom, on top), D a dummy. nets maps
-# A, B, C (drains), GA, GB, GC (gates) and S (sources, and every terminal of a dummy). Strips of
-# even index are sources. Returns the straps {net {y x1 x2}}, the gate bars {net y x1 x2} and
+# A, B, C (drains), GA, GB, GC (gates), S (sources) and D (every terminal of a dummy, S unless
+# given). Strips of even index are sources. Returns the straps {net {y x1 x2}}, the gate bars {net y x1 x2} and
 # the outline.
 proc unit_row {model w l nf pattern x0 y nets} {
     set x $x0
@@ -291,11 +291,20 @@ proc unit_row {model w l nf pattern x0 y nets} {
         set x [expr {$x + $width + 0.3}]
     }
 
-    # straps for the distinct source and drain nets, spread over the strips
-    set strapnets [list [dict get $nets S]]
-    foreach letter {A B C} {
-        if {[string first $letter $pattern] >= 0 && [lsearch -exact $strapnets [dict get $nets $letter]] < 0} {
-            lappend strapnets [dict get $nets $letter]
+    if {![dict exists $nets D]} {
+        dict set nets D [dict get $nets S]
+    }
+
+    # straps for the distinct source and drain nets, spread over the strips, bottom to top in
+    # the order given, else sources first
+    if {[dict exists $nets order]} {
+        set strapnets [dict get $nets order]
+    } else {
+        set strapnets [list [dict get $nets S]]
+        foreach letter {A B C D} {
+            if {[string first $letter $pattern] >= 0 && [lsearch -exact $strapnets [dict get $nets $letter]] < 0} {
+                lappend strapnets [dict get $nets $letter]
+            }
         }
     }
     lassign [dict get [lindex $units 0] span] s1 s2
@@ -314,7 +323,9 @@ proc unit_row {model w l nf pattern x0 y nets} {
         set letter [dict get $unit letter]
         set index 0
         foreach strip [dict get $unit strips] {
-            if {$index % 2 == 0 || $letter eq "D"} {
+            if {$letter eq "D"} {
+                set net [dict get $nets D]
+            } elseif {$index % 2 == 0} {
                 set net [dict get $nets S]
             } else {
                 set net [dict get $nets $letter]
@@ -325,7 +336,7 @@ proc unit_row {model w l nf pattern x0 y nets} {
             incr index
         }
         if {$letter eq "D"} {
-            # dummy: gate and both strips on the source net
+            # dummy: gate and both strips on one net
             set first [lindex [dict get $unit strips] 0]
             set last [lindex [dict get $unit strips] end]
             lassign [lindex [dict get $unit pads] 0] px py
@@ -561,7 +572,7 @@ set bus_gap   18.2
 # Trunks of metal 3 over the core column, offsets from its centre. The gate nets sit near the
 # centre, where the bars of every row reach.
 array set trunk_offset {
-    VDD -9.75  VSS -8.25  NS -6.75  TP -5.25  TN -3.75  GKP -2.25  GKN -0.75
+    VDD -9.75  VSS -8.25  NS -6.75  TP -5.25  GKP -3.75  GKN -2.25  TN -0.75
     EN   0.75  ENB  2.25  PBC 3.75  PG  5.25  RP  6.75  TL  8.25  DF  9.75  DB  11.25
 }
 foreach net [array names trunk_offset] {
@@ -635,10 +646,12 @@ proc core_half {bottom} {
     reach VSS [strap_to $row VSS $trunk(VSS)]
     reach EN [bar_to $row EN $trunk(EN)]
     next_tap p VSS $x1 $x2 1.0
-    set row [next_row MKP 1 DABABABABABD $column 1.0 {A TP B TN GA GKP GB GKN S NS}]
+    # Each core is drawn alike for P and N where it can be, since the quadrature's symmetry maps
+    # Q's P side onto I's N side: straps and trunks of a gate net sit beside its own drain's
+    set row [next_row MKP 1 DABABABABABD $column 1.0 {A TP B TN GA GKP GB GKN S NS order {TN NS TP}}]
     foreach net {TP TN NS} {reach $net [strap_to $row $net $trunk($net)]}
     foreach net {GKP GKN} {reach $net [bar_to $row $net $trunk($net)]}
-    set row [next_row MNP 1 DABABABABABABABABABABD $column 1.6 {A TP B TN GA TN GB TP S NS}]
+    set row [next_row MNP 1 DABABABABABABABABABABD $column 1.6 {A TP B TN GA TN GB TP S NS order {TP NS TN}}]
     foreach net {TP TN NS} {reach $net [strap_to $row $net $trunk($net)]}
     foreach net {TP TN} {reach $net [bar_to $row $net $trunk($net)]}
     next_tap p VSS $x1 $x2 1.0
@@ -646,7 +659,7 @@ proc core_half {bottom} {
 
     # PMOS cross pair on the tail node, in its own well
     set well [expr {$::cursor + 1.0}]
-    set row [next_row MPP 2 DABABABABABABD $column 2.0 {A TP B TN GA TN GB TP S TL}]
+    set row [next_row MPP 2 DABABABABABABD $column 2.0 {A TP B TN GA TN GB TP S TL order {TP TL TN}}]
     foreach net {TP TN TL} {reach $net [strap_to $row $net $trunk($net)]}
     foreach net {TP TN} {reach $net [bar_to $row $net $trunk($net)]}
     next_tap n TL $x1 $x2 0.8
@@ -662,11 +675,15 @@ proc core_half {bottom} {
 proc tail {x1 x2} {
     global trunk column
     set well [expr {$::cursor + 0.5 + 1.4}]
-    set row [next_row MSF 1 DABABABABABABABABD $column [expr {0.5 + 1.4 + 0.8}] {A DF B DB GA ENB GB ENB S TL}]
-    foreach net {TL DF DB} {reach $net [strap_to $row $net $trunk($net)]}
+    # The switches' dummies sit on VDD, their well, not on TL: Magic lumps a node's spare
+    # diffusion onto one of its dummies, and a TL dummy in this well would give one core a TL
+    # junction that the other lacks.
+    set nets {A DF B DB GA ENB GB ENB S TL D VDD}
+    set row [next_row MSF 1 DABABABABABABABABD $column [expr {0.5 + 1.4 + 0.8}] $nets]
+    foreach net {TL DF DB VDD} {reach $net [strap_to $row $net $trunk($net)]}
     reach ENB [bar_to $row ENB $trunk(ENB)]
-    set row [next_row MSF 1 DABABABABABABABABD $column 1.0 {A DF B DB GA ENB GB ENB S TL}]
-    foreach net {TL DF DB} {reach $net [strap_to $row $net $trunk($net)]}
+    set row [next_row MSF 1 DABABABABABABABABD $column 1.0 $nets]
+    foreach net {TL DF DB VDD} {reach $net [strap_to $row $net $trunk($net)]}
     reach ENB [bar_to $row ENB $trunk(ENB)]
     next_tap n VDD $x1 $x2 1.0
     foreach pattern {DABABABABABD DBABABABABAD - DABABABABABD DBABABABABACD} {
@@ -792,11 +809,13 @@ proc varactor_column {xo ymid xvbt xvdd} {
 proc coupling_inputs {ytn} {
     lassign $::resistor(RK) w l
     set levels [list [expr {$ytn - 5 * $::track_pitch}] [expr {$ytn - 6 * $::track_pitch}]]
-    foreach net {GKP GKN} x [list [expr {$::channel + 1.4}] [expr {$::channel + 3.6}]] head $levels {
+    set far [expr {$::channel + 3.6}]
+    foreach net {GKP GKN} x [list [expr {$::channel + 1.4}] $far] head $levels {
         set chain [resistor_chain $w $l 1 [expr {$x - 0.705}] $head top]
         lassign [dict get $chain last] hx hy
         lassign [dict get $chain first] tx ty
-        wire m3 0.5 $::channel $head $hx $head
+        # both inputs run as far as the outer head, so that their tank nodes carry equal wire
+        wire m3 0.5 $::channel $head $far $head
         via1 $hx $hy
         via2 $hx $hy
         stack $tx $ty 4
@@ -848,6 +867,11 @@ proc channel_routes {ytp ytn} {
     # dummy crossover and its balancing stub
     wire m3 0.5 -$g $p4 [expr {-$h - 0.6}] $p4
     wire m3 0.5 $h $p2 [expr {$h + $h - $g + 0.6}] $p2
+
+    # TIP and TQN drop one track further than TQP and TIN: these two get a dead track's length
+    # of metal 4, so that each tank node of I carries the same wire as its twin in Q
+    wire m4 0.5 -$h $p3 -$h $p1
+    wire m4 0.5 $h $p2 $h $p3
 }
 
 # =========================== one core ====================================================
