@@ -10,13 +10,22 @@ XMENP  EN   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.
 XMENN  EN   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * =========================== varactor bias =================================================
-* About 0.84 Vc on the varactor gates, 1.9 Mohm in all so VC carries under 1 uA. The ratio
-* centres the gate swing at Vc = 1.6 V on the flat bottom of the C-V curve, where the
-* capacitance barely follows the amplitude.
-XRDT   VC   VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=310
-XRDB   VBT  VSS  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1630
-* Filters the divider's thermal noise below 30 kHz
-XCBT   VBT  VSS       sky130_fd_pr__cap_mim_m3_1   w=70   l=70
+* Two taps, shared by I and Q, spread the varactors' C-V step over the Vc range. VB1 feeds the
+* large slice and sits between VC and VREF, a PMOS diode below VDD that follows the varactor's
+* own threshold over corners. VB2 feeds the small slice and sits between VC and VDD. Both keep a
+* positive floor at Vc = 0 V. VC carries under 1 uA. The filter MIMs go to VDD, the varactors'
+* well, so supply noise above the tap corner leaves V_SG alone.
+XMRF   VREF VREF VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
+* One fifth of a bias unit, 10 uA
+XMRS0  VREF NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.8  l=0.5  nf=1  ad=0.232 as=0.232 pd=2.18 ps=2.18
+* VB1 = 0.49 Vc + 0.51 VREF
+XRC1   VC   VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
+XRR1   VB1  VREF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1032
+XCB1   VB1  VDD       sky130_fd_pr__cap_mim_m3_1   w=77.5 l=77.5
+* VB2 = 0.78 Vc + 0.22 VDD
+XRC2   VC   VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
+XRD2   VB2  VDD  VSS  sky130_fd_pr__res_high_po    w=0.35 l=3817
+XCB2   VB2  VDD       sky130_fd_pr__cap_mim_m3_1   w=54.8 l=54.8
 
 * =========================== feedback source ===============================================
 * One low-pass, transconductor and diode drive both feedback tails, so that a mismatch here
@@ -29,63 +38,99 @@ XMGM   PG   VCF  GS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1  ad=0.
 XRGM   GS   GC   VSS  sky130_fd_pr__res_high_po    w=0.35 l=8.6
 XMCL   GC   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Feedback diode, one eighth of each feedback tail, with a replica of a tail switch
-XMDB   SD   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=50   l=0.5  nf=5  ad=8.7 as=8.7 pd=61.74   ps=61.74
+XMDB   SD   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=100  l=1    nf=10 ad=14.5 as=17.4 pd=116.9 ps=140.3
 XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.45  as=2.9  pd=10.58 ps=21.16
 
-* =========================== cores =========================================================
-XCI    PBC PG  ENB EN VBT TIP TIN TQP TQN VDD VSS cadiq_core_half
-* Q is coupled from the inverted I tank, so I leads Q
-XCQ    PBC PG  ENB EN VBT TQP TQN TIN TIP VDD VSS cadiq_core_half
+* =========================== tail gate filters =============================================
+* The bias lines' noise at 1 MHz reaches the tank common mode through the tail currents, and the
+* gates follow the common mode through their coupling MIMs. The tail gates therefore sit behind
+* 1 Mohm against their own 14 pF and a MIM, a corner near 8 kHz. The enable edge kicks them
+* through the tails' gate capacitance, so a timed bypass ties them to the diodes for 40 ns at tt (54 ns at ff_hot)
+* after the edge and then lets go.
+XRFP   PBC  PBCF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
+XCFP   PBCF VDD       sky130_fd_pr__cap_mim_m3_1   w=50   l=50
+XRFB   PG   PGF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
+XCFB   PGF  VDD       sky130_fd_pr__cap_mim_m3_1   w=50   l=50
+XMBPN  PBC  FS   PBCF VSS  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=2.9  as=4.35 pd=21.5 ps=32.3
+XMBPP  PBC  FSB  PBCF VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.15 nf=4  ad=2.9  as=4.35 pd=21.5 ps=32.3
+XMBBN  PG   FS   PGF  VSS  sky130_fd_pr__nfet_01v8     w=10   l=0.15 nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMBBP  PG   FSB  PGF  VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
+* The tails leave triode at the enable edge and pull their gates down by about 0.9 pC. EN lifts
+* them back through these MIMs, so the bypass has only the remainder to restore.
+XCKP   EN   PBCF      sky130_fd_pr__cap_mim_m3_1   w=15.8 l=15.8
+XCKB   EN   PGF       sky130_fd_pr__cap_mim_m3_1   w=11.2 l=11.2
 
-.ends cadiq_core
+* Bypass timer: FS is high from the enable edge until EN, delayed by 430 kohm and 100 fF,
+* crosses the inverter's threshold
+XRTD   EN   END  VSS  sky130_fd_pr__res_high_po    w=0.35 l=462
+XCTD   END  VSS       sky130_fd_pr__cap_mim_m3_1   w=7.1  l=7.1
+XMT1P  ENDB END  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1N  ENDB END  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT2P1 FSB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2P2 FSB  ENDB VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2N1 FSB  EN   FSM  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2N2 FSM  ENDB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3P  FS   FSB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3N  FS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------------------
-* One core: tank capacitors, cross pairs, coupling pair and split tail
+* I core: tank capacitors, cross pairs, coupling pair and split tail
 * ------------------------------------------------------------------------------------------
-.subckt cadiq_core_half PBC PG ENB EN VBT TP TN CP CN VDD VSS
-
+* The two cores are written out flat, so that their inner nets (XCI_VG1P and the like) keep
+* the same names in the schematic and in the flat extraction of the drawn core.
 * =========================== tank ==========================================================
-* Fixed MIM across the tank, 0.36 pF differential
-XCT    TP   TN        sky130_fd_pr__cap_mim_m3_1   w=13.3 l=13.3
-* Varactors: inversion-mode PMOS, S/D/well on VDD, AC-coupled through a MIM about equal to
-* Cmax, so the gate sees half the node swing
-XCCP   TP   VGP       sky130_fd_pr__cap_mim_m3_1   w=47.8 l=47.8
-XCCN   TN   VGN       sky130_fd_pr__cap_mim_m3_1   w=47.8 l=47.8
-* Two halves each, since the kit's bins stop at W = 1010
-XMVP1  VDD  VGP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=580  l=0.5  nf=58 ad=84.1  as=87  pd=596.8 ps=617.4
-XMVP2  VDD  VGP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=580  l=0.5  nf=58 ad=84.1  as=87  pd=596.8 ps=617.4
-XMVN1  VDD  VGN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=580  l=0.5  nf=58 ad=84.1  as=87  pd=596.8 ps=617.4
-XMVN2  VDD  VGN  VDD  VDD  sky130_fd_pr__pfet_01v8     w=580  l=0.5  nf=58 ad=84.1  as=87  pd=596.8 ps=617.4
-* Gate bias from the divider tap; the pair meets at VBT, a virtual ground at the fundamental
-XRGP   VGP  VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=21.5
-XRGN   VGN  VBT  VSS  sky130_fd_pr__res_high_po    w=0.35 l=21.5
+* Fixed MIM across the tank, 0.16 pF differential, centres the band for the drawn wiring
+XCT_I     TIP       TIN       sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+
+* Varactors: inversion-mode PMOS, S/D/well on VDD, each slice AC-coupled through a MIM 1.3 times
+* its Cmax, so the gate sees most of the node swing
+* Slice 1, 880 um in two halves, since the kit's bins stop at W = 1010
+XCC1P_I   TIP       XCI_VG1P  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+XCC1N_I   TIN       XCI_VG1N  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+XMV1P1_I  VDD       XCI_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1P2_I  VDD       XCI_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1N1_I  VDD       XCI_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1N2_I  VDD       XCI_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+* Slice 2, 240 um
+XCC2P_I   TIP       XCI_VG2P  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XCC2N_I   TIN       XCI_VG2N  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XMV2P_I   VDD       XCI_VG2P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
+XMV2N_I   VDD       XCI_VG2N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
+* Gate bias from the taps; each pair meets at its tap, a virtual ground at the fundamental. The
+* resistors sit far above 1/(2 pi 1 MHz C_gate), so their noise at 1 MHz is filtered by the gate.
+XRG1P_I   XCI_VG1P  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
+XRG1N_I   XCI_VG1N  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
+* The small slice's gates ride near VDD at the top of Vc, so their resistors sit in an n-well on VDD
+XRG2P_I   XCI_VG2P  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
+XRG2N_I   XCI_VG2N  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
 
 * =========================== NMOS cross pair and coupling ==================================
-XMNP   TP   TN   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
-XMNN   TN   TP   NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=10 ad=4.35  as=5.22 pd=32.9  ps=39.48
-* k = 22.5/30. The series resistors lag the injection against Cgs so one sequence wins. They are
+XMNP_I    TIP       TIN       XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
+XMNN_I    TIN       TIP       XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
+* k = 30/30. The series resistors lag the injection against Cgs so one sequence wins. They are
 * wide, because a res_high_po head mismatches by 6 % / sqrt(w) and shifts the I and Q lags apart.
-XMKP   TP   GKP  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
-XMKN   TN   GKN  NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=5  ad=3.915 as=3.915 pd=28.47 ps=28.47
-XRKP   CP   GKP  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
-XRKN   CN   GKN  VSS  sky130_fd_pr__res_high_po    w=1.41 l=8
+XMKP_I    TIP       XCI_GKP   XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMKN_I    TIN       XCI_GKN   XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XRKP_I    TQP       XCI_GKP   VSS       sky130_fd_pr__res_high_po w=1.41 l=6
+XRKN_I    TQN       XCI_GKN   VSS       sky130_fd_pr__res_high_po w=1.41 l=6
 * Footer: opens the NMOS sources while disabled, so the held tank draws no current
-XMFT   NS   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=60   l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMFT_I    XCI_NS    EN        VSS       VSS       sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * =========================== PMOS cross pair ===============================================
 * Own n-well on the tail node
-XMPP   TP   TN   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMPN   TN   TP   TL   TL   sky130_fd_pr__pfet_01v8_lvt w=60   l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMPP_I    TIP       TIN       XCI_TL    XCI_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMPN_I    TIN       TIP       XCI_TL    XCI_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * =========================== split tail ====================================================
-* The enable switches sit on the drain side, so the tail sources stay on VDD and the enable
-* edge does not kick PBC and PG through the tails' gate capacitance.
-* Fixed tail: 20 times the bias diode, 1.0 mA
-XMTF   DF   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=400  l=0.5  nf=40 ad=58   as=60.9 pd=411.6 ps=432.2
-XMSF   TL   ENB  DF   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* The enable switches sit on the drain side, so the tail sources stay on VDD. The tails still
+* leave triode at the enable edge and kick their gates, which the timed bypass restores.
+* Fixed tail: 5 times the bias diode, 1.0 mA. L = 1 um, since the I and Q tail currents'
+* mismatch sets their swing ratio, which the varactors turn into quadrature error at the Vc ends.
+XMTF_I    XCI_DF    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+XMSF_I    XCI_TL    ENB       XCI_DF    VDD       sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * Feedback tail, sized like the fixed one: 8 times its diode, 0.4 mA at K_I = 0.4
-XMTB   DB   PG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=400  l=0.5  nf=40 ad=58   as=60.9 pd=411.6 ps=432.2
-XMSB   TL   ENB  DB   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMTB_I    XCI_DB    PGF       VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+XMSB_I    XCI_TL    ENB       XCI_DB    VDD       sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * =========================== hold while disabled ===========================================
 * The tank nodes sit at a replica of their running common mode while disabled, so the enable
@@ -93,10 +138,56 @@ XMSB   TL   ENB  DB   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=11
 * mode can only recover through the divider, in microseconds. The replica's current density
 * is set so that it matches the oscillating core's common mode (0.58 V at tt), which lies below
 * the quiescent V_GS.
-XMRS   RP   PBC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
-XMRD   RP   RP   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24   l=0.15 nf=4  ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMRS_I    XCI_RP    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMRD_I    XCI_RP    XCI_RP    VSS       VSS       sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * Weak holds (tens of kohm), so they neither load the tank nor swallow the start-up seed
-XMHP   TP   ENB  RP   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHN   TN   ENB  RP   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHP_I    TIP       ENB       XCI_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN_I    TIN       ENB       XCI_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.ends cadiq_core_half
+* ------------------------------------------------------------------------------------------
+* Q core: the I core again, coupled from the inverted I tank, so I leads Q
+* ------------------------------------------------------------------------------------------
+* =========================== tank ==========================================================
+XCT_Q     TQP       TQN       sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+
+XCC1P_Q   TQP       XCQ_VG1P  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+XCC1N_Q   TQN       XCQ_VG1N  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+XMV1P1_Q  VDD       XCQ_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1P2_Q  VDD       XCQ_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1N1_Q  VDD       XCQ_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1N2_Q  VDD       XCQ_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XCC2P_Q   TQP       XCQ_VG2P  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XCC2N_Q   TQN       XCQ_VG2N  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XMV2P_Q   VDD       XCQ_VG2P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
+XMV2N_Q   VDD       XCQ_VG2N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
+XRG1P_Q   XCQ_VG1P  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
+XRG1N_Q   XCQ_VG1N  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
+XRG2P_Q   XCQ_VG2P  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
+XRG2N_Q   XCQ_VG2N  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
+
+* =========================== NMOS cross pair and coupling ==================================
+XMNP_Q    TQP       TQN       XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
+XMNN_Q    TQN       TQP       XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
+XMKP_Q    TQP       XCQ_GKP   XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMKN_Q    TQN       XCQ_GKN   XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XRKP_Q    TIN       XCQ_GKP   VSS       sky130_fd_pr__res_high_po w=1.41 l=6
+XRKN_Q    TIP       XCQ_GKN   VSS       sky130_fd_pr__res_high_po w=1.41 l=6
+XMFT_Q    XCQ_NS    EN        VSS       VSS       sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* =========================== PMOS cross pair ===============================================
+XMPP_Q    TQP       TQN       XCQ_TL    XCQ_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMPN_Q    TQN       TQP       XCQ_TL    XCQ_TL    sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* =========================== split tail ====================================================
+XMTF_Q    XCQ_DF    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+XMSF_Q    XCQ_TL    ENB       XCQ_DF    VDD       sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMTB_Q    XCQ_DB    PGF       VDD       VDD       sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+XMSB_Q    XCQ_TL    ENB       XCQ_DB    VDD       sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* =========================== hold while disabled ===========================================
+XMRS_Q    XCQ_RP    PBCF      VDD       VDD       sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMRD_Q    XCQ_RP    XCQ_RP    VSS       VSS       sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMHP_Q    TQP       ENB       XCQ_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN_Q    TQN       ENB       XCQ_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends cadiq_core
