@@ -5,53 +5,76 @@
 # =========================== sizes ========================================================
 # Netlist sizes: total width, length and fingers. Each finger keeps the netlist's w/nf, so that
 # the extraction falls in the same model bin as the schematic. A pair's first device stands for
-# both (MNP and MNN, MKP and MKN, MPP and MPN, MTF and MTB, MSF and MSB, MHP and MHN).
+# both (MNP and MNN, MKP and MKN, MPP and MPN, MTF and MTB, MSF and MSB, MHP and MHN, MT2P1 and
+# MT2P2, MT2N1 and MT2N2). MV1 is one half of the large varactor slice.
 #                 model                      w      l      nf
 array set size {
     MENP   {pfet_01v8                    4      0.15   1}
     MENN   {nfet_01v8                    2      0.15   1}
+    MRF    {pfet_01v8                    40     1      4}
+    MRS0   {nfet_01v8                    0.8    0.5    1}
     MGM    {nfet_01v8                    2      1      1}
     MCL    {nfet_01v8                    4      0.5    1}
-    MDB    {pfet_01v8                    50     0.5    5}
+    MDB    {pfet_01v8                    100    1      10}
     MSD    {pfet_01v8                    10     0.15   2}
+    MBPN   {nfet_01v8                    20     0.15   4}
+    MBPP   {pfet_01v8                    20     0.15   4}
+    MBBN   {nfet_01v8                    10     0.15   2}
+    MBBP   {pfet_01v8                    10     0.15   2}
+    MT1P   {pfet_01v8                    1      0.15   1}
+    MT1N   {nfet_01v8                    0.5    0.15   1}
+    MT2P   {pfet_01v8                    1      0.15   1}
+    MT2N   {nfet_01v8                    1      0.15   1}
+    MT3P   {pfet_01v8                    2      0.15   1}
+    MT3N   {nfet_01v8                    1      0.15   1}
     MNP    {nfet_01v8_lvt                30     0.15   10}
-    MKP    {nfet_01v8_lvt                22.5   0.15   5}
+    MKP    {nfet_01v8_lvt                30     0.15   6}
     MFT    {nfet_01v8                    60     0.15   12}
     MPP    {pfet_01v8_lvt                60     0.35   12}
-    MTF    {pfet_01v8                    400    0.5    40}
+    MTF    {pfet_01v8                    800    1      80}
     MSF    {pfet_01v8                    80     0.15   16}
-    MRS    {pfet_01v8                    20     0.5    2}
+    MRS    {pfet_01v8                    40     1      4}
     MRD    {nfet_01v8_lvt                24     0.15   4}
     MHP    {nfet_01v8                    0.42   2      1}
+    MV1    {pfet_01v8                    440    0.5    44}
+    MV2    {pfet_01v8                    240    0.5    24}
 }
 
 # Resistors (res_high_po): width and total length
 #                 w      l
 array set resistor {
-    RDT    {0.35   310}
-    RDB    {0.35   1630}
+    RC1    {0.35   1075}
+    RR1    {0.35   1032}
+    RC2    {0.35   1075}
+    RD2    {0.35   3817}
     RLP    {0.35   1077}
+    RFP    {0.35   1075}
+    RFB    {0.35   1075}
+    RTD    {0.35   462}
     RGM    {0.35   8.6}
-    RG     {0.35   21.5}
-    RK     {1.41   8}
+    RG1    {0.35   323}
+    RG2    {0.35   645}
+    RK     {1.41   6}
 }
 
 # MIM capacitors (cap_mim_m3_1): netlist side, and the units they are split into
 #                 side   columns  rows
 array set mim {
-    CBT    {70     4  2}
+    CT     {8.9    1  1}
+    CC1    {47.5   2  2}
+    CC2    {24.8   1  1}
+    CB1    {77.5   4  2}
+    CB2    {54.8   2  2}
     CLP    {49.8   2  2}
-    CT     {13.3   1  1}
-    CC     {47.8   2  2}
+    CFP    {50     2  2}
+    CFB    {50     2  2}
+    CKP    {15.8   1  1}
+    CKB    {11.2   1  1}
+    CTD    {7.1    1  1}
 }
 
-# Varactor slices of one tank side: fingers of each slice, all of the finger width and length
-# below
-set varactor_finger  {10 0.5}
-set varactor_slices  {58 58}
-
 # Stripe length of the long bias resistors
-set stripe_length    30
+set stripe_length    100
 
 # =========================== set-up =======================================================
 set out [pwd]
@@ -155,6 +178,14 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3   [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
     rect m4   [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc via4 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m4   [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect m5   [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
 # Stack from metal 1 up to the named metal
@@ -399,9 +430,10 @@ proc bar_to {row net x} {
 
 # =========================== resistors ===================================================
 # A res_high_po in n stripes of equal length, linked in series by metal 1 at alternate ends.
-# Stripes are vertical, left to right from x, bottoms of the bodies near y. Returns the two
-# terminal pads {x y} (first stripe's bottom, last stripe's free end) and the outline.
-proc resistor_chain {w length stripes x y {align bottom}} {
+# Stripes are vertical, left to right from x, bottoms of the bodies near y. The terminals sit at
+# the bottom ends, or at the top ends when terminals is top; n even puts both on one side.
+# Returns the two terminal pads {x y} and the outline.
+proc resistor_chain {w length stripes x y {align bottom} {terminals bottom}} {
     set code [string map {. p} [format %.2f $w]]
     set stripe [grid [expr {double($length) / $stripes}]]
     lassign [generate res_high_po_$code w $w l $stripe nx $stripes guard 0] name shapes
@@ -428,17 +460,27 @@ proc resistor_chain {w length stripes x y {align bottom}} {
         lappend bottoms $low
         lappend tops $high
     }
+    if {$terminals eq "top"} {
+        lassign [list $bottoms $tops] near far
+    } else {
+        lassign [list $tops $bottoms] near far
+    }
     for {set i 0} {$i < $stripes - 1} {incr i} {
-        set ends [expr {$i % 2 == 0 ? $tops : $bottoms}]
+        set ends [expr {$i % 2 == 0 ? $near : $far}]
         lassign [lindex $ends $i] x1 y1 half
         lassign [lindex $ends [expr {$i + 1}]] x2 y2
         rect m1 [expr {$x1 - $half}] [expr {$y1 - 0.3}] [expr {$x2 + $half}] [expr {$y1 + 0.3}]
     }
     set last [expr {$stripes - 1}]
-    set end [expr {$last % 2 == 0 ? [lindex $tops $last] : [lindex $bottoms $last]}]
+    set end [expr {$last % 2 == 0 ? [lindex $near $last] : [lindex $far $last]}]
     lassign [bbox $contacts] a b c d
-    return [dict create first [lrange [lindex $bottoms 0] 0 1] last [lrange $end 0 1] \
+    return [dict create first [lrange [lindex $far 0] 0 1] last [lrange $end 0 1] \
                         outline [list [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]]]
+}
+
+# Stripes for a stripe length of at most span, even so that both terminals sit on one side
+proc even_stripes {length span} {
+    return [expr {2 * int(ceil($length / (2.0 * $span)))}]
 }
 
 # =========================== MIM capacitors ==============================================
@@ -564,16 +606,19 @@ proc trunk {net {more {}}} {
 
 # =========================== floor plan ==================================================
 # Half coordinates: x runs outward from the centre line between the cores, y up from the band
-# of bias lines. The coupling channel is |x| < channel; the core column is centred on column.
+# of bias lines. The coupling channel is |x| < channel; the core column is centred on column,
+# half as wide as lower below the tails and as upper beside them.
 set channel   9
 set column    30
+set lower     14.5
+set upper     21.5
 set bus_gap   18.2
 
 # Trunks of metal 3 over the core column, offsets from its centre. The gate nets sit near the
 # centre, where the bars of every row reach.
 array set trunk_offset {
     VDD -9.75  VSS -8.25  NS -6.75  TP -5.25  GKP -3.75  GKN -2.25  TN -0.75
-    EN   0.75  ENB  2.25  PBC 3.75  PG  5.25  RP  6.75  TL  8.25  DF  9.75  DB  11.25
+    EN   0.75  ENB  2.25  PBCF 3.75  PGF  5.25  RP  6.75  TL  8.25  DF  9.75  DB  11.25
 }
 foreach net [array names trunk_offset] {
     set trunk($net) [expr {$column + $trunk_offset($net)}]
@@ -626,8 +671,8 @@ proc holds {gap} {
 proc core_half {bottom} {
     global trunk column
     array unset ::ends
-    set x1 [expr {$column - 14.5}]
-    set x2 [expr {$column + 14.5}]
+    set x1 [expr {$column - $::lower}]
+    set x2 [expr {$column + $::lower}]
     set ::cursor $bottom
 
     # replica diode and substrate
@@ -648,7 +693,7 @@ proc core_half {bottom} {
     next_tap p VSS $x1 $x2 1.0
     # Each core is drawn alike for P and N where it can be, since the quadrature's symmetry maps
     # Q's P side onto I's N side: straps and trunks of a gate net sit beside its own drain's
-    set row [next_row MKP 1 DABABABABABD $column 1.0 {A TP B TN GA GKP GB GKN S NS order {TN NS TP}}]
+    set row [next_row MKP 1 DABABABABABABD $column 1.0 {A TP B TN GA GKP GB GKN S NS order {TN NS TP}}]
     foreach net {TP TN NS} {reach $net [strap_to $row $net $trunk($net)]}
     foreach net {GKP GKN} {reach $net [bar_to $row $net $trunk($net)]}
     set row [next_row MNP 1 DABABABABABABABABABABD $column 1.6 {A TP B TN GA TN GB TP S NS order {TP NS TN}}]
@@ -665,13 +710,13 @@ proc core_half {bottom} {
     next_tap n TL $x1 $x2 0.8
     rect nwell [expr {$x1 - 0.3}] $well [expr {$x2 + 0.3}] [expr {$::cursor + 0.5}]
 
-    tail $x1 $x2
+    tail [expr {$column - $::upper}] [expr {$column + $::upper}]
 }
 
 # =========================== tail ========================================================
 # Tail switches and tails of one core in the supply well, above the PMOS cross pair's well.
 # The tails are common centroid: rows alternate which device starts, so both centroids sit
-# mid-block. The replica's PMOS closes the last row.
+# mid-block. The replica's PMOS takes the two ends of the last row.
 proc tail {x1 x2} {
     global trunk column
     set well [expr {$::cursor + 0.5 + 1.4}]
@@ -686,37 +731,70 @@ proc tail {x1 x2} {
     foreach net {TL DF DB VDD} {reach $net [strap_to $row $net $trunk($net)]}
     reach ENB [bar_to $row ENB $trunk(ENB)]
     next_tap n VDD $x1 $x2 1.0
-    foreach pattern {DABABABABABD DBABABABABAD - DABABABABABD DBABABABABACD} {
+
+    # well taps every two rows, for the 15 um latch-up reach
+    set rows {DABABABABABD DBABABABABAD - DABABABABABD DBABABABABAD - \
+              DABABABABABD DBABABABABAD - DABABABABABD CBABABABABAC}
+    foreach pattern $rows {
         if {$pattern eq "-"} {
-            # well tap mid-block, for the 15 um latch-up reach
             next_tap n VDD $x1 $x2 0.8
             continue
         }
-        set row [next_row MTF 2 $pattern $column 1.0 {A DF B DB C RP GA PBC GB PG GC PBC S VDD}]
+        set row [next_row MTF 2 $pattern $column 1.0 {A DF B DB C RP GA PBCF GB PGF GC PBCF S VDD}]
         foreach net {VDD DF DB} {reach $net [strap_to $row $net $trunk($net)]}
         if {[string first C $pattern] >= 0} {
             reach RP [strap_to $row RP $trunk(RP)]
         }
-        foreach net {PBC PG} {reach $net [bar_to $row $net $trunk($net)]}
+        foreach net {PBCF PGF} {reach $net [bar_to $row $net $trunk($net)]}
     }
     set ::rail [next_tap n VDD [expr {$x1 - 1}] [expr {$x2 + 1}] 1.0]
     rect nwell [expr {$x1 - 1.3}] $well [expr {$x2 + 1.3}] [expr {$::cursor + 0.5}]
 }
 
 # =========================== varactor column =============================================
-# Varactor slices of one tank side under their coupling MIM, gates tied to its bottom plate on
-# the inner side, sources, drains and well on VDD toward the outer side, where the gate resistor
-# stands beside the array. Returns the gate resistor's VBT end {x y}.
-proc varactor_bank {array xvbt xvdd} {
-    lassign [dict get $array outline] ax1 ay1 ax2 ay2
-    lassign $::varactor_finger w l
-    set y [expr {$ay1 + 2.0}]
+# Outline of a MIM array's metal 3, as mim_array draws it
+proc mim_size {side columns rows} {
+    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
+    if {$columns * $rows == 1} {set unit $side}
+    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1] name shapes
+    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
+    lassign [bbox [dict get $shapes mimcap]] c1x c1y c2x c2y
+    set pitchx [grid [expr {$m2x - $m1x + 0.4}]]
+    set pitchy [grid [expr {$c2y - $c1y + 1.6}]]
+    return [list [expr {($columns - 1) * $pitchx + $m2x - $m1x}] [expr {($rows - 1) * $pitchy + $m2y - $m1y}]]
+}
+
+proc mim_width {side columns rows} {
+    return [lindex [mim_size $side $columns $rows] 0]
+}
+
+proc mim_height {side columns rows} {
+    return [lindex [mim_size $side $columns $rows] 1]
+}
+
+# Offset of a single unit's top plate centre from the left edge of its metal 3
+proc mim_centre {side} {
+    lassign [generate cap_mim_m3_1 w $side l $side nx 1 ny 1] name shapes
+    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
+    lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
+    return [expr {($t1x + $t2x) / 2.0 - $m1x}]
+}
+
+# Rows of one varactor slice inside the outline of its coupling MIM, from the bottom up. The
+# gates reach the bottom plate through a tongue of metal 3 on the inner side; sources, drains
+# and wells go to the VDD trunk at xvdd beyond it. Only the supply bars and the strips lie
+# under the plate, so that the gate net sees little metal of VDD.
+proc varactor_rows {device count outline xvdd} {
+    lassign $outline ax1 ay1 ax2 ay2
+    lassign $::size($device) model w l nf
+    set fw [grid [expr {double($w) / $nf}]]
+    lassign [row_extent $model $fw $l $nf A] below above
+    set width [row_width $model $fw $l $nf A]
+    set y [expr {$ay1 + 0.8}]
     set wells {}
-    set bars {}
-    foreach fingers $::varactor_slices {
-        lassign [row_extent pfet_01v8 $w $l $fingers A] below above
+    for {set i 0} {$i < $count} {incr i} {
         set y [grid [expr {$y + 1.2 + $below}]]
-        set unit [mos pfet_01v8 $w $l $fingers t [expr {($ax1 + $ax2) / 2.0}] $y]
+        set unit [mos $model $fw $l $nf t [expr {$ax1 + 1.0 + $width / 2.0}] $y]
         set strips [dict get $unit strips]
         lassign [dict get $unit span] s1 s2
         set first [lindex $strips 0]
@@ -730,77 +808,155 @@ proc varactor_bank {array xvbt xvdd} {
 
         # supply: strips joined below the gates, well tap under them
         tap n $first $last [expr {$s1 - 0.75}]
-        rect m1 [expr {$first - 0.115}] [expr {$s1 - 0.95}] [expr {$xvdd + 0.3}] [expr {$s1 + 0.3}]
+        rect m1 [expr {$xvdd - 0.3}] [expr {$s1 - 0.95}] [expr {$last + 0.115}] [expr {$s1 + 0.3}]
         via1h $xvdd [expr {$s1 - 0.3}]
         via2 $xvdd [expr {$s1 - 0.3}]
-        lappend bars [expr {$s1 - 0.95}] [expr {$s1 + 0.3}]
         lappend wells [list [expr {$first - 1.0}] [expr {$s1 - 1.5}] [expr {$last + 1.0}] [expr {$py + 0.6}]]
         set y [expr {$y + $above}]
     }
     rect nwell {*}[bbox $wells]
     rect m3 [expr {$ax1 - 1.6}] $ay1 $ax1 $ay2
+}
 
-    # gate resistor, between the supply bars
-    lassign $::resistor(RG) rw rl
-    set xr [expr {$ax2 + 1.6}]
-    set chain [resistor_chain $rw $rl 1 [expr {$xr - 0.59}] [expr {[lindex $bars 1] + 1.2}]]
-    lassign [dict get $chain first] bx by
-    lassign [dict get $chain last] tx ty
-    via1 $tx $ty
-    via2 $tx $ty
-    rect m3 $ax2 [expr {$ty - 0.5}] [expr {$tx + 0.4}] [expr {$ty + 0.5}]
+# Gate resistor beside its MIM on the outer side: gate end onto the plate, bias end out to its
+# trunk. A resistor in a well gets a tap on the far end, tied to the outer VDD trunk.
+proc gate_resistor {res outline xbias stripes dir {xwell {}}} {
+    lassign $outline ox1 oy1 ox2 oy2
+    lassign $::resistor($res) w l
+    if {$dir > 0} {
+        set chain [resistor_chain $w $l $stripes [expr {$ox2 + 1.2}] [expr {$oy1 + 1.5}]]
+    } else {
+        set chain [resistor_chain $w $l $stripes [expr {$ox2 + 1.2}] [expr {$oy2 - 1.5}] top top]
+    }
+    lassign [dict get $chain first] gx gy
+    lassign [dict get $chain last] bx by
+    via1 $gx $gy
+    via2 $gx $gy
+    rect m3 [expr {$ox2 - 0.5}] [expr {$gy - 0.4}] [expr {$gx + 0.25}] [expr {$gy + 0.4}]
     via1 $bx $by
-    wire m2 0.4 $bx $by $xvbt $by
-    return [list $xvbt $by]
+    wire m2 0.4 $bx $by $xbias $by
+    via2 $xbias $by
+    set ends [list $by]
+    if {$xwell ne ""} {
+        lassign [dict get $chain outline] r1 r2 r3 r4
+        set ytap [expr {$dir > 0 ? $r4 + 1.5 : $r2 - 1.5}]
+        tap n [expr {$r1 - 0.3}] [expr {$r3 + 0.3}] $ytap
+        via1h [expr {$r3 - 0.2}] $ytap
+        wire m2 0.4 [expr {$r3 - 0.2}] $ytap $xwell $ytap
+        via2 $xwell $ytap
+        rect nwell [expr {$r1 - 1.0}] [expr {min($r2, $ytap) - 1.0}] [expr {$r3 + 1.0}] [expr {max($r4, $ytap) + 1.0}]
+        lappend ends $ytap
+    }
+    return $ends
 }
 
-# Height of a MIM array's metal 3
-proc mim_height {side columns rows} {
-    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
-    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1] name shapes
-    lassign [bbox [dict get $shapes mimcap]] c1x c1y c2x c2y
-    return [expr {($rows - 1) * [grid [expr {$c2y - $c1y + 1.6}]] + $c2y - $c1y + 0.4}]
+# One tank node: the large slice under its coupling array next to the bus, the small slice under
+# its MIM beyond, over the array's inner column, each gate resistor beside its MIM on the outer
+# side. dir is 1 above the bus and -1 below. Returns the top plate that meets the bus, the far
+# edge and the heights the trunks must reach.
+proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
+    lassign $::mim(CC1) side1 c1 r1
+    lassign $::mim(CC2) side2 c2 r2
+    set h1 [mim_height $side1 $c1 $r1]
+    set h2 [mim_height $side2 $c2 $r2]
+    set near [expr {$::bus_gap / 2.0}]
+    if {$dir > 0} {
+        set y1 [expr {$ybus + $near}]
+        set y2 [expr {$y1 + $h1 + 1.6}]
+    } else {
+        set y1 [expr {$ybus - $near - $h1}]
+        set y2 [expr {$y1 - 1.6 - $h2}]
+    }
+    set large [mim_array $side1 $c1 $r1 $xo $y1]
+    lassign [lindex [dict get $large plates] 0] p1 p2 p3 p4
+    set cx [expr {($p1 + $p3) / 2.0}]
+    set small [mim_array $side2 $c2 $r2 [grid [expr {$cx - [mim_centre $side2]}]] $y2]
+
+    # top plates: the small MIM's onto the large one's inner column
+    set plates [dict get $large plates]
+    lassign [lindex $plates [expr {$dir > 0 ? $r1 - 1 : 0}]] n1 n2 n3 n4
+    lassign [lindex [dict get $small plates] 0] q1 q2 q3 q4
+    if {$dir > 0} {
+        rect m4 [expr {$cx - 2}] [expr {$n4 - 1}] [expr {$cx + 2}] [expr {$q2 + 1}]
+    } else {
+        rect m4 [expr {$cx - 2}] [expr {$q4 - 1}] [expr {$cx + 2}] [expr {$n2 + 1}]
+    }
+
+    varactor_rows MV1 2 [dict get $large outline] $xvdd
+    varactor_rows MV2 1 [dict get $small outline] $xvdd
+    # the small slice's resistor stays within the large array's width, and runs on past the
+    # small MIM's far edge
+    lassign [dict get $large outline] a b c d
+    lassign [dict get $small outline] e f g h
+    lassign $::resistor(RG1) w l
+    set vb1 [lindex [gate_resistor RG1 [list $a $b $c $d] $xvb1 [even_stripes $l [expr {$d - $b - 3.0}]] 1] 0]
+    lassign $::resistor(RG2) w l
+    set room [expr {$c - 2.0 - $g - 1.2}]
+    set stripes [expr {2 * int((($room - 0.38) / 0.82 + 1) / 2)}]
+    lassign [gate_resistor RG2 [list $e $f $g $h] $xvb2 $stripes $dir $xout] vb2 ytap
+    set far [expr {$dir > 0 ? max($h, $ytap) + 1.0 : min($f, $ytap) - 1.0}]
+    return [dict create busplate [lindex $plates [expr {$dir > 0 ? 0 : $r1 - 1}]] far $far \
+                        vb1 $vb1 vb2 $vb2]
 }
 
-# The column: coupling arrays below and above the tank MIM, with the buses of the tank nodes
-# between them. Returns the bus levels and the far ends of the gate resistors.
-proc varactor_column {xo ymid xvbt xvdd} {
-    lassign $::mim(CC) side columns rows
-    set half [expr {$::bus_gap / 2.0}]
-    set height [mim_height $side $columns $rows]
-    set lower [mim_array $side $columns $rows $xo [expr {$ymid - $half - $height}]]
-    set upper [mim_array $side $columns $rows $xo [expr {$ymid + $half}]]
-    set vbt_n [varactor_bank $lower $xvbt $xvdd]
-    set vbt_p [varactor_bank $upper $xvbt $xvdd]
+# The column: both tank nodes about the bus levels, the tank MIM between them
+proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
+    set ytp [expr {$ymid + 7.4}]
+    set ytn [expr {$ymid - 7.4}]
+    set lower [varactor_node $xo $ymid -1 $xvdd $xvb1 $xvb2 $xout]
+    set upper [varactor_node $xo $ymid 1 $xvdd $xvb1 $xvb2 $xout]
 
     # tank MIM, its bottom plate stretched down to the TN bus
     lassign $::mim(CT) side columns rows
     set tank [mim_array $side $columns $rows $xo [expr {$ymid - [mim_height $side 1 1] / 2.0}]]
     lassign [dict get $tank outline] t1 t2 t3 t4
-    set ytp [expr {$ymid + 7.4}]
-    set ytn [expr {$ymid - 7.4}]
-    rect m3 [expr {$t1 + 0.5}] [expr {$ytn - 0.4}] [expr {$t1 + 11}] $t2
-    for {set x [expr {$t1 + 1.5}]} {$x < $t1 + 10.5} {set x [expr {$x + 1.5}]} {
+    rect m3 [expr {$t1 + 0.5}] [expr {$ytn - 0.4}] [expr {$t3 - 0.5}] $t2
+    for {set x [expr {$t1 + 1.5}]} {$x < $t3 - 1.0} {set x [expr {$x + 1.5}]} {
         via3 $x $ytn
     }
     lassign [lindex [dict get $tank plates] 0] p1 p2 p3 p4
     set centre [expr {($p1 + $p3) / 2.0}]
     rect m4 [expr {$centre - 2}] [expr {$p4 - 1}] [expr {$centre + 2}] $ytp
 
-    # buses from the channel to the inner units of both arrays
-    lassign [lindex [dict get $lower plates] [expr {$rows - 1}]] p1 p2 p3 p4
-    lassign $::mim(CC) side columns rows
-    lassign [lindex [dict get $lower plates] [expr {$rows - 1}]] p1 p2 p3 p4
+    # buses from the channel to the inner units of both nodes
+    lassign [dict get $lower busplate] p1 p2 p3 p4
     set reach [expr {($p1 + $p3) / 2.0 + 1.5}]
     rect m4 [expr {$reach - 3}] [expr {$p4 - 1}] $reach $ytn
-    lassign [lindex [dict get $upper plates] 0] p1 p2 p3 p4
+    lassign [dict get $upper busplate] p1 p2 p3 p4
     rect m4 [expr {$reach - 3}] $ytp $reach [expr {$p2 + 1}]
     foreach y [list $ytp $ytn] {
         rect m4 [expr {$::channel - 0.5}] [expr {$y - 0.5}] $reach [expr {$y + 0.5}]
     }
-    lassign [dict get $lower outline] a bottom c d
-    lassign [dict get $upper outline] a b c top
-    return [dict create tp $ytp tn $ytn vbt [list $vbt_n $vbt_p] bottom $bottom top $top]
+    return [dict create tp $ytp tn $ytn bottom [dict get $lower far] top [dict get $upper far] \
+                        vb1 [dict get $upper vb1] vb2 [dict get $upper vb2]]
+}
+
+# =========================== one core ====================================================
+# The core column, its varactor column and its coupling inputs, in half coordinates. Returns
+# the bus levels, the trunk positions and what the band and the rail must reach.
+proc core {bottom} {
+    global trunk column
+    core_half $bottom
+    set ymid [expr {$::nmos_top + 3.0}]
+    set xo [expr {$column + $::upper + 5.0}]
+    lassign $::mim(CC1) side columns rows
+    set w1 [mim_width $side $columns $rows]
+    set h1 [mim_height $side $columns $rows]
+    lassign $::resistor(RG1) w l
+    set xvdd [expr {$xo - 3.2}]
+    set xvb1 [expr {$xo + $w1 + 1.2 + [even_stripes $l [expr {$h1 - 3.0}]] * 0.82 + 1.5}]
+    set xvb2 [expr {$xvb1 + 1.2}]
+    set xout [expr {$xvb2 + 1.2}]
+    set info [varactor_column $xo $ymid $xvdd $xvb1 $xvb2 $xout]
+    foreach net {TP TN} y [list [dict get $info tp] [dict get $info tn]] {
+        via3 $trunk($net) $y
+        reach $net $y
+    }
+    coupling_inputs [dict get $info tn]
+    foreach name {xvdd xvb1 xvb2 xout} {
+        dict set info $name [set $name]
+    }
+    return $info
 }
 
 # =========================== coupling inputs =============================================
@@ -874,270 +1030,348 @@ proc channel_routes {ytp ytn} {
     wire m4 0.5 $h $p2 $h $p3
 }
 
-# =========================== one core ====================================================
-# The core column, its varactor column and its coupling inputs, in half coordinates. Returns
-# the bus levels, and what the band and the rail must reach.
-proc core {bottom} {
-    global trunk column
-    core_half $bottom
-    set ymid [expr {$::nmos_top + 3.0}]
-    set xo [expr {$column + 14.1 + 3.0}]
-    lassign $::mim(CC) side columns rows
-    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
-    set width [expr {$columns * ($unit + 2.26) - 0.4}]
-    set xvbt [expr {$xo + $width + 3.6}]
-    set xvdd [expr {$xvbt + 2.0}]
-    set column_info [varactor_column $xo $ymid $xvbt $xvdd]
-    set ytp [dict get $column_info tp]
-    set ytn [dict get $column_info tn]
-    foreach net {TP TN} y [list $ytp $ytn] {
-        via3 $trunk($net) $y
-        reach $net $y
-    }
-    coupling_inputs $ytn
-    dict set column_info xvbt $xvbt
-    dict set column_info xvdd $xvdd
-    return $column_info
-}
-
 # =========================== band ========================================================
-# Bias lines under both cores, on metal 2, from the top: VBT, VDD, VSS, EN, ENB, PBC, PG
-set band_nets {VBT VDD VSS EN ENB PBC PG}
+# Lines of metal 2 under both cores, from the top: the nets the cores take, then the bias
+# block's own
+set band_nets {VB1 VB2 VDD VSS EN ENB PBCF PGF VC VREF VCF PG GS GC SD PBC FS FSB END ENDB FSM NBF}
 
 proc band_line {net} {
     return [expr {$::band_top - 0.3 - [lsearch $::band_nets $net] * 1.3}]
 }
 
-# =========================== bias ========================================================
-# Under the band: the varactor divider under its tap MIM, the Vc low-pass resistor under its
-# MIM, and the feedback source and enable inverter in a row below. Risers between the two MIMs
-# carry the band's nets down to local lines under the row; the ports leave at the bottom edge.
-set riser_nets {VSS VBT VC ENB PBC NBF EN PG VDD VSS2}
-set line_nets  {VSS VDD EN ENB PG NBF GS GC SD}
+# Columns of metal 3, 4 and 5 that reach the band. A new one must clear all of its metal and
+# the metal 3 pads of the others at the lines.
+set columns {}
+array set risers {m4 {} m5 {}}
 
-# Strap or gate bar of a device onto a metal 3 drop at x, down to its local line
-proc drop {row net x {kind strap}} {
-    if {$kind eq "strap"} {
-        set y [strap_to $row $net $x]
-    } else {
-        set bar [lsearch -inline -index 0 [dict get $row bars] $net]
-        lassign $bar name y a b
-        rect m1 $a [expr {$y - 0.115}] [expr {$x + 0.3}] [expr {$y + 0.115}]
-        via1h $x $y
-        via2 $x $y
+proc clear {x {metal m3}} {
+    foreach c $::columns {
+        if {abs($c - $x) < 0.95} {
+            return 0
+        }
     }
-    set line $::line($net)
-    wire m3 0.5 $x $y $x $line
+    foreach other {m4 m5} {
+        foreach c $::risers($other) {
+            set need [expr {$other eq "m5" && $metal eq "m5" ? 3.3 : 1.4}]
+            if {abs($c - $x) < $need} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Free position nearest to x within low and high for a riser of the given metal
+proc free {x metal {low -1e9} {high 1e9} {claim 1}} {
+    for {set step 0} {$step < 400} {incr step} {
+        set try [expr {$x + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.5}]
+        if {$try >= $low && $try <= $high && [clear $try $metal]} {
+            if {$claim} {
+                lappend ::columns $try
+                if {$metal ne "m3"} {
+                    lappend ::risers($metal) $try
+                }
+            }
+            return $try
+        }
+    }
+    return {}
+}
+
+# x range of the top plates of an array's first column, from the left edge of its metal 3
+proc mim_plate_span {side columns rows} {
+    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
+    if {$columns * $rows == 1} {set unit $side}
+    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1] name shapes
+    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
+    lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
+    return [list [expr {$t1x - $m1x}] [expr {$t2x - $m1x}]]
+}
+
+# Drop of metal 3 at x from y up to the band line of net
+proc rise {net x y} {
+    wire m3 0.5 $x $y $x [band_line $net]
+    via2 $x [band_line $net]
+}
+
+# Metal 4 from y up to the band line of net, onto the line through a metal 3 pad
+proc rise4 {net x y} {
+    set line [band_line $net]
+    wire m4 0.6 $x $y $x $line
+    via3 $x $line
     via2 $x $line
-    return $y
+    rect m3 [expr {$x - 0.3}] [expr {$line - 0.3}] [expr {$x + 0.3}] [expr {$line + 0.3}]
 }
 
-# Well around PMOS outlines with a tap strip above them, tied to the VDD drop at x
-proc well_tap {outline x} {
-    lassign $outline x1 y1 x2 y2
-    set y [expr {$y2 + 0.7}]
-    tap n $x1 [expr {$x + 0.3}] $y
-    via1h $x $y
-    via2 $x $y
-    wire m3 0.5 $x $y $x [expr {$y1 + 1}]
-    rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.4}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+# Metal 5 from a via 4 at y up to the band line of net
+proc rise5 {net x y} {
+    set line [band_line $net]
+    via4 $x $y
+    wire m5 1.6 $x $y $x $line
+    via4 $x $line
+    via3 $x $line
+    via2 $x $line
+    rect m3 [expr {$x - 0.3}] [expr {$line - 0.3}] [expr {$x + 0.3}] [expr {$line + 0.3}]
 }
 
-# Substrate tap strip above NMOS outlines, tied to VSS through a drop at x to the VSS line
-proc substrate_tap {outline x {from {}}} {
-    lassign $outline x1 y1 x2 y2
-    if {$from eq ""} {set from $x1}
-    set y [expr {$y2 + 0.7}]
-    tap p $from [expr {max($x2, $x) + 0.3}] $y
-    via1h $x $y
-    via2 $x $y
-    wire m3 0.5 $x $y $x $::line(VSS)
-    via2 $x $::line(VSS)
-}
-
-proc bias {top left} {
-    global line riser
-    set ::mirror 1
-
-    # tap MIM over the divider
-    lassign $::mim(CBT) side columns rows
-    set tapmim [mim_array $side $columns $rows $left [expr {$top - [mim_height $side $columns $rows]}]]
-    lassign [dict get $tapmim outline] a cbt_bottom cbt_right d
-    set x [expr {$cbt_right + 0.25}]
-    foreach net $::riser_nets {
-        set riser($net) $x
-        set x [expr {$x + 1.2}]
-    }
-
-    # low-pass MIM over its resistor
-    lassign $::mim(CLP) side columns rows
-    set clp_left [expr {$riser(VSS2) + 0.25}]
-    set lowpass [mim_array $side $columns $rows $clp_left [expr {$top - [mim_height $side $columns $rows]}]]
-    lassign [dict get $lowpass outline] a clp_bottom clp_right d
-
-    # divider and low-pass resistor, bottoms level
-    set yres [expr {$top - 40}]
-    lassign $::resistor(RDT) w l
-    set upper [resistor_chain $w $l [expr {int(ceil($l / $::stripe_length))}] [expr {$left + 3}] $yres]
-    lassign $::resistor(RDB) w l
-    set lower [resistor_chain $w $l [expr {int(ceil($l / $::stripe_length))}] [expr {[lindex [dict get $upper outline] 2] + 1.2}] $yres]
-    lassign $::resistor(RLP) w l
-    set lpr [resistor_chain $w $l [expr {int(ceil($l / $::stripe_length))}] [expr {$clp_left + 3}] $yres]
-
-    # divider tap onto its riser and onto the MIM's top plate
-    lassign [dict get $upper last] x1 y1
-    lassign [dict get $lower first] x2 y2
-    rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.3}] [expr {$x2 + 0.145}] [expr {$y1 + 0.3}]
-    via1 $x2 $y2
-    wire m2 0.4 $x2 $y2 $x2 [expr {$y2 + 1.3}]
-    wire m2 0.4 $x2 [expr {$y2 + 1.3}] $riser(VBT) [expr {$y2 + 1.3}]
-    via2 $riser(VBT) [expr {$y2 + 1.3}]
-    set gap [dict get $tapmim gap]
-    lassign [lindex [dict get $tapmim plates] end] p1 p2 p3 p4
-    rect m4 [expr {($p1 + $p3) / 2.0}] [expr {$gap - 0.3}] [expr {$riser(VBT) + 0.2}] [expr {$gap + 0.3}]
-    via3 $riser(VBT) $gap
-    wire m3 0.5 $riser(VBT) [band_line VBT] $riser(VBT) [expr {$y2 + 1.3}]
-    via2 $riser(VBT) [band_line VBT]
-
-    # divider foot and both bottom plates on VSS
-    lassign [dict get $lower last] x3 y3
-    via1 $x3 $y3
-    wire m2 0.4 $x3 $y3 $x3 [expr {$y3 - 1.3}]
-    wire m2 0.4 $x3 [expr {$y3 - 1.3}] $riser(VSS) [expr {$y3 - 1.3}]
-    via2 $riser(VSS) [expr {$y3 - 1.3}]
-
-    # VC to the divider head and the low-pass head, and out at the bottom edge
-    lassign [dict get $upper first] x4 y4
-    lassign [dict get $lpr first] x5 y5
-    set yvc [expr {$y4 - 2.6}]
-    foreach x [list $x4 $x5] y [list $y4 $y5] {
-        via1 $x $y
-        wire m2 0.4 $x $y $x $yvc
-    }
-    wire m2 0.4 $x4 $yvc $x5 $yvc
-    via2 $riser(VC) $yvc
-
-    # low-pass output to the transconductor gate and the MIM's top plate
-    lassign [dict get $lpr last] x6 y6
-    set xvcf [expr {$clp_right + 0.8}]
-    via1 $x6 $y6
-    wire m2 0.4 $x6 $y6 $xvcf $y6
-    via2 $xvcf $y6
-    set gap [dict get $lowpass gap]
-    lassign [lindex [dict get $lowpass plates] end] p1 p2 p3 p4
-    rect m4 [expr {($p1 + $p3) / 2.0}] [expr {$gap - 0.3}] [expr {$xvcf + 0.2}] [expr {$gap + 0.3}]
-    via3 $xvcf $gap
-
-    # device row under the low-pass MIM, local lines under it
-    set yrow [expr {min($cbt_bottom, $clp_bottom) - 9.0}]
-    set y [expr {$yrow - 7.5}]
-    foreach net $::line_nets {
-        set line($net) $y
-        set y [expr {$y - 1.2}]
-    }
-    set bottom [expr {$y - 0.5}]
-    set xl [expr {$riser(VSS) - 0.5}]
-    set xr [expr {$::edge}]
-    foreach net $::line_nets {
-        rect m2 $xl [expr {$line($net) - 0.3}] $xr [expr {$line($net) + 0.3}]
-    }
-
-    # risers: band to lines, ports to the bottom edge
-    foreach net {VSS VDD EN ENB PG} {
-        wire m3 0.5 $riser($net) [band_line $net] $riser($net) $line($net)
-        via2 $riser($net) [band_line $net]
-        via2 $riser($net) $line($net)
-    }
-    wire m3 0.5 $riser(VSS2) [band_line VSS] $riser(VSS2) $line(VSS)
-    via2 $riser(VSS2) [band_line VSS]
-    via2 $riser(VSS2) $line(VSS)
-    foreach net {ENB PBC VC NBF} {
-        set from [expr {$net eq "VC" ? $yvc : ($net eq "NBF" ? $line(NBF) : [band_line $net])}]
-        wire m3 0.5 $riser($net) $from $riser($net) $bottom
-        if {$net ne "VC"} {via2 $riser($net) $from}
-        label_at $net metal3 [expr {$riser($net) - 0.25}] $bottom [expr {$riser($net) + 0.25}] [expr {$bottom + 1}]
-    }
-
-    # devices: enable inverter, transconductor, clamp, feedback diode and its switch replica
-    set x [expr {$clp_left + 1.0}]
-    set ::cursor 0
-    set devices {
-        MENP 1 A  {A EN GA ENB S VDD}   {VDD EN}  ENB
-        MENN 1 A  {A EN GA ENB S VSS}   {VSS EN}  ENB
-        MCL  1 A  {A GC GA NBF S VSS}   {VSS GC}  NBF
-    }
-    foreach {device unit pattern nets straps gate} $devices {
-        lassign [finger $device $unit] model w l nf
-        set width [row_width $model $w $l $nf $pattern]
-        set row [unit_row $model $w $l $nf $pattern $x $yrow $nets]
-        set xd [expr {$x + $width + 0.8}]
-        foreach net $straps {
-            drop $row $net $xd
-            set xd [expr {$xd + 1.0}]
+# =========================== bias devices ================================================
+# One transistor of the bias row, diffusion centred on row_y, drop columns to its right. A
+# narrow one (finger under 1.5 um) has no room for two straps: its source runs left on metal 2
+# to a column of its own and its drain right. Returns the outline and the right end.
+proc bias_device {device nets x} {
+    lassign $::size($device) model w l nf
+    set fw [grid [expr {double($w) / $nf}]]
+    set narrow [expr {$fw < 1.5}]
+    set width [row_width $model $fw $l $nf A]
+    lassign $nets drain gate source
+    while 1 {
+        set cols [dict create]
+        set xr [expr {$x + ($narrow ? 0.8 : 0) + $width + 0.8}]
+        if {$narrow} {
+            dict set cols $source $x
         }
-        drop $row $gate $xd bar
-        if {[string match p* $model]} {
-            well_tap [dict get $row outline] [expr {$x + $width + 0.8}]
-        } else {
-            substrate_tap [dict get $row outline] [expr {$x + $width + 0.8}]
+        foreach net [list $source $drain $gate] {
+            if {![dict exists $cols $net]} {
+                dict set cols $net $xr
+                set xr [expr {$xr + 1.0}]
+            }
         }
-        set x [expr {$xd + 1.0}]
+        set free 1
+        dict for {net xc} $cols {
+            if {![clear $xc]} {set free 0}
+        }
+        if {$free} break
+        set x [expr {$x + 0.5}]
+    }
+    dict for {net xc} $cols {
+        lappend ::columns $xc
     }
 
-    # degeneration resistor, standing in the row
-    lassign $::resistor(RGM) w l
-    set chain [resistor_chain $w $l 1 $x [expr {$yrow - 6}]]
-    lassign [dict get $chain first] bx by
-    lassign [dict get $chain last] tx ty
-    via1 $bx $by
-    via2 $bx $by
-    wire m3 0.5 $bx $by $bx $line(GS)
-    via2 $bx $line(GS)
-    via1 $tx $ty
-    wire m2 0.4 $tx $ty [expr {$tx + 1.2}] $ty
-    via2 [expr {$tx + 1.2}] $ty
-    wire m3 0.5 [expr {$tx + 1.2}] $ty [expr {$tx + 1.2}] $line(GC)
-    via2 [expr {$tx + 1.2}] $line(GC)
-    set x [expr {$tx + 2.4}]
-
-    # transconductor: its gate drop rises to the low-pass output
-    lassign [finger MGM] model w l nf
-    set x [expr {max($x + 1.5, $xvcf - 3.0 - [row_width $model $w $l 1 A])}]
-    set row [unit_row $model $w $l 1 A $x $yrow {A PG GA VCF S GS}]
-    substrate_tap [dict get $row outline] [expr {$x - 1.0}] [expr {$x - 1.3}]
-    set xd [expr {$x + [row_width $model $w $l 1 A] + 0.8}]
-    drop $row GS [expr {$xd - 0.2}]
-    drop $row PG [expr {$xd + 0.8}]
-    set bar [lsearch -inline -index 0 [dict get $row bars] VCF]
-    lassign $bar name y a b
-    rect m1 $a [expr {$y - 0.115}] [expr {$xvcf + 0.3}] [expr {$y + 0.115}]
-    via1h $xvcf $y
-    via2 $xvcf $y
-    wire m3 0.5 $xvcf $y $xvcf $y6
-    set x [expr {$xvcf + 1.5}]
-
-    # feedback diode and switch replica in one well
-    set devices {
-        MSD  1 AA {A PG GA VSS S SD}    {SD PG}   VSS
-        MDB  5 A  {A SD GA PG S VDD}    {VDD SD}  PG
+    if {$narrow} {
+        set unit [mos $model $fw $l $nf t [expr {$x + 0.8 + $width / 2.0}] $::row_y]
+        lassign [dict get $unit strips] s d
+        lassign [dict get $unit span] s1 s2
+        set mid [expr {($s1 + $s2) / 2.0}]
+        via1v $s $mid
+        via1v $d $mid
+        rect m2 [expr {[dict get $cols $source] - 0.2}] [expr {$mid - 0.13}] [expr {$s + 0.13}] [expr {$mid + 0.13}]
+        rect m2 [expr {$d - 0.13}] [expr {$mid - 0.13}] [expr {[dict get $cols $drain] + 0.2}] [expr {$mid + 0.13}]
+        via2 [dict get $cols $source] $mid
+        via2 [dict get $cols $drain] $mid
+        set low [dict create $source $mid $drain $mid]
+        lassign [lindex [dict get $unit pads] 0] a py
+        set bars [list [list $py [expr {$a - 0.2}]]]
+        set outline [dict get $unit outline]
+    } else {
+        set row [unit_row $model $fw $l $nf A $x $::row_y [list A $drain GA $gate S $source]]
+        set low [dict create]
+        foreach net [list $source $drain] {
+            dict set low $net [strap_to $row $net [dict get $cols $net]]
+        }
+        set bars [lmap bar [dict get $row bars] {lrange $bar 1 2}]
+        set outline [dict get $row outline]
     }
+
+    # gate bars out to their column
+    set xg [dict get $cols $gate]
+    foreach bar $bars {
+        lassign $bar py a
+        rect m1 $a [expr {$py - 0.115}] [expr {$xg + 0.3}] [expr {$py + 0.115}]
+        via1h $xg $py
+        via2 $xg $py
+        if {![dict exists $low $gate] || [dict get $low $gate] > $py} {
+            dict set low $gate $py
+        }
+    }
+    dict for {net y} $low {
+        rise $net [dict get $cols $net] $y
+    }
+    foreach net {VDD VSS} {
+        if {[dict exists $cols $net]} {
+            lappend ::supply($net) [dict get $cols $net]
+        }
+    }
+    return [list $outline [expr {$xr - 0.5}]]
+}
+
+# A group of devices of one polarity with one tap strip above them, tied to every supply
+# column that crosses it. Returns the right end of the group.
+proc bias_group {kind devices x} {
+    array set ::supply {VDD {} VSS {}}
     set outlines {}
-    foreach {device unit pattern nets straps gate} $devices {
-        lassign [finger $device $unit] model w l nf
-        set width [row_width $model $w $l $nf $pattern]
-        set row [unit_row $model $w $l $nf $pattern $x $yrow $nets]
-        set xd [expr {$x + $width + 0.8}]
-        set vdd $xd
-        foreach net $straps {
-            drop $row $net $xd
-            set xd [expr {$xd + 1.0}]
-        }
-        drop $row $gate $xd bar
-        lappend outlines [dict get $row outline]
-        set x [expr {$xd + 1.0}]
+    set x0 $x
+    foreach {device nets} $devices {
+        lassign [bias_device $device $nets $x] outline right
+        lappend outlines $outline
+        set x [expr {$right + 1.0}]
     }
-    well_tap [bbox $outlines] $vdd
-    return [dict create bottom $bottom right $x]
+    lassign [bbox $outlines] x1 y1 x2 y2
+    set ytap [expr {$y2 + 0.7}]
+    set tapnet [expr {$kind eq "n" ? "VDD" : "VSS"}]
+    tap $kind [expr {$x0 - 0.3}] $x $ytap
+    foreach xc $::supply($tapnet) {
+        via1h $xc $ytap
+        via2 $xc $ytap
+    }
+    if {$kind eq "n"} {
+        rect nwell [expr {$x0 - 0.8}] [expr {$y1 - 0.5}] [expr {$x + 0.6}] [expr {$ytap + 0.6}]
+    }
+    set ::row_bottom [expr {min($::row_bottom, $y1)}]
+    return $x
+}
+
+# =========================== bias resistors ==============================================
+# x offsets of the first and last terminal pads of a chain from its left edge
+proc chain_pads {w length stripes} {
+    set code [string map {. p} [format %.2f $w]]
+    set stripe [grid [expr {double($length) / $stripes}]]
+    lassign [generate res_high_po_$code w $w l $stripe nx $stripes guard 0] name shapes
+    lassign [bbox [dict get $shapes xpolycontact]] a b c d
+    set xs [lsort -real [lmap r [dict get $shapes viali] {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
+    return [list [expr {[lindex $xs 0] - $a}] [expr {[lindex $xs end] - $a}]]
+}
+
+# Chains hanging from pads level with the device taps, both ends on top
+proc bias_resistors {resistors x y} {
+    foreach {res first last} $resistors {
+        lassign $::resistor($res) w l
+        set stripes [even_stripes $l $::stripe_length]
+        lassign [chain_pads $w $l $stripes] da db
+        while {![clear [expr {$x + $da}]] || ![clear [expr {$x + $db}]]} {
+            set x [expr {$x + 0.5}]
+        }
+        set chain [resistor_chain $w $l $stripes $x $y top top]
+        foreach end {first last} net [list $first $last] {
+            lassign [dict get $chain $end] px py
+            via1 $px $py
+            via2 $px $py
+            rise $net $px $py
+            lappend ::columns $px
+        }
+        set x [expr {[lindex [dict get $chain outline] 2] + 1.5}]
+    }
+    return $x
+}
+
+# =========================== bias MIMs ===================================================
+# A row of MIMs with their tops at top. Each plate rises to the band from just above its array:
+# the top plate on metal 4 from over its first unit, the bottom plate from a tongue. A row under
+# another rises on metal 5, over the row above.
+proc bias_mims {mims x top metal} {
+    set bottom $top
+    foreach {cap topnet bottomnet} $mims {
+        lassign $::mim($cap) side columns rows
+        set height [mim_height $side $columns $rows]
+        set width [mim_width $side $columns $rows]
+
+        # slide the array right until both of its risers find room
+        set tries 0
+        lassign [mim_plate_span $side $columns $rows] r1 r2
+        while 1 {
+            set xt [free [expr {$x + ($r1 + $r2) / 2.0}] $metal [expr {$x + $r1 + 0.8}] [expr {$x + $r2 - 0.8}] 0]
+            set xb [free [expr {$x + 1.0}] $metal [expr {$x + 0.8}] [expr {$x + $width - 0.8}] 0]
+            if {$xt ne "" && $xb ne "" && abs($xt - $xb) >= ($metal eq "m5" ? 3.3 : 1.4)} {
+                break
+            }
+            set x [expr {$x + 0.5}]
+            if {[incr tries] > 200} {
+                error "no room for the risers of $cap"
+            }
+        }
+        set array [mim_array $side $columns $rows $x [expr {$top - $height}]]
+        lassign [dict get $array outline] a1 a2 a3 a4
+        lassign [lindex [dict get $array plates] [expr {$rows - 1}]] p1 p2 p3 p4
+        set above [expr {$a4 + 1.0}]
+
+        set xt [free [expr {($p1 + $p3) / 2.0}] $metal [expr {$p1 + 0.8}] [expr {$p3 - 0.8}]]
+        if {$metal eq "m4"} {
+            rise4 $topnet $xt [expr {($p2 + $p4) / 2.0}]
+        } else {
+            rect m4 [expr {$xt - 0.6}] [expr {($p2 + $p4) / 2.0}] [expr {$xt + 0.6}] [expr {$above + 0.6}]
+            rise5 $topnet $xt $above
+        }
+
+        set xb [free [expr {$a1 + 1.0}] $metal [expr {$a1 + 0.8}] [expr {$a3 - 0.8}]]
+        rect m3 [expr {$xb - 0.5}] [expr {$a4 - 0.5}] [expr {$xb + 0.5}] [expr {$a4 + 1.5}]
+        via3 $xb $above
+        if {$metal eq "m4"} {
+            rise4 $bottomnet $xb $above
+        } else {
+            rise5 $bottomnet $xb $above
+        }
+        set x [expr {$a3 + 3.0}]
+        set bottom [expr {min($bottom, $a2)}]
+    }
+    return $bottom
+}
+
+# =========================== bias ========================================================
+# Under the band: enable, timer, bypass switches and feedback source in one row of PMOS and
+# one of NMOS, the long resistors beside them, and their MIMs under the row. Drains, gates and
+# sources are given in that order.
+proc bias {left} {
+    set ::mirror 1
+    set ::row_y [expr {[band_line NBF] - 9.0}]
+    set ::row_bottom 1e9
+    set ::bias_bottom 1e9
+
+    set pmos {
+        MENP  {EN   ENB  VDD}
+        MT1P  {ENDB END  VDD}
+        MT2P  {FSB  EN   VDD}
+        MT2P  {FSB  ENDB VDD}
+        MT3P  {FS   FSB  VDD}
+        MBPP  {PBC  FSB  PBCF}
+        MBBP  {PG   FSB  PGF}
+        MRF   {VREF VREF VDD}
+        MSD   {PG   VSS  SD}
+        MDB   {SD   PG   VDD}
+    }
+    set nmos {
+        MENN  {EN   ENB  VSS}
+        MT1N  {ENDB END  VSS}
+        MT2N  {FSB  EN   FSM}
+        MT2N  {FSM  ENDB VSS}
+        MT3N  {FS   FSB  VSS}
+        MBPN  {PBC  FS   PBCF}
+        MBBN  {PG   FS   PGF}
+        MRS0  {VREF NBF  VSS}
+        MGM   {PG   VCF  GS}
+        MCL   {GC   NBF  VSS}
+    }
+    set x [bias_group n $pmos [expr {$left + 1.0}]]
+    set x [bias_group p $nmos [expr {$x + 2.5}]]
+
+    # resistors: ends in the order first, last
+    set resistors {
+        RGM   GS   GC
+        RTD   EN   END
+        RLP   VC   VCF
+        RC1   VC   VB1
+        RR1   VB1  VREF
+        RC2   VC   VB2
+        RD2   VB2  VDD
+        RFP   PBC  PBCF
+        RFB   PG   PGF
+    }
+    set right [bias_resistors $resistors [expr {$x + 2.0}] [expr {$::row_y + 6.0}]]
+
+    # MIMs in two rows: top plate, bottom plate
+    set first {
+        CB1   VB1  VDD
+        CB2   VB2  VDD
+        CLP   VCF  VSS
+    }
+    set second {
+        CFP   PBCF VDD
+        CFB   PGF  VDD
+        CKP   EN   PBCF
+        CKB   EN   PGF
+        CTD   END  VSS
+    }
+    set bottom [bias_mims $first [expr {$left + 1.0}] [expr {$::row_bottom - 2.5}] m4]
+    bias_mims $second [expr {$left + 1.0}] [expr {$bottom - 3.0}] m5
+    return $right
 }
 
 # =========================== top level ===================================================
@@ -1145,43 +1379,52 @@ set bottom 0
 foreach side {-1 1} {
     set mirror $side
     set info($side) [core $bottom]
-    set xvbt [dict get $info($side) xvbt]
-    set xvdd [dict get $info($side) xvdd]
     set band_top [expr {min($bottom, [dict get $info($side) bottom]) - 3.0}]
     set top [expr {max($::rail, [dict get $info($side) top]) + 2.0}]
-    set edge [expr {$xvdd + 1.5}]
+    set edge [expr {[dict get $info($side) xout] + 1.5}]
 
-    foreach net {VSS EN ENB PBC PG} {
+    foreach net {VSS EN ENB PBCF PGF} {
         set y [band_line $net]
         trunk $net $y
         via2 $trunk($net) $y
+        lappend columns [X $trunk($net)]
     }
     trunk VDD [expr {$top + 1}]
     foreach net {NS TP TN GKP GKN RP TL DF DB} {
         trunk $net
     }
 
-    # varactor supply up to the rail, bias down to the band
-    set y [band_line VDD]
-    wire m3 0.5 $xvdd $y $xvdd [expr {$top + 1}]
-    via2 $xvdd $y
-    set yp [lindex [dict get $info($side) vbt] 1 1]
-    wire m2 0.4 $xvbt [band_line VBT] $xvbt $yp
+    # varactor supplies up to the rail, gate biases down to the band
+    foreach name {xvdd xout} {
+        set x [dict get $info($side) $name]
+        wire m3 0.5 $x [band_line VDD] $x [expr {$top + 1}]
+        via2 $x [band_line VDD]
+        lappend columns [X $x]
+    }
+    foreach name {xvb1 xvb2} net {VB1 VB2} {
+        set x [dict get $info($side) $name]
+        wire m3 0.5 $x [band_line $net] $x [dict get $info($side) [string tolower $net]]
+        via2 $x [band_line $net]
+        lappend columns [X $x]
+    }
 }
 set mirror 1
 channel_routes [dict get $info(1) tp] [dict get $info(1) tn]
 
-# rails and band across the whole width
+# bias block, then the rail and the band across the whole width
+set right [expr {max($edge, [bias -$edge] + 1.0)}]
 rect m3 -$edge $top $edge [expr {$top + 2}]
 foreach net $band_nets {
     set y [band_line $net]
-    rect m2 -$edge [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+    rect m2 -$edge [expr {$y - 0.3}] $right [expr {$y + 0.3}]
 }
-bias [expr {[band_line PG] - 2.3}] -$edge
 
 # =========================== ports =======================================================
 label_at VDD metal3 -2 $top 2 [expr {$top + 2}]
-label_at VSS metal2 -2 [expr {[band_line VSS] - 0.3}] 2 [expr {[band_line VSS] + 0.3}]
+foreach net {VSS ENB VC PBC NBF} {
+    set y [band_line $net]
+    label_at $net metal2 -$edge [expr {$y - 0.3}] [expr {-$edge + 2}] [expr {$y + 0.3}]
+}
 foreach side {-1 1} tp {TIP TQP} tn {TIN TQN} {
     set x [expr {$side * ($channel + 3)}]
     label_at $tp metal4 [expr {$x - 0.5}] [expr {[dict get $info($side) tp] - 0.5}] [expr {$x + 0.5}] [expr {[dict get $info($side) tp] + 0.5}]
