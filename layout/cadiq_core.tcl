@@ -73,6 +73,10 @@ array set mim {
     CTD    {7.1    1  1}
 }
 
+# Top plate contact of the MIMs, in percent of the plate's width. A narrow contact leaves less
+# metal 4 over the plate, which Magic would take for wiring to the bottom plate.
+set contact_cover    10
+
 # Stripe length of the long bias resistors
 set stripe_length    100
 
@@ -491,7 +495,7 @@ proc even_stripes {length span} {
 proc mim_array {side columns rows x y} {
     set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
     if {$columns * $rows == 1} {set unit $side}
-    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1] name shapes
+    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
     lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
     lassign [bbox [dict get $shapes mimcap]] c1x c1y c2x c2y
     lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
@@ -516,12 +520,12 @@ proc mim_array {side columns rows x y} {
         for {set j 0} {$j < $rows - 1} {incr j} {
             set low [expr {$y + $j * $pitchy - $m1y + $t2y - 0.5}]
             set high [expr {$y + ($j + 1) * $pitchy - $m1y + $t1y + 0.5}]
-            rect m4 [expr {$cx - 2}] $low [expr {$cx + 2}] $high
+            rect m4 [expr {$cx - 1}] $low [expr {$cx + 1}] $high
         }
         if {$i < $columns - 1 && $rows > 1} {
             set gy [expr {$y - $m1y + $c2y + 0.8}]
             set nx [expr {$cx + $pitchx}]
-            rect m4 [expr {$cx - 2}] [expr {$gy - 0.3}] [expr {$nx + 2}] [expr {$gy + 0.3}]
+            rect m4 [expr {$cx - 1}] [expr {$gy - 0.3}] [expr {$nx + 1}] [expr {$gy + 0.3}]
         }
     }
     set capm [list [expr {$x - $m1x + $c1x}] [expr {$y - $m1y + $c1y}] \
@@ -756,7 +760,7 @@ proc tail {x1 x2} {
 proc mim_size {side columns rows} {
     set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
     if {$columns * $rows == 1} {set unit $side}
-    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1] name shapes
+    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
     lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
     lassign [bbox [dict get $shapes mimcap]] c1x c1y c2x c2y
     set pitchx [grid [expr {$m2x - $m1x + 0.4}]]
@@ -774,7 +778,7 @@ proc mim_height {side columns rows} {
 
 # Offset of a single unit's top plate centre from the left edge of its metal 3
 proc mim_centre {side} {
-    lassign [generate cap_mim_m3_1 w $side l $side nx 1 ny 1] name shapes
+    lassign [generate cap_mim_m3_1 w $side l $side nx 1 ny 1 ccov $::contact_cover] name shapes
     lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
     lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
     return [expr {($t1x + $t2x) / 2.0 - $m1x}]
@@ -877,9 +881,9 @@ proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
     lassign [lindex $plates [expr {$dir > 0 ? $r1 - 1 : 0}]] n1 n2 n3 n4
     lassign [lindex [dict get $small plates] 0] q1 q2 q3 q4
     if {$dir > 0} {
-        rect m4 [expr {$cx - 2}] [expr {$n4 - 1}] [expr {$cx + 2}] [expr {$q2 + 1}]
+        rect m4 [expr {$cx - 1}] [expr {$n4 - 1}] [expr {$cx + 1}] [expr {$q2 + 1}]
     } else {
-        rect m4 [expr {$cx - 2}] [expr {$q4 - 1}] [expr {$cx + 2}] [expr {$n2 + 1}]
+        rect m4 [expr {$cx - 1}] [expr {$q4 - 1}] [expr {$cx + 1}] [expr {$n2 + 1}]
     }
 
     varactor_rows MV1 2 [dict get $large outline] $xvdd
@@ -916,14 +920,14 @@ proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
     }
     lassign [lindex [dict get $tank plates] 0] p1 p2 p3 p4
     set centre [expr {($p1 + $p3) / 2.0}]
-    rect m4 [expr {$centre - 2}] [expr {$p4 - 1}] [expr {$centre + 2}] $ytp
+    rect m4 [expr {$centre - 1}] [expr {$p4 - 1}] [expr {$centre + 1}] $ytp
 
     # buses from the channel to the inner units of both nodes
     lassign [dict get $lower busplate] p1 p2 p3 p4
-    set reach [expr {($p1 + $p3) / 2.0 + 1.5}]
-    rect m4 [expr {$reach - 3}] [expr {$p4 - 1}] $reach $ytn
+    set reach [expr {($p1 + $p3) / 2.0 + 1.0}]
+    rect m4 [expr {$reach - 2}] [expr {$p4 - 1}] $reach $ytn
     lassign [dict get $upper busplate] p1 p2 p3 p4
-    rect m4 [expr {$reach - 3}] $ytp $reach [expr {$p2 + 1}]
+    rect m4 [expr {$reach - 2}] $ytp $reach [expr {$p2 + 1}]
     foreach y [list $ytp $ytn] {
         rect m4 [expr {$::channel - 0.5}] [expr {$y - 0.5}] $reach [expr {$y + 0.5}]
     }
@@ -1082,7 +1086,7 @@ proc free {x metal {low -1e9} {high 1e9} {claim 1}} {
 proc mim_plate_span {side columns rows} {
     set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
     if {$columns * $rows == 1} {set unit $side}
-    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1] name shapes
+    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
     lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
     lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
     return [list [expr {$t1x - $m1x}] [expr {$t2x - $m1x}]]
@@ -1311,6 +1315,8 @@ proc bias_mims {mims x top metal} {
 # sources are given in that order.
 proc bias {left} {
     set ::mirror 1
+    # full contacts on the bias MIMs, whose risers start over their top plates
+    set ::contact_cover 100
     set ::row_y [expr {[band_line NBF] - 9.0}]
     set ::row_bottom 1e9
     set ::bias_bottom 1e9
