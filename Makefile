@@ -27,12 +27,19 @@ sim: all
 # The drawn core, written by Magic from the kit's device generators, and its picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cadiq_core.gds
+layout: build/layout/cadiq_core.gds build/layout/cadiq_core.spice
 
 build/layout/cadiq_core.gds: layout/cadiq_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cadiq_core.tcl \
 	  > magic.log 2>&1 < /dev/null; test -s cadiq_core.gds || { tail -20 magic.log; exit 1; }
+
+# The extraction that the benches simulate, with parallel fingers merged. Magic writes no
+# ports for a cell read from GDS, so the schematic's own subcircuit line is put in its place.
+build/layout/cadiq_core.spice: build/layout/cadiq_core.gds layout/extract.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
+	  > extract.log 2>&1 < /dev/null; test -s cadiq_core.spice || { tail -20 extract.log; exit 1; }
+	sed -i "s/^\.subckt cadiq_core$$/$$(grep -m1 '^\.subckt cadiq_core ' spice/cadiq_core.spice)/" $@
 
 layout-png: build/layout/cadiq_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png
