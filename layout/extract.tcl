@@ -2,9 +2,11 @@
 # extract.tcl: merged-finger extraction of the drawn core for simulation
 # ------------------------------------------------------------------------------------------
 
-# Run in build/layout after cadiq_core.gds is written. Parallel fingers of the same terminals,
-# model and length become one device, so that the benches simulate about as many devices as
-# the schematic has. Capacitance only, as in the sign-off's own extraction.
+# Run in build/layout after cadiq_core.gds is written; merge.py then joins the fingers, so that
+# the benches simulate about as many devices as the schematic has. Magic's own merge is left
+# off, because it writes the diffusion area that it lumps onto one finger of a net beside m,
+# and the simulator then counts that area m times over. Capacitance only, as in the sign-off's
+# own extraction.
 crashbackups stop
 drc off
 gds read cadiq_core.gds
@@ -15,7 +17,7 @@ extract no resistance
 extract all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice merge aggressive
+ext2spice merge none
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice -o cadiq_core.spice
