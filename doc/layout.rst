@@ -1,0 +1,120 @@
+=====================
+Cadiq drawn core
+=====================
+
+The core cell ``cadiq_core`` is drawn by ``layout/cadiq_core.tcl``, a Magic script that places
+the kit's generated devices and wires them. ``make layout`` writes ``build/layout/cadiq_core.gds``
+and the extraction that the benches simulate, and ``make layout-png`` redraws
+``doc/layout.png``. Every size comes from the script's size table, so the tank MIM's side is one
+line there. Figures below come from ``signoff run signoff/cadiq_core.toml`` and
+``signoff sim signoff/cadiq_core.toml tune``.
+
+1 Floor plan
+============
+
+The I and Q cores are mirror images about the coupling channel. Each core has a column of
+transistors (replica, holds, footer, coupling pair, NMOS and PMOS cross pairs, then the tail
+switches and the common-centroid tails with the replica's PMOS) and, on its outer side, a
+varactor column. The tank buses run on metal 4 from the channel to the varactor column at two
+levels, with the tank MIM between them. Q is coupled from the inverted I tank, so its routes
+cross in the channel; the routes into I get a dummy crossover of the same overlap.
+
+Each tank node has its large varactor slice under its 2 x 2 coupling array next to the bus, and
+its small slice under the single coupling MIM beyond it. The gate resistors stand beside their
+MIMs on the outer side, the small slice's one in an n-well on VDD. The bias lines run under both
+cores on metal 2. Under them are the bias transistors, the long resistors and, in two rows over
+the resistors, the bias MIMs.
+
+2 Parasitics
+============
+
+The tank and the varactor gates were drawn for low wiring capacitance. The gate nets carry only
+their MIM's bottom plate, the gate bars and the varactor rows under it. The coupling and tank
+MIMs use a top plate contact of 10 % of the plate's width and straps of 2 um, because Magic
+counts metal 4 over a MIM's bottom plate as wiring between the plates.
+
+The wiring capacitance of each tank and gate net in the sign-off's extraction is listed in the
+following table (Q nets equal their I twins within 0.1 fF).
+
+========== ========= ===========================================================================
+Net        Wiring    Largest parts
+========== ========= ===========================================================================
+TIP, TIN   124, 127  own gate net 37, NS 23, VSS 17 to 19, TL 15, other tank node 14
+VG1P, N    190       VDD 116, own tank node 37, VSS 34
+VG2P, N    54        VDD 33, VSS 11, own tank node 9
+========== ========= ===========================================================================
+
+Two parts are not wiring in the usual sense. Of each large gate's 116 fF to VDD, 63 fF is the
+generator's own fringe from the gate fingers to the contact strips, which a lone varactor cell
+shows too. The 37 fF from a tank node to its gate is metal 4 over the coupling MIM's bottom
+plate and only adds to that 4.5 pF MIM. The cell holds 7,230 fF of wiring in all.
+
+3 Extraction for simulation
+===========================
+
+Magic extracts each finger and each resistor stripe as its own device. ``layout/extract.tcl``
+writes that netlist without Magic's merge, and ``layout/merge.py`` then joins fingers with the
+same terminals, model, width and length into one device with ``m`` and the summed junction
+areas, and joins the stripes of each resistor into one device. The cell's ``extracted`` key in
+``signoff/cadiq_core.toml`` points the benches at the result, ``build/layout/cadiq_core.spice``.
+It holds 64 transistors, 21 resistors and the MIMs, and 177.6 fF of stripe link capacitance is
+dropped from the 7,230 fF.
+
+4 Tuning on the extraction
+==========================
+
+The tune bench gives the following band edges at tt.
+
+============== ============ ============ ===========
+Netlist        Vc = 0.2 V   Vc = 1.6 V   Wall time
+============== ============ ============ ===========
+Schematic      2.3144 GHz   2.9263 GHz   57 s
+Extraction     2.2480 GHz   2.7287 GHz   66 s
+============== ============ ============ ===========
+
+The extraction lowers the band by 2.9 % at Vc = 0.2 V and 6.8 % at Vc = 1.6 V.
+
+5 Design notes
+==============
+
+5.1 Gate resistor's well tap inside the varactor rows
+------------------------------------------------------
+
+The small slice's gate resistor first had its well tap on the end toward the large array. Below
+the bus that end faces the array's first varactor row, and the tap ran through its poly, which
+Magic read as 24 varactor devices. The tap now sits on the resistor's far end on both sides of
+the bus, and the resistor below the bus hangs from its top.
+
+5.2 Gate bars of staggered contacts
+-----------------------------------
+
+The bias switches of four fingers at L = 0.15 um get their gate contacts in two staggered rows.
+Only the first row was carried to the gate's drop, and two fingers of MBPN floated. Every bar
+of a device is now joined to its drop.
+
+5.3 Via 4 too small
+-------------------
+
+The second row of bias MIMs rises to the lines on metal 5. Via 4 was drawn at its cut size, but
+Magic's via 4 includes the metal 4 enclosure (1.18 um), so no cut was written and four MIM
+plates floated. The via is now drawn at 1.18 um.
+
+5.4 Magic's merged fingers counted the junction ten times
+---------------------------------------------------------
+
+Magic's own merge (``ext2spice merge aggressive``) lumps a net's diffusion area onto one finger
+and writes it beside ``m``, so the simulator multiplied a cross pair's 17.5 um2 of drain by
+ten. The tune bench then showed 4.8 % and 8.3 % less frequency than the schematic. The fingers
+are now joined by ``merge.py``, which sums the areas and shares them out over ``m``.
+
+6 Open items
+============
+
+The cell measures 96,389 um2 against the 60,000 um2 goal. The MIMs alone cover 28,600 um2, of
+which the bias MIMs take 16,900 um2, and only the resistor field lies under them. Meeting the
+goal needs the bias MIMs over the tails, which means routing the tails' trunks on metal 1 and
+2 under a metal 3 plate on VDD.
+
+Each cross pair's units are single fingers, so a tank node carries 17.5 um2 of NMOS drain where
+the schematic's shared strips give 8.7 um2. Units of two fingers with a shared drain would halve
+it.
