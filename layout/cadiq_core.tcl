@@ -78,7 +78,7 @@ array set mim {
 set contact_cover    10
 
 # Stripe length of the long bias resistors
-set stripe_length    100
+set stripe_length    120
 
 # =========================== set-up =======================================================
 set out [pwd]
