@@ -47,7 +47,8 @@ VG2P, N    54        VDD 33, VSS 11, own tank node 9
 Two parts are not wiring in the usual sense. Of each large gate's 116 fF to VDD, 63 fF is the
 generator's own fringe from the gate fingers to the contact strips, which a lone varactor cell
 shows too. The 37 fF from a tank node to its gate is metal 4 over the coupling MIM's bottom
-plate and only adds to that 4.5 pF MIM. The cell holds 7,230 fF of wiring in all.
+plate and only adds to that 4.5 pF MIM. The netlist that the benches simulate holds 7,031 fF of
+wiring in all (the sign-off's ``cadiq_core.wiring_fF``).
 
 3 Extraction for simulation
 ===========================
@@ -57,22 +58,28 @@ writes that netlist without Magic's merge, and ``layout/merge.py`` then joins fi
 same terminals, model, width and length into one device with ``m`` and the summed junction
 areas, and joins the stripes of each resistor into one device. The cell's ``extracted`` key in
 ``signoff/cadiq_core.toml`` points the benches at the result, ``build/layout/cadiq_core.spice``.
-It holds 64 transistors, 21 resistors and the MIMs, and 177.6 fF of stripe link capacitance is
-dropped from the 7,230 fF.
+It holds 66 transistors, 21 resistors and the MIMs, and the 162 fF of the stripe links is
+dropped.
 
 4 Tuning on the extraction
 ==========================
 
-The tune bench gives the following band edges at tt.
+The tune bench gives the following band edges on the schematic and on the extraction. The two
+tt runs ran side by side, one ngspice thread each.
 
-============== ============ ============ ===========
-Netlist        Vc = 0.2 V   Vc = 1.6 V   Wall time
-============== ============ ============ ===========
-Schematic      2.3144 GHz   2.9263 GHz   57 s
-Extraction     2.2480 GHz   2.7287 GHz   66 s
-============== ============ ============ ===========
+========= ============ ============ ============ ============ ==========================
+Corner    Schematic    Extraction   Schematic    Extraction   Wall time at tt
+          0.2 V (GHz)  0.2 V (GHz)  1.6 V (GHz)  1.6 V (GHz)
+========= ============ ============ ============ ============ ==========================
+tt        2.3144       2.2480       2.9263       2.7287       60 s and 68 s
+ss_cold   2.2817       2.2163       2.9694       2.7203
+ff_hot    2.2448       2.1823       2.7612       2.6089
+========= ============ ============ ============ ============ ==========================
 
-The extraction lowers the band by 2.9 % at Vc = 0.2 V and 6.8 % at Vc = 1.6 V.
+The extraction lowers the band by 2.8 to 2.9 % at Vc = 0.2 V and by 5.5 to 8.4 % at
+Vc = 1.6 V. At the top of the band the varactors sit near their least capacitance, so a gate's
+capacitance to ground reaches the tank almost whole through its 4.5 pF coupling MIM, and the
+gate nets cost about as much as the tank's own wiring.
 
 5 Design notes
 ==============
@@ -110,7 +117,7 @@ are now joined by ``merge.py``, which sums the areas and shares them out over ``
 6 Open items
 ============
 
-The cell measures 96,389 um2 against the 60,000 um2 goal. The MIMs alone cover 28,600 um2, of
+The cell measures 92,037 um2 against the 60,000 um2 goal. The MIMs alone cover 28,600 um2, of
 which the bias MIMs take 16,900 um2, and only the resistor field lies under them. Meeting the
 goal needs the bias MIMs over the tails, which means routing the tails' trunks on metal 1 and
 2 under a metal 3 plate on VDD.
