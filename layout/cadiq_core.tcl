@@ -915,7 +915,9 @@ proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
     set tank [mim_array $side $columns $rows $xo [expr {$ymid - [mim_height $side 1 1] / 2.0}]]
     lassign [dict get $tank outline] t1 t2 t3 t4
     rect m3 [expr {$t1 + 0.5}] [expr {$ytn - 0.4}] [expr {$t3 - 0.5}] $t2
-    for {set x [expr {$t1 + 1.5}]} {$x < $t3 - 1.0} {set x [expr {$x + 1.5}]} {
+    lassign [dict get $lower busplate] p1 p2 p3 p4
+    set reach [expr {($p1 + $p3) / 2.0 + 1.0}]
+    for {set x [expr {$t1 + 1.5}]} {$x < min($t3 - 1.0, $reach - 0.5)} {set x [expr {$x + 1.5}]} {
         via3 $x $ytn
     }
     lassign [lindex [dict get $tank plates] 0] p1 p2 p3 p4
@@ -924,7 +926,6 @@ proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
 
     # buses from the channel to the inner units of both nodes
     lassign [dict get $lower busplate] p1 p2 p3 p4
-    set reach [expr {($p1 + $p3) / 2.0 + 1.0}]
     rect m4 [expr {$reach - 2}] [expr {$p4 - 1}] $reach $ytn
     lassign [dict get $upper busplate] p1 p2 p3 p4
     rect m4 [expr {$reach - 2}] $ytp $reach [expr {$p2 + 1}]
