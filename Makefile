@@ -35,13 +35,12 @@ build/layout/cadiq_core.gds: layout/cadiq_core.tcl
 	  > magic.log 2>&1 < /dev/null; test -s cadiq_core.gds || { tail -20 magic.log; exit 1; }
 
 # The extraction that the benches simulate, with the parallel fingers and the resistor
-# stripes joined by merge.py. Magic writes no ports for a cell read from GDS,
-# so the schematic's own subcircuit line is put in its place.
+# stripes joined by merge.py. Magic writes no ports for a cell read from GDS, so merge.py puts
+# the schematic's own subcircuit line in its place.
 build/layout/cadiq_core.spice: build/layout/cadiq_core.gds layout/extract.tcl layout/merge.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
 	  > extract.log 2>&1 < /dev/null; test -s cadiq_core.spice || { tail -20 extract.log; exit 1; }
-	sed -i "s/^\.subckt cadiq_core$$/$$(grep -m1 '^\.subckt cadiq_core ' spice/cadiq_core.spice)/" $@
-	$(PYTHON) layout/merge.py $@
+	$(PYTHON) layout/merge.py $@ spice/cadiq_core.spice
 
 layout-png: build/layout/cadiq_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png

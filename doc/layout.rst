@@ -6,7 +6,7 @@ The core cell ``cadiq_core`` is drawn by ``layout/cadiq_core.tcl``, a Magic scri
 the kit's generated devices and wires them. ``make layout`` writes ``build/layout/cadiq_core.gds``
 and the extraction that the benches simulate, and ``make layout-png`` redraws
 ``doc/layout.png``. Every size comes from the script's size table, so the tank MIM's side is one
-line there. Figures below come from ``signoff run signoff/cadiq_core.toml`` and
+line there. The cell is clean in DRC with that side at 8, 8.9 and 13 um. Figures below come from ``signoff run signoff/cadiq_core.toml`` and
 ``signoff sim signoff/cadiq_core.toml tune``.
 
 1 Floor plan
@@ -113,6 +113,14 @@ Magic's own merge (``ext2spice merge aggressive``) lumps a net's diffusion area 
 and writes it beside ``m``, so the simulator multiplied a cross pair's 17.5 um2 of drain by
 ten. The tune bench then showed 4.8 % and 8.3 % less frequency than the schematic. The fingers
 are now joined by ``merge.py``, which sums the areas and shares them out over ``m``.
+
+5.5 Gate resistors on the wrong body
+-----------------------------------
+
+The small slice's gate resistors came out of the first extraction with their body on VSS. The
+n-well is drawn in the top cell around the generated resistor, and Magic, extracting the cells
+one by one, gave the resistor the substrate of its own cell. ``extract.tcl`` now flattens the
+cell first, as the sign-off does, and the body is VDD.
 
 6 Open items
 ============

@@ -11,6 +11,10 @@ crashbackups stop
 drc off
 gds read cadiq_core.gds
 load cadiq_core
+# Flat, so that a device in a generated cell takes its body from the wells drawn around it
+# (the small slice's gate resistors sit in an n-well on VDD)
+flatten cadiq_core_flat
+load cadiq_core_flat
 select top cell
 extract do local
 extract no resistance

@@ -1,12 +1,11 @@
 # ------------------------------------------------------------------------------------------
 # merge.py: parallel fingers and resistor stripes of the extraction joined
 # ------------------------------------------------------------------------------------------
-# Run as python3 layout/merge.py NETLIST, which is rewritten in place
+# Run as python3 layout/merge.py NETLIST SCHEMATIC; NETLIST is rewritten in place
 
-import re
 import sys
 
-path = sys.argv[1]
+path, schematic = sys.argv[1:3]
 lines = open(path).read().splitlines()
 scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "k": 1e3}
 
@@ -20,8 +19,11 @@ def params(fields):
 
 
 # =========================== parse =========================================================
-header = next(line for line in lines if line.lower().startswith(".subckt"))
+# Magic names no ports, so the schematic's subcircuit line stands in for its own
+header = next(line for line in open(schematic) if line.lower().startswith(".subckt")).strip()
 ports = set(header.split()[2:])
+lines = [header if line.lower().startswith(".subckt") else
+         ".ends" if line.lower().startswith(".ends") else line for line in lines]
 transistors = {}
 resistors = {}
 others = []
