@@ -47,7 +47,7 @@ VG2P, N    54        VDD 33, VSS 11, own tank node 9
 Two parts are not wiring in the usual sense. Of each large gate's 116 fF to VDD, 63 fF is the
 generator's own fringe from the gate fingers to the contact strips, which a lone varactor cell
 shows too. The 37 fF from a tank node to its gate is metal 4 over the coupling MIM's bottom
-plate and only adds to that 4.5 pF MIM. The netlist that the benches simulate holds 7,031 fF of
+plate and only adds to that 4.5 pF MIM. The netlist that the benches simulate holds 7,538 fF of
 wiring in all (the sign-off's ``cadiq_core.wiring_fF``).
 
 3 Extraction for simulation
@@ -71,12 +71,12 @@ tt runs ran side by side, one ngspice thread each.
 Corner    Schematic    Extraction   Schematic    Extraction   Wall time at tt
           0.2 V (GHz)  0.2 V (GHz)  1.6 V (GHz)  1.6 V (GHz)
 ========= ============ ============ ============ ============ ==========================
-tt        2.3144       2.2480       2.9263       2.7287       60 s and 68 s
-ss_cold   2.2817       2.2163       2.9694       2.7203
-ff_hot    2.2448       2.1823       2.7612       2.6089
+tt        2.3144       2.2473       2.9263       2.7266       57 s and 68 s
+ss_cold   2.2817       2.2156       2.9694       2.7183
+ff_hot    2.2448       2.1814       2.7612       2.6065
 ========= ============ ============ ============ ============ ==========================
 
-The extraction lowers the band by 2.8 to 2.9 % at Vc = 0.2 V and by 5.5 to 8.4 % at
+The extraction lowers the band by 2.8 to 2.9 % at Vc = 0.2 V and by 5.6 to 8.5 % at
 Vc = 1.6 V. At the top of the band the varactors sit near their least capacitance, so a gate's
 capacitance to ground reaches the tank almost whole through its 4.5 pF coupling MIM, and the
 gate nets cost about as much as the tank's own wiring.
