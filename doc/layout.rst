@@ -3,10 +3,11 @@ Cadiq drawn core
 =====================
 
 The core cell ``cadiq_core`` is drawn by ``layout/cadiq_core.tcl``, a Magic script that places
-the kit's generated devices and wires them. ``make layout`` writes ``build/layout/cadiq_core.gds``
-and the extraction that the benches simulate, and ``make layout-png`` redraws
-``doc/layout.png``. Every size comes from the script's size table, so the tank MIM's side is one
-line there. The cell is clean in DRC with that side at 8, 8.9 and 13 um. Figures below come from ``signoff run signoff/cadiq_core.toml`` and
+the kit's generated devices and wires them. ``make layout`` writes
+``build/layout/cadiq_core.gds`` and the extraction that the benches simulate, and
+``make layout-png`` redraws ``doc/layout.png``. Every size comes from the script's size table,
+so the tank MIM's side is one line there; the cell is clean in DRC with that side at 8, 8.9 and
+13 um. Figures below come from ``signoff run signoff/cadiq_core.toml`` and
 ``signoff sim signoff/cadiq_core.toml tune``.
 
 1 Floor plan
