@@ -1,0 +1,1444 @@
+# ------------------------------------------------------------------------------------------
+# cadiq_core.tcl: I and Q cores drawn from the kit's generators
+# ------------------------------------------------------------------------------------------
+
+# =========================== sizes ========================================================
+# Netlist sizes: total width, length and fingers. Each finger keeps the netlist's w/nf, so that
+# the extraction falls in the same model bin as the schematic. A pair's first device stands for
+# both (MNP and MNN, MKP and MKN, MPP and MPN, MTF and MTB, MSF and MSB, MHP and MHN, MT2P1 and
+# MT2P2, MT2N1 and MT2N2). MV1 is one half of the large varactor slice.
+#                 model                      w      l      nf
+array set size {
+    MENP   {pfet_01v8                    4      0.15   1}
+    MENN   {nfet_01v8                    2      0.15   1}
+    MRF    {pfet_01v8                    40     1      4}
+    MRS0   {nfet_01v8                    0.8    0.5    1}
+    MGM    {nfet_01v8                    2      1      1}
+    MCL    {nfet_01v8                    4      0.5    1}
+    MDB    {pfet_01v8                    100    1      10}
+    MSD    {pfet_01v8                    10     0.15   2}
+    MBPN   {nfet_01v8                    20     0.15   4}
+    MBPP   {pfet_01v8                    20     0.15   4}
+    MBBN   {nfet_01v8                    10     0.15   2}
+    MBBP   {pfet_01v8                    10     0.15   2}
+    MT1P   {pfet_01v8                    1      0.15   1}
+    MT1N   {nfet_01v8                    0.5    0.15   1}
+    MT2P   {pfet_01v8                    1      0.15   1}
+    MT2N   {nfet_01v8                    1      0.15   1}
+    MT3P   {pfet_01v8                    2      0.15   1}
+    MT3N   {nfet_01v8                    1      0.15   1}
+    MNP    {nfet_01v8_lvt                30     0.15   10}
+    MKP    {nfet_01v8_lvt                30     0.15   6}
+    MFT    {nfet_01v8                    60     0.15   12}
+    MPP    {pfet_01v8_lvt                60     0.35   12}
+    MTF    {pfet_01v8                    800    1      80}
+    MSF    {pfet_01v8                    80     0.15   16}
+    MRS    {pfet_01v8                    40     1      4}
+    MRD    {nfet_01v8_lvt                24     0.15   4}
+    MHP    {nfet_01v8                    0.42   2      1}
+    MV1    {pfet_01v8                    440    0.5    44}
+    MV2    {pfet_01v8                    240    0.5    24}
+}
+
+# Resistors (res_high_po): width and total length
+#                 w      l
+array set resistor {
+    RC1    {0.35   1075}
+    RR1    {0.35   1032}
+    RC2    {0.35   1075}
+    RD2    {0.35   3817}
+    RLP    {0.35   1077}
+    RFP    {0.35   1075}
+    RFB    {0.35   1075}
+    RTD    {0.35   462}
+    RGM    {0.35   8.6}
+    RG1    {0.35   323}
+    RG2    {0.35   645}
+    RK     {1.41   6}
+}
+
+# MIM capacitors (cap_mim_m3_1): netlist side, and the units they are split into
+#                 side   columns  rows
+array set mim {
+    CT     {8.9    1  1}
+    CC1    {47.5   2  2}
+    CC2    {24.8   1  1}
+    CB1    {77.5   4  2}
+    CB2    {54.8   2  2}
+    CLP    {49.8   2  2}
+    CFP    {50     2  2}
+    CFB    {50     2  2}
+    CKP    {15.8   1  1}
+    CKB    {11.2   1  1}
+    CTD    {7.1    1  1}
+}
+
+# Top plate contact of the MIMs, in percent of the plate's width. A narrow contact leaves less
+# metal 4 over the plate, which Magic would take for wiring to the bottom plate.
+set contact_cover    10
+
+# Stripe length of the long bias resistors
+set stripe_length    120
+
+# =========================== set-up =======================================================
+set out [pwd]
+file mkdir $out/cells
+cd $out/cells
+snap internal
+load cadiq_core -force
+select top cell
+box values 0 0 0 0
+
+# Grid of the kit, 5 nm
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return "[format %.3f [grid $value]]um"
+}
+
+# =========================== mirror ======================================================
+# Both cores are drawn by the same procedures in half coordinates, with x running outward from
+# the centre line. I is drawn with x negated, so that I and Q are mirror images.
+set mirror 1
+
+proc X {x} {
+    return [expr {$::mirror * $x}]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    set a [X $x1]
+    set b [X $x2]
+    if {$a > $b} {
+        lassign [list $a $b] b a
+    }
+    if {$y1 > $y2} {
+        lassign [list $y1 $y2] y2 y1
+    }
+    box values [um $a] [um $y1] [um $b] [um $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Wire from (x1, y1) to (x2, y2), horizontal or vertical, centred on the points
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } else {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc label_at {name layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# =========================== vias ========================================================
+# Centred vias. Via 1 on a finger's strip grows its metal 1 along the strip and its metal 2
+# across it, because the strips are narrower than the via's wide enclosure.
+proc via1 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+# Via 1 on a horizontal bar: metal 1 grows along the bar, metal 2 across it
+proc via1h {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# Via 1 on a short strip, both metals growing along it
+proc via1v {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2   [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3   [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3   [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect m4   [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc via4 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m4   [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect m5   [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# Stack from metal 1 up to the named metal
+proc stack {x y top} {
+    via1 $x $y
+    if {$top >= 3} {via2 $x $y}
+    if {$top >= 4} {
+        via3 $x $y
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
+# Substrate or well tap: a horizontal strip with contacts every 0.5 um, on metal 1
+proc tap {kind x1 x2 y} {
+    if {$kind eq "p"} {
+        set contact psc
+        set diffusion psd
+    } else {
+        set contact nsc
+        set diffusion nsd
+    }
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.5}]} {
+        rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# =========================== generated cells =============================================
+# A generated cell is written once and read back for its contacts, so that routes land on the
+# generator's own strips and pads. Coordinates come back in um in the cell's frame.
+proc generate {device args} {
+    set key [list $device {*}$args]
+    if {[info exists ::generated($key)]} {
+        return $::generated($key)
+    }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    load $name
+    save $name
+    load cadiq_core
+    set shapes [dict create]
+    set layer ""
+    set handle [open $name.mag]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                                             [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $handle
+    set ::generated($key) [list $name $shapes]
+    return $::generated($key)
+}
+
+proc bbox {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Place a cell with its origin at half coordinates (x, y); mirrored cells in the I core
+proc place {name x y} {
+    set x [grid $x]
+    set y [grid $y]
+    box values 0 0 0 0
+    if {$::mirror < 0} {
+        getcell $name child 0 0 parent [um [X $x]] [um $y] h
+    } else {
+        getcell $name child 0 0 parent [um [X $x]] [um $y]
+    }
+}
+
+# =========================== transistors =================================================
+# One unit of a transistor: nf fingers, gate contacts on top (t) or bottom (b). The unit is
+# placed with the centre of its diffusion at (x, y). Returns its source and drain strips
+# {x ...}, their span {y1 y2}, its gate pads {x y} and its outline.
+proc mos {model w l nf gate x y} {
+    lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate eq "t"}] botc [expr {$gate eq "b"}]] name shapes
+    if {[dict exists $shapes ndiffc]} {
+        set contacts [dict get $shapes ndiffc]
+        set diffusion [bbox [dict get $shapes ndiff]]
+    } else {
+        set contacts [dict get $shapes pdiffc]
+        set diffusion [bbox [dict get $shapes pdiff]]
+    }
+    set dx [expr {-([lindex $diffusion 0] + [lindex $diffusion 2]) / 2.0}]
+    set dy [expr {-([lindex $diffusion 1] + [lindex $diffusion 3]) / 2.0}]
+    set ox [grid [expr {$x + $dx}]]
+    set oy [grid [expr {$y + $dy}]]
+    place $name $ox $oy
+    set strips {}
+    foreach r $contacts {
+        lassign $r a b c d
+        lappend strips [expr {$ox + ($a + $c) / 2.0}]
+        set span [list [expr {$oy + $b - 0.06}] [expr {$oy + $d + 0.06}]]
+    }
+    set pads {}
+    foreach r [dict get $shapes polycont] {
+        lassign $r a b c d
+        lappend pads [list [expr {$ox + ($a + $c) / 2.0}] [expr {$oy + ($b + $d) / 2.0}]]
+    }
+    lassign [bbox [dict get $shapes poly]] a b c d
+    lassign $diffusion e f g h
+    set outline [list [expr {$ox + min($a, $e)}] [expr {$oy + $b}] [expr {$ox + max($c, $g)}] [expr {$oy + $d}]]
+    return [dict create strips [lsort -real $strips] span $span pads $pads outline $outline]
+}
+
+# A row of units, left to right from x0, diffusion centres on y. pattern holds one letter for
+# each unit: A, B and C are devices (gates on top, at the bottom, on top), D a dummy. nets maps
+# A, B, C (drains), GA, GB, GC (gates), S (sources) and D (every terminal of a dummy, S unless
+# given). Strips of even index are sources. Returns the straps {net {y x1 x2}}, the gate bars {net y x1 x2} and
+# the outline.
+proc unit_row {model w l nf pattern x0 y nets} {
+    set x $x0
+    set units {}
+    foreach letter [split $pattern ""] {
+        set gate [expr {$letter eq "B" ? "b" : "t"}]
+        lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate eq "t"}] botc [expr {$gate eq "b"}]] name shapes
+        set diffusion [expr {[dict exists $shapes ndiff] ? "ndiff" : "pdiff"}]
+        lassign [bbox [concat [dict get $shapes poly] [dict get $shapes $diffusion]]] a b c d
+        set width [expr {$c - $a}]
+        set unit [mos $model $w $l $nf $gate [expr {$x + $width / 2.0}] $y]
+        dict set unit letter $letter
+        lappend units $unit
+        set x [expr {$x + $width + 0.3}]
+    }
+
+    if {![dict exists $nets D]} {
+        dict set nets D [dict get $nets S]
+    }
+
+    # straps for the distinct source and drain nets, spread over the strips, bottom to top in
+    # the order given, else sources first
+    if {[dict exists $nets order]} {
+        set strapnets [dict get $nets order]
+    } else {
+        set strapnets [list [dict get $nets S]]
+        foreach letter {A B C D} {
+            if {[string first $letter $pattern] >= 0 && [lsearch -exact $strapnets [dict get $nets $letter]] < 0} {
+                lappend strapnets [dict get $nets $letter]
+            }
+        }
+    }
+    lassign [dict get [lindex $units 0] span] s1 s2
+    set count [llength $strapnets]
+    set pitch [expr {$count > 1 ? ($s2 - $s1 - 0.9) / ($count - 1) : 0}]
+    set straps [dict create]
+    set index 0
+    foreach net $strapnets {
+        dict set straps $net [list [grid [expr {$s1 + 0.45 + $index * $pitch}]] 1e9 -1e9]
+        incr index
+    }
+
+    # each strip onto its strap
+    set bars [dict create]
+    foreach unit $units {
+        set letter [dict get $unit letter]
+        set index 0
+        foreach strip [dict get $unit strips] {
+            if {$letter eq "D"} {
+                set net [dict get $nets D]
+            } elseif {$index % 2 == 0} {
+                set net [dict get $nets S]
+            } else {
+                set net [dict get $nets $letter]
+            }
+            lassign [dict get $straps $net] sy a b
+            dict set straps $net [list $sy [expr {min($a, $strip)}] [expr {max($b, $strip)}]]
+            via1 $strip $sy
+            incr index
+        }
+        if {$letter eq "D"} {
+            # dummy: gate and both strips on one net
+            set first [lindex [dict get $unit strips] 0]
+            set last [lindex [dict get $unit strips] end]
+            lassign [lindex [dict get $unit pads] 0] px py
+            rect m1 [expr {$first - 0.115}] [expr {[lindex [dict get $unit span] 1] - 0.3}] [expr {$last + 0.115}] [expr {$py + 0.115}]
+            continue
+        }
+        foreach pad [dict get $unit pads] {
+            lassign $pad px py
+            set key [list [dict get $nets G$letter] $py]
+            if {![dict exists $bars $key]} {
+                dict set bars $key [list 1e9 -1e9]
+            }
+            lassign [dict get $bars $key] a b
+            dict set bars $key [list [expr {min($a, $px)}] [expr {max($b, $px)}]]
+        }
+    }
+
+    foreach net [dict keys $straps] {
+        lassign [dict get $straps $net] sy a b
+        rect m2 [expr {$a - 0.2}] [expr {$sy - 0.2}] [expr {$b + 0.2}] [expr {$sy + 0.2}]
+        dict set straps $net [list $sy [expr {$a - 0.2}] [expr {$b + 0.2}]]
+    }
+    set barlist {}
+    foreach key [dict keys $bars] {
+        lassign $key net by
+        lassign [dict get $bars $key] a b
+        rect m1 [expr {$a - 0.2}] [expr {$by - 0.115}] [expr {$b + 0.2}] [expr {$by + 0.115}]
+        lappend barlist [list $net $by [expr {$a - 0.2}] [expr {$b + 0.2}]]
+    }
+    set outline [bbox [lmap unit $units {dict get $unit outline}]]
+    return [dict create straps $straps bars $barlist outline $outline units $units]
+}
+
+# Strap of a row onto a vertical trunk: the strap is stretched to the trunk if it stops short
+proc strap_to {row net x} {
+    lassign [dict get [dict get $row straps] $net] y a b
+    if {$x - 0.3 < $a || $x + 0.3 > $b} {
+        rect m2 [expr {min($a, $x - 0.3)}] [expr {$y - 0.2}] [expr {max($b, $x + 0.3)}] [expr {$y + 0.2}]
+    }
+    via2 $x $y
+    return $y
+}
+
+# Gate bar of a row onto a vertical trunk; the trunk must cross the bar
+proc bar_to {row net x} {
+    set ys {}
+    foreach bar [dict get $row bars] {
+        lassign $bar name y a b
+        if {$name eq $net && $x > $a + 0.2 && $x < $b - 0.2} {
+            via1h $x $y
+            via2 $x $y
+            lappend ys $y
+        }
+    }
+    if {$ys eq ""} {
+        error "no bar of $net crosses x = $x"
+    }
+    return $ys
+}
+
+# =========================== resistors ===================================================
+# A res_high_po in n stripes of equal length, linked in series by metal 1 at alternate ends.
+# Stripes are vertical, left to right from x, bottoms of the bodies near y. The terminals sit at
+# the bottom ends, or at the top ends when terminals is top; n even puts both on one side.
+# Returns the two terminal pads {x y} and the outline.
+proc resistor_chain {w length stripes x y {align bottom} {terminals bottom}} {
+    set code [string map {. p} [format %.2f $w]]
+    set stripe [grid [expr {double($length) / $stripes}]]
+    lassign [generate res_high_po_$code w $w l $stripe nx $stripes guard 0] name shapes
+    set contacts [dict get $shapes xpolycontact]
+    lassign [bbox $contacts] a b c d
+    set ox [grid [expr {$x - $a}]]
+    set oy [grid [expr {$y - $b}]]
+    if {$align eq "top"} {
+        # y is the centre of the top pad
+        set highest [lindex [lsort -real -index 3 [dict get $shapes viali]] end]
+        set oy [grid [expr {$y - ([lindex $highest 1] + [lindex $highest 3]) / 2.0}]]
+    }
+    place $name $ox $oy
+    set pads {}
+    foreach r [dict get $shapes viali] {
+        lassign $r a b c d
+        lappend pads [list [expr {$ox + ($a + $c) / 2.0}] [expr {$oy + ($b + $d) / 2.0}] [expr {($c - $a) / 2.0 + 0.03}]]
+    }
+    # by x, and by y within a stripe
+    set pads [lsort -real -index 0 [lsort -real -index 1 $pads]]
+    set bottoms {}
+    set tops {}
+    foreach {low high} $pads {
+        lappend bottoms $low
+        lappend tops $high
+    }
+    if {$terminals eq "top"} {
+        lassign [list $bottoms $tops] near far
+    } else {
+        lassign [list $tops $bottoms] near far
+    }
+    for {set i 0} {$i < $stripes - 1} {incr i} {
+        set ends [expr {$i % 2 == 0 ? $near : $far}]
+        lassign [lindex $ends $i] x1 y1 half
+        lassign [lindex $ends [expr {$i + 1}]] x2 y2
+        rect m1 [expr {$x1 - $half}] [expr {$y1 - 0.3}] [expr {$x2 + $half}] [expr {$y1 + 0.3}]
+    }
+    set last [expr {$stripes - 1}]
+    set end [expr {$last % 2 == 0 ? [lindex $near $last] : [lindex $far $last]}]
+    lassign [bbox $contacts] a b c d
+    return [dict create first [lrange [lindex $far 0] 0 1] last [lrange $end 0 1] \
+                        outline [list [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]]]
+}
+
+# Stripes for a stripe length of at most span, even so that both terminals sit on one side
+proc even_stripes {length span} {
+    return [expr {2 * int(ceil($length / (2.0 * $span)))}]
+}
+
+# =========================== MIM capacitors ==============================================
+# An array of equal cap_mim_m3_1 units with one bottom plate of metal 3 and one top plate of
+# metal 4, lower left corner of the metal 3 at (x, y). Units stand 1.6 um apart or more, so that
+# their bottom plates keep the 1.2 um of capm.2b. Returns the metal 3 outline, the top plates
+# of the units {x1 y1 x2 y2} and the outline of all capm.
+proc mim_array {side columns rows x y} {
+    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
+    if {$columns * $rows == 1} {set unit $side}
+    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
+    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
+    lassign [bbox [dict get $shapes mimcap]] c1x c1y c2x c2y
+    lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
+    set pitchx [grid [expr {$m2x - $m1x + 0.4}]]
+    set pitchy [grid [expr {$c2y - $c1y + 1.6}]]
+    set plates {}
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            set ox [grid [expr {$x + $i * $pitchx - $m1x}]]
+            set oy [grid [expr {$y + $j * $pitchy - $m1y}]]
+            place $name $ox $oy
+            lappend plates [list [expr {$ox + $t1x}] [expr {$oy + $t1y}] [expr {$ox + $t2x}] [expr {$oy + $t2y}]]
+        }
+    }
+    set width [expr {($columns - 1) * $pitchx + $m2x - $m1x}]
+    set height [expr {($rows - 1) * $pitchy + $m2y - $m1y}]
+    rect m3 $x $y [expr {$x + $width}] [expr {$y + $height}]
+
+    # top plates: up each column, then across in the first gap between rows
+    for {set i 0} {$i < $columns} {incr i} {
+        set cx [expr {$x + $i * $pitchx - $m1x + ($t1x + $t2x) / 2.0}]
+        for {set j 0} {$j < $rows - 1} {incr j} {
+            set low [expr {$y + $j * $pitchy - $m1y + $t2y - 0.5}]
+            set high [expr {$y + ($j + 1) * $pitchy - $m1y + $t1y + 0.5}]
+            rect m4 [expr {$cx - 1}] $low [expr {$cx + 1}] $high
+        }
+        if {$i < $columns - 1 && $rows > 1} {
+            set gy [expr {$y - $m1y + $c2y + 0.8}]
+            set nx [expr {$cx + $pitchx}]
+            rect m4 [expr {$cx - 1}] [expr {$gy - 0.3}] [expr {$nx + 1}] [expr {$gy + 0.3}]
+        }
+    }
+    set capm [list [expr {$x - $m1x + $c1x}] [expr {$y - $m1y + $c1y}] \
+                   [expr {$x + ($columns - 1) * $pitchx - $m1x + $c2x}] [expr {$y + ($rows - 1) * $pitchy - $m1y + $c2y}]]
+    set gap [expr {$y - $m1y + $c2y + 0.8}]
+    return [dict create outline [list $x $y [expr {$x + $width}] [expr {$y + $height}]] plates $plates capm $capm gap $gap]
+}
+
+# =========================== core column =================================================
+# Vertical extent of a unit row about its diffusion centre: {below above}
+proc row_extent {model w l nf pattern} {
+    set below 0
+    set above 0
+    foreach letter [lsort -unique [split $pattern ""]] {
+        set gate [expr {$letter eq "B" ? "b" : "t"}]
+        lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate eq "t"}] botc [expr {$gate eq "b"}]] name shapes
+        set diffusion [expr {[dict exists $shapes ndiff] ? "ndiff" : "pdiff"}]
+        lassign [bbox [dict get $shapes $diffusion]] a b c d
+        set centre [expr {($b + $d) / 2.0}]
+        lassign [bbox [dict get $shapes poly]] a b c d
+        set below [expr {max($below, $centre - $b)}]
+        set above [expr {max($above, $d - $centre)}]
+    }
+    return [list $below $above]
+}
+
+proc row_width {model w l nf pattern} {
+    set width -0.3
+    foreach letter [split $pattern ""] {
+        set gate [expr {$letter eq "B" ? "b" : "t"}]
+        lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate eq "t"}] botc [expr {$gate eq "b"}]] name shapes
+        set diffusion [expr {[dict exists $shapes ndiff] ? "ndiff" : "pdiff"}]
+        lassign [bbox [concat [dict get $shapes poly] [dict get $shapes $diffusion]]] a b c d
+        set width [expr {$width + $c - $a + 0.3}]
+    }
+    return $width
+}
+
+# Finger width, length and unit fingers of a netlist device
+proc finger {device {unit 1}} {
+    lassign $::size($device) model w l nf
+    return [list $model [grid [expr {double($w) / $nf}]] $l $unit]
+}
+
+# Next row of the core column: centred on x, its bars gap um above the cursor
+proc next_row {device unit pattern x gap nets} {
+    lassign [finger $device $unit] model w l nf
+    lassign [row_extent $model $w $l $nf $pattern] below above
+    set y [grid [expr {$::cursor + $gap + $below}]]
+    set x0 [grid [expr {$x - [row_width $model $w $l $nf $pattern] / 2.0}]]
+    set row [unit_row $model $w $l $nf $pattern $x0 $y $nets]
+    set ::cursor [expr {$y + $above}]
+    return $row
+}
+
+# Tap strip across the core column, on the cursor, tied to the trunk of net
+proc next_tap {kind net x1 x2 gap} {
+    set y [grid [expr {$::cursor + $gap + 0.25}]]
+    tap $kind $x1 $x2 $y
+    set x $::trunk($net)
+    via1h $x $y
+    via2 $x $y
+    lappend ::ends($net) $y
+    set ::cursor [expr {$y + 0.25}]
+    return $y
+}
+
+proc reach {net ys} {
+    foreach y $ys {
+        lappend ::ends($net) $y
+    }
+}
+
+# Vertical trunk of metal 3 through every point recorded for net
+proc trunk {net {more {}}} {
+    set ys [concat $::ends($net) $more]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    set x $::trunk($net)
+    rect m3 [expr {$x - 0.25}] [expr {$low - 0.3}] [expr {$x + 0.25}] [expr {$high + 0.3}]
+}
+
+# =========================== floor plan ==================================================
+# Half coordinates: x runs outward from the centre line between the cores, y up from the band
+# of bias lines. The coupling channel is |x| < channel; the core column is centred on column,
+# half as wide as lower below the tails and as upper beside them.
+set channel   9
+set column    30
+set lower     14.5
+set upper     21.5
+set bus_gap   18.2
+
+# Trunks of metal 3 over the core column, offsets from its centre. The gate nets sit near the
+# centre, where the bars of every row reach.
+array set trunk_offset {
+    VDD -9.75  VSS -8.25  NS -6.75  TP -5.25  GKP -3.75  GKN -2.25  TN -0.75
+    EN   0.75  ENB  2.25  PBCF 3.75  PGF  5.25  RP  6.75  TL  8.25  DF  9.75  DB  11.25
+}
+foreach net [array names trunk_offset] {
+    set trunk($net) [expr {$column + $trunk_offset($net)}]
+}
+
+# Channel tracks: the buses of each core, four private tracks and the two coupling inputs, top
+# to bottom. Verticals sit at these offsets from the centre line.
+set track_pitch 1.3
+set verticals   {1.5 3.0 4.5 6.0}
+
+# =========================== holds =======================================================
+# Weak holds of the tank nodes onto the replica: sources down to RP, drains up to TP and TN
+proc holds {gap} {
+    lassign [finger MHP] model w l nf
+    lassign [row_extent $model $w $l 1 A] below above
+    set y [grid [expr {$::cursor + $gap + $below}]]
+    set x1 [expr {$::trunk(ENB) - 1.75}]
+    set units [list [mos $model $w $l 1 t $x1 $y] [mos $model $w $l 1 t [expr {$x1 + 3.5}] $y]]
+    lassign [lindex [dict get [lindex $units 0] pads] 0] px py
+    rect m1 [expr {$x1 - 0.5}] [expr {$py - 0.115}] [expr {$x1 + 4}] [expr {$py + 0.115}]
+    via1h $::trunk(ENB) $py
+    via2 $::trunk(ENB) $py
+    reach ENB $py
+    lassign [dict get [lindex $units 0] span] s1 s2
+    set rail [expr {$s1 - 0.8}]
+    set index 0
+    foreach unit $units net {TP TN} {
+        lassign [dict get $unit strips] source drain
+        set mid [expr {($s1 + $s2) / 2.0}]
+        via1v $source $mid
+        via1v $drain $mid
+        rect m2 [expr {$source - 0.15}] [expr {$rail - 0.15}] [expr {$source + 0.15}] $mid
+        set top [expr {$py + 0.8 + 0.8 * $index}]
+        rect m2 [expr {$drain - 0.15}] $mid [expr {$drain + 0.15}] [expr {$top + 0.15}]
+        wire m2 0.3 $drain $top $::trunk($net) $top
+        via2 $::trunk($net) $top
+        reach $net $top
+        incr index
+    }
+    lassign [dict get [lindex $units 0] strips] first
+    wire m2 0.3 $first $rail $::trunk(RP) $rail
+    via2 $::trunk(RP) $rail
+    reach RP $rail
+    set ::cursor [expr {$py + 0.8 + 0.8 + 0.15}]
+}
+
+# =========================== core half ===================================================
+# Rows of the core column from the bottom: replica, holds, footer, coupling pair, cross pair,
+# PMOS cross pair in its own well, then the tail.
+proc core_half {bottom} {
+    global trunk column
+    array unset ::ends
+    set x1 [expr {$column - $::lower}]
+    set x2 [expr {$column + $::lower}]
+    set ::cursor $bottom
+
+    # replica diode and substrate
+    next_tap p VSS $x1 $x2 0
+    set row [next_row MRD 1 AAAA $trunk(RP) 1.0 {A RP GA RP S VSS}]
+    reach RP [strap_to $row RP $trunk(RP)]
+    reach VSS [strap_to $row VSS $trunk(VSS)]
+    reach RP [bar_to $row RP $trunk(RP)]
+    next_tap p VSS $x1 $x2 1.0
+    holds 1.0
+    next_tap p VSS $x1 $x2 1.0
+
+    # footer, coupling pair and cross pair
+    set row [next_row MFT 1 AAAAAAAAAAAA $column 1.0 {A NS GA EN S VSS}]
+    reach NS [strap_to $row NS $trunk(NS)]
+    reach VSS [strap_to $row VSS $trunk(VSS)]
+    reach EN [bar_to $row EN $trunk(EN)]
+    next_tap p VSS $x1 $x2 1.0
+    # Each core is drawn alike for P and N where it can be, since the quadrature's symmetry maps
+    # Q's P side onto I's N side: straps and trunks of a gate net sit beside its own drain's
+    set row [next_row MKP 1 DABABABABABABD $column 1.0 {A TP B TN GA GKP GB GKN S NS order {TN NS TP}}]
+    foreach net {TP TN NS} {reach $net [strap_to $row $net $trunk($net)]}
+    foreach net {GKP GKN} {reach $net [bar_to $row $net $trunk($net)]}
+    set row [next_row MNP 1 DABABABABABABABABABABD $column 1.6 {A TP B TN GA TN GB TP S NS order {TP NS TN}}]
+    foreach net {TP TN NS} {reach $net [strap_to $row $net $trunk($net)]}
+    foreach net {TP TN} {reach $net [bar_to $row $net $trunk($net)]}
+    next_tap p VSS $x1 $x2 1.0
+    set ::nmos_top $::cursor
+
+    # PMOS cross pair on the tail node, in its own well
+    set well [expr {$::cursor + 1.0}]
+    set row [next_row MPP 2 DABABABABABABD $column 2.0 {A TP B TN GA TN GB TP S TL order {TP TL TN}}]
+    foreach net {TP TN TL} {reach $net [strap_to $row $net $trunk($net)]}
+    foreach net {TP TN} {reach $net [bar_to $row $net $trunk($net)]}
+    next_tap n TL $x1 $x2 0.8
+    rect nwell [expr {$x1 - 0.3}] $well [expr {$x2 + 0.3}] [expr {$::cursor + 0.5}]
+
+    tail [expr {$column - $::upper}] [expr {$column + $::upper}]
+}
+
+# =========================== tail ========================================================
+# Tail switches and tails of one core in the supply well, above the PMOS cross pair's well.
+# The tails are common centroid: rows alternate which device starts, so both centroids sit
+# mid-block. The replica's PMOS takes the two ends of the last row.
+proc tail {x1 x2} {
+    global trunk column
+    set well [expr {$::cursor + 0.5 + 1.4}]
+    # The switches' dummies sit on VDD, their well, not on TL: Magic lumps a node's spare
+    # diffusion onto one of its dummies, and a TL dummy in this well would give one core a TL
+    # junction that the other lacks.
+    set nets {A DF B DB GA ENB GB ENB S TL D VDD}
+    set row [next_row MSF 1 DABABABABABABABABD $column [expr {0.5 + 1.4 + 0.8}] $nets]
+    foreach net {TL DF DB VDD} {reach $net [strap_to $row $net $trunk($net)]}
+    reach ENB [bar_to $row ENB $trunk(ENB)]
+    set row [next_row MSF 1 DABABABABABABABABD $column 1.0 $nets]
+    foreach net {TL DF DB VDD} {reach $net [strap_to $row $net $trunk($net)]}
+    reach ENB [bar_to $row ENB $trunk(ENB)]
+    next_tap n VDD $x1 $x2 1.0
+
+    # well taps every two rows, for the 15 um latch-up reach
+    set rows {DABABABABABD DBABABABABAD - DABABABABABD DBABABABABAD - \
+              DABABABABABD DBABABABABAD - DABABABABABD CBABABABABAC}
+    foreach pattern $rows {
+        if {$pattern eq "-"} {
+            next_tap n VDD $x1 $x2 0.8
+            continue
+        }
+        set row [next_row MTF 2 $pattern $column 1.0 {A DF B DB C RP GA PBCF GB PGF GC PBCF S VDD}]
+        foreach net {VDD DF DB} {reach $net [strap_to $row $net $trunk($net)]}
+        if {[string first C $pattern] >= 0} {
+            reach RP [strap_to $row RP $trunk(RP)]
+        }
+        foreach net {PBCF PGF} {reach $net [bar_to $row $net $trunk($net)]}
+    }
+    set ::rail [next_tap n VDD [expr {$x1 - 1}] [expr {$x2 + 1}] 1.0]
+    rect nwell [expr {$x1 - 1.3}] $well [expr {$x2 + 1.3}] [expr {$::cursor + 0.5}]
+}
+
+# =========================== varactor column =============================================
+# Outline of a MIM array's metal 3, as mim_array draws it
+proc mim_size {side columns rows} {
+    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
+    if {$columns * $rows == 1} {set unit $side}
+    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
+    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
+    lassign [bbox [dict get $shapes mimcap]] c1x c1y c2x c2y
+    set pitchx [grid [expr {$m2x - $m1x + 0.4}]]
+    set pitchy [grid [expr {$c2y - $c1y + 1.6}]]
+    return [list [expr {($columns - 1) * $pitchx + $m2x - $m1x}] [expr {($rows - 1) * $pitchy + $m2y - $m1y}]]
+}
+
+proc mim_width {side columns rows} {
+    return [lindex [mim_size $side $columns $rows] 0]
+}
+
+proc mim_height {side columns rows} {
+    return [lindex [mim_size $side $columns $rows] 1]
+}
+
+# Offset of a single unit's top plate centre from the left edge of its metal 3
+proc mim_centre {side} {
+    lassign [generate cap_mim_m3_1 w $side l $side nx 1 ny 1 ccov $::contact_cover] name shapes
+    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
+    lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
+    return [expr {($t1x + $t2x) / 2.0 - $m1x}]
+}
+
+# Rows of one varactor slice inside the outline of its coupling MIM, from the bottom up. The
+# gates reach the bottom plate through a tongue of metal 3 on the inner side; sources, drains
+# and wells go to the VDD trunk at xvdd beyond it. Only the supply bars and the strips lie
+# under the plate, so that the gate net sees little metal of VDD.
+proc varactor_rows {device count outline xvdd} {
+    lassign $outline ax1 ay1 ax2 ay2
+    lassign $::size($device) model w l nf
+    set fw [grid [expr {double($w) / $nf}]]
+    lassign [row_extent $model $fw $l $nf A] below above
+    set width [row_width $model $fw $l $nf A]
+    set y [expr {$ay1 + 0.8}]
+    set wells {}
+    for {set i 0} {$i < $count} {incr i} {
+        set y [grid [expr {$y + 1.2 + $below}]]
+        set unit [mos $model $fw $l $nf t [expr {$ax1 + 1.0 + $width / 2.0}] $y]
+        set strips [dict get $unit strips]
+        lassign [dict get $unit span] s1 s2
+        set first [lindex $strips 0]
+        set last [lindex $strips end]
+
+        # gates onto the bottom plate
+        lassign [lindex [dict get $unit pads] 0] px py
+        rect m1 [expr {$ax1 - 1.6}] [expr {$py - 0.115}] [expr {$last + 0.2}] [expr {$py + 0.115}]
+        via1h [expr {$ax1 - 1.2}] $py
+        via2 [expr {$ax1 - 1.2}] $py
+
+        # supply: strips joined below the gates, well tap under them
+        tap n $first $last [expr {$s1 - 0.75}]
+        rect m1 [expr {$xvdd - 0.3}] [expr {$s1 - 0.95}] [expr {$last + 0.115}] [expr {$s1 + 0.3}]
+        via1h $xvdd [expr {$s1 - 0.3}]
+        via2 $xvdd [expr {$s1 - 0.3}]
+        lappend wells [list [expr {$first - 1.0}] [expr {$s1 - 1.5}] [expr {$last + 1.0}] [expr {$py + 0.6}]]
+        set y [expr {$y + $above}]
+    }
+    rect nwell {*}[bbox $wells]
+    rect m3 [expr {$ax1 - 1.6}] $ay1 $ax1 $ay2
+}
+
+# Gate resistor beside its MIM on the outer side: gate end onto the plate, bias end out to its
+# trunk. A resistor in a well gets a tap on the far end, tied to the outer VDD trunk.
+proc gate_resistor {res outline xbias stripes dir {xwell {}}} {
+    lassign $outline ox1 oy1 ox2 oy2
+    lassign $::resistor($res) w l
+    if {$dir > 0} {
+        set chain [resistor_chain $w $l $stripes [expr {$ox2 + 1.2}] [expr {$oy1 + 1.5}]]
+    } else {
+        set chain [resistor_chain $w $l $stripes [expr {$ox2 + 1.2}] [expr {$oy2 - 1.5}] top top]
+    }
+    lassign [dict get $chain first] gx gy
+    lassign [dict get $chain last] bx by
+    via1 $gx $gy
+    via2 $gx $gy
+    rect m3 [expr {$ox2 - 0.5}] [expr {$gy - 0.4}] [expr {$gx + 0.25}] [expr {$gy + 0.4}]
+    via1 $bx $by
+    wire m2 0.4 $bx $by $xbias $by
+    via2 $xbias $by
+    set ends [list $by]
+    if {$xwell ne ""} {
+        lassign [dict get $chain outline] r1 r2 r3 r4
+        set ytap [expr {$dir > 0 ? $r4 + 1.5 : $r2 - 1.5}]
+        tap n [expr {$r1 - 0.3}] [expr {$r3 + 0.3}] $ytap
+        via1h [expr {$r3 - 0.2}] $ytap
+        wire m2 0.4 [expr {$r3 - 0.2}] $ytap $xwell $ytap
+        via2 $xwell $ytap
+        rect nwell [expr {$r1 - 1.0}] [expr {min($r2, $ytap) - 1.0}] [expr {$r3 + 1.0}] [expr {max($r4, $ytap) + 1.0}]
+        lappend ends $ytap
+    }
+    return $ends
+}
+
+# One tank node: the large slice under its coupling array next to the bus, the small slice under
+# its MIM beyond, over the array's inner column, each gate resistor beside its MIM on the outer
+# side. dir is 1 above the bus and -1 below. Returns the top plate that meets the bus, the far
+# edge and the heights the trunks must reach.
+proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
+    lassign $::mim(CC1) side1 c1 r1
+    lassign $::mim(CC2) side2 c2 r2
+    set h1 [mim_height $side1 $c1 $r1]
+    set h2 [mim_height $side2 $c2 $r2]
+    set near [expr {$::bus_gap / 2.0}]
+    if {$dir > 0} {
+        set y1 [expr {$ybus + $near}]
+        set y2 [expr {$y1 + $h1 + 1.6}]
+    } else {
+        set y1 [expr {$ybus - $near - $h1}]
+        set y2 [expr {$y1 - 1.6 - $h2}]
+    }
+    set large [mim_array $side1 $c1 $r1 $xo $y1]
+    lassign [lindex [dict get $large plates] 0] p1 p2 p3 p4
+    set cx [expr {($p1 + $p3) / 2.0}]
+    set small [mim_array $side2 $c2 $r2 [grid [expr {$cx - [mim_centre $side2]}]] $y2]
+
+    # top plates: the small MIM's onto the large one's inner column
+    set plates [dict get $large plates]
+    lassign [lindex $plates [expr {$dir > 0 ? $r1 - 1 : 0}]] n1 n2 n3 n4
+    lassign [lindex [dict get $small plates] 0] q1 q2 q3 q4
+    if {$dir > 0} {
+        rect m4 [expr {$cx - 1}] [expr {$n4 - 1}] [expr {$cx + 1}] [expr {$q2 + 1}]
+    } else {
+        rect m4 [expr {$cx - 1}] [expr {$q4 - 1}] [expr {$cx + 1}] [expr {$n2 + 1}]
+    }
+
+    varactor_rows MV1 2 [dict get $large outline] $xvdd
+    varactor_rows MV2 1 [dict get $small outline] $xvdd
+    # the small slice's resistor stays within the large array's width, and runs on past the
+    # small MIM's far edge
+    lassign [dict get $large outline] a b c d
+    lassign [dict get $small outline] e f g h
+    lassign $::resistor(RG1) w l
+    set vb1 [lindex [gate_resistor RG1 [list $a $b $c $d] $xvb1 [even_stripes $l [expr {$d - $b - 3.0}]] 1] 0]
+    lassign $::resistor(RG2) w l
+    set room [expr {$c - 2.0 - $g - 1.2}]
+    set stripes [expr {2 * int((($room - 0.38) / 0.82 + 1) / 2)}]
+    lassign [gate_resistor RG2 [list $e $f $g $h] $xvb2 $stripes $dir $xout] vb2 ytap
+    set far [expr {$dir > 0 ? max($h, $ytap) + 1.0 : min($f, $ytap) - 1.0}]
+    return [dict create busplate [lindex $plates [expr {$dir > 0 ? 0 : $r1 - 1}]] far $far \
+                        vb1 $vb1 vb2 $vb2]
+}
+
+# The column: both tank nodes about the bus levels, the tank MIM between them
+proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
+    set ytp [expr {$ymid + 7.4}]
+    set ytn [expr {$ymid - 7.4}]
+    set lower [varactor_node $xo $ymid -1 $xvdd $xvb1 $xvb2 $xout]
+    set upper [varactor_node $xo $ymid 1 $xvdd $xvb1 $xvb2 $xout]
+
+    # tank MIM, its bottom plate stretched down to the TN bus
+    lassign $::mim(CT) side columns rows
+    set tank [mim_array $side $columns $rows $xo [expr {$ymid - [mim_height $side 1 1] / 2.0}]]
+    lassign [dict get $tank outline] t1 t2 t3 t4
+    rect m3 [expr {$t1 + 0.5}] [expr {$ytn - 0.4}] [expr {$t3 - 0.5}] $t2
+    lassign [dict get $lower busplate] p1 p2 p3 p4
+    set reach [expr {($p1 + $p3) / 2.0 + 1.0}]
+    for {set x [expr {$t1 + 1.5}]} {$x < min($t3 - 1.0, $reach - 0.5)} {set x [expr {$x + 1.5}]} {
+        via3 $x $ytn
+    }
+    lassign [lindex [dict get $tank plates] 0] p1 p2 p3 p4
+    set centre [expr {($p1 + $p3) / 2.0}]
+    rect m4 [expr {$centre - 1}] [expr {$p4 - 1}] [expr {$centre + 1}] $ytp
+
+    # buses from the channel to the inner units of both nodes
+    lassign [dict get $lower busplate] p1 p2 p3 p4
+    rect m4 [expr {$reach - 2}] [expr {$p4 - 1}] $reach $ytn
+    lassign [dict get $upper busplate] p1 p2 p3 p4
+    rect m4 [expr {$reach - 2}] $ytp $reach [expr {$p2 + 1}]
+    foreach y [list $ytp $ytn] {
+        rect m4 [expr {$::channel - 0.5}] [expr {$y - 0.5}] $reach [expr {$y + 0.5}]
+    }
+    return [dict create tp $ytp tn $ytn bottom [dict get $lower far] top [dict get $upper far] \
+                        vb1 [dict get $upper vb1] vb2 [dict get $upper vb2]]
+}
+
+# =========================== one core ====================================================
+# The core column, its varactor column and its coupling inputs, in half coordinates. Returns
+# the bus levels, the trunk positions and what the band and the rail must reach.
+proc core {bottom} {
+    global trunk column
+    core_half $bottom
+    set ymid [expr {$::nmos_top + 3.0}]
+    set xo [expr {$column + $::upper + 5.0}]
+    lassign $::mim(CC1) side columns rows
+    set w1 [mim_width $side $columns $rows]
+    set h1 [mim_height $side $columns $rows]
+    lassign $::resistor(RG1) w l
+    set xvdd [expr {$xo - 3.2}]
+    set xvb1 [expr {$xo + $w1 + 1.2 + [even_stripes $l [expr {$h1 - 3.0}]] * 0.82 + 1.5}]
+    set xvb2 [expr {$xvb1 + 1.2}]
+    set xout [expr {$xvb2 + 1.2}]
+    set info [varactor_column $xo $ymid $xvdd $xvb1 $xvb2 $xout]
+    foreach net {TP TN} y [list [dict get $info tp] [dict get $info tn]] {
+        via3 $trunk($net) $y
+        reach $net $y
+    }
+    coupling_inputs [dict get $info tn]
+    foreach name {xvdd xvb1 xvb2 xout} {
+        dict set info $name [set $name]
+    }
+    return $info
+}
+
+# =========================== coupling inputs =============================================
+# Series resistors of the coupling gates beside the channel. Their heads take the other core's
+# tank on the two lowest channel tracks; their tails reach the gate trunks on metal 4.
+proc coupling_inputs {ytn} {
+    lassign $::resistor(RK) w l
+    set levels [list [expr {$ytn - 5 * $::track_pitch}] [expr {$ytn - 6 * $::track_pitch}]]
+    set far [expr {$::channel + 3.6}]
+    foreach net {GKP GKN} x [list [expr {$::channel + 1.4}] $far] head $levels {
+        set chain [resistor_chain $w $l 1 [expr {$x - 0.705}] $head top]
+        lassign [dict get $chain last] hx hy
+        lassign [dict get $chain first] tx ty
+        # both inputs run as far as the outer head, so that their tank nodes carry equal wire
+        wire m3 0.5 $::channel $head $far $head
+        via1 $hx $hy
+        via2 $hx $hy
+        stack $tx $ty 4
+        wire m4 0.6 $tx $ty $::trunk($net) $ty
+        via3 $::trunk($net) $ty
+        reach $net $ty
+    }
+}
+
+# =========================== channel =====================================================
+# Tank nodes to the other core's coupling inputs. Each route leaves its bus level, runs on a
+# track of its own and drops to its input level, so every I route crosses every Q route once.
+# The two routes into Q (TIP and TIN) also cross each other; the routes into I get a dummy
+# crossover of the same overlap instead, a stub of TQN under TQP, and TIN carries a stub of the
+# same length, so that both tanks see the same wiring (design review R10).
+proc channel_routes {ytp ytn} {
+    set ::mirror 1
+    set c $::channel
+    lassign $::verticals e f g h
+    set p $::track_pitch
+    set l1 $ytp
+    set l2 $ytn
+    set p1 [expr {$l2 - $p}]
+    set p3 [expr {$l2 - 2 * $p}]
+    set p2 [expr {$l2 - 3 * $p}]
+    set p4 [expr {$l2 - 4 * $p}]
+    set l3 [expr {$l2 - 5 * $p}]
+    set l4 [expr {$l2 - 6 * $p}]
+
+    # each route: bus level, first vertical, own track, second vertical, input level
+    #       net   from   level  x1        track  x2        level  to
+    foreach {net from level x1 track x2 input to} [list \
+            TIP   -$c    $l1    -$e       $p1    $g        $l4    $c \
+            TQP    $c    $l1     $e       $p3    -$h       $l3    -$c \
+            TIN   -$c    $l2    -$f       $p2    $h        $l3    $c \
+            TQN    $c    $l2     $f       $p4    -$g       $l4    -$c] {
+        via3 $from $level
+        wire m3 0.5 $from $level $x1 $level
+        via3 $x1 $level
+        wire m4 0.5 $x1 $level $x1 $track
+        via3 $x1 $track
+        wire m3 0.5 $x1 $track $x2 $track
+        via3 $x2 $track
+        wire m4 0.5 $x2 $track $x2 $input
+        via3 $x2 $input
+        wire m3 0.5 $x2 $input $to $input
+    }
+
+    # dummy crossover and its balancing stub
+    wire m3 0.5 -$g $p4 [expr {-$h - 0.6}] $p4
+    wire m3 0.5 $h $p2 [expr {$h + $h - $g + 0.6}] $p2
+
+    # TIP and TQN drop one track further than TQP and TIN: these two get a dead track's length
+    # of metal 4, so that each tank node of I carries the same wire as its twin in Q
+    wire m4 0.5 -$h $p3 -$h $p1
+    wire m4 0.5 $h $p2 $h $p3
+}
+
+# =========================== band ========================================================
+# Lines of metal 2 under both cores, from the top: the nets the cores take, then the bias
+# block's own
+set band_nets {VB1 VB2 VDD VSS EN ENB PBCF PGF VC VREF VCF PG GS GC SD PBC FS FSB END ENDB FSM NBF}
+
+proc band_line {net} {
+    return [expr {$::band_top - 0.3 - [lsearch $::band_nets $net] * 1.3}]
+}
+
+# Columns of metal 3, 4 and 5 that reach the band. A new one must clear all of its metal and
+# the metal 3 pads of the others at the lines.
+set columns {}
+array set risers {m4 {} m5 {}}
+
+proc clear {x {metal m3}} {
+    foreach c $::columns {
+        if {abs($c - $x) < 0.95} {
+            return 0
+        }
+    }
+    foreach other {m4 m5} {
+        foreach c $::risers($other) {
+            set need [expr {$other eq "m5" && $metal eq "m5" ? 3.3 : 1.4}]
+            if {abs($c - $x) < $need} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Free position nearest to x within low and high for a riser of the given metal
+proc free {x metal {low -1e9} {high 1e9} {claim 1}} {
+    for {set step 0} {$step < 400} {incr step} {
+        set try [expr {$x + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.5}]
+        if {$try >= $low && $try <= $high && [clear $try $metal]} {
+            if {$claim} {
+                lappend ::columns $try
+                if {$metal ne "m3"} {
+                    lappend ::risers($metal) $try
+                }
+            }
+            return $try
+        }
+    }
+    return {}
+}
+
+# x range of the top plates of an array's first column, from the left edge of its metal 3
+proc mim_plate_span {side columns rows} {
+    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
+    if {$columns * $rows == 1} {set unit $side}
+    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
+    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
+    lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
+    return [list [expr {$t1x - $m1x}] [expr {$t2x - $m1x}]]
+}
+
+# Drop of metal 3 at x from y up to the band line of net
+proc rise {net x y} {
+    wire m3 0.5 $x $y $x [band_line $net]
+    via2 $x [band_line $net]
+}
+
+# Metal 4 from y up to the band line of net, onto the line through a metal 3 pad
+proc rise4 {net x y} {
+    set line [band_line $net]
+    wire m4 0.6 $x $y $x $line
+    via3 $x $line
+    via2 $x $line
+    rect m3 [expr {$x - 0.3}] [expr {$line - 0.3}] [expr {$x + 0.3}] [expr {$line + 0.3}]
+}
+
+# Metal 5 from a via 4 at y up to the band line of net
+proc rise5 {net x y} {
+    set line [band_line $net]
+    via4 $x $y
+    wire m5 1.6 $x $y $x $line
+    via4 $x $line
+    via3 $x $line
+    via2 $x $line
+    rect m3 [expr {$x - 0.3}] [expr {$line - 0.3}] [expr {$x + 0.3}] [expr {$line + 0.3}]
+}
+
+# =========================== bias devices ================================================
+# One transistor of the bias row, diffusion centred on row_y, drop columns to its right. A
+# narrow one (finger under 1.5 um) has no room for two straps: its source runs left on metal 2
+# to a column of its own and its drain right. Returns the outline and the right end.
+proc bias_device {device nets x} {
+    lassign $::size($device) model w l nf
+    set fw [grid [expr {double($w) / $nf}]]
+    set narrow [expr {$fw < 1.5}]
+    set width [row_width $model $fw $l $nf A]
+    lassign $nets drain gate source
+    while 1 {
+        set cols [dict create]
+        set xr [expr {$x + ($narrow ? 0.8 : 0) + $width + 0.8}]
+        if {$narrow} {
+            dict set cols $source $x
+        }
+        foreach net [list $source $drain $gate] {
+            if {![dict exists $cols $net]} {
+                dict set cols $net $xr
+                set xr [expr {$xr + 1.0}]
+            }
+        }
+        set free 1
+        dict for {net xc} $cols {
+            if {![clear $xc]} {set free 0}
+        }
+        if {$free} break
+        set x [expr {$x + 0.5}]
+    }
+    dict for {net xc} $cols {
+        lappend ::columns $xc
+    }
+
+    if {$narrow} {
+        set unit [mos $model $fw $l $nf t [expr {$x + 0.8 + $width / 2.0}] $::row_y]
+        lassign [dict get $unit strips] s d
+        lassign [dict get $unit span] s1 s2
+        set mid [expr {($s1 + $s2) / 2.0}]
+        via1v $s $mid
+        via1v $d $mid
+        rect m2 [expr {[dict get $cols $source] - 0.2}] [expr {$mid - 0.13}] [expr {$s + 0.13}] [expr {$mid + 0.13}]
+        rect m2 [expr {$d - 0.13}] [expr {$mid - 0.13}] [expr {[dict get $cols $drain] + 0.2}] [expr {$mid + 0.13}]
+        via2 [dict get $cols $source] $mid
+        via2 [dict get $cols $drain] $mid
+        set low [dict create $source $mid $drain $mid]
+        lassign [lindex [dict get $unit pads] 0] a py
+        set bars [list [list $py [expr {$a - 0.2}]]]
+        set outline [dict get $unit outline]
+    } else {
+        set row [unit_row $model $fw $l $nf A $x $::row_y [list A $drain GA $gate S $source]]
+        set low [dict create]
+        foreach net [list $source $drain] {
+            dict set low $net [strap_to $row $net [dict get $cols $net]]
+        }
+        set bars [lmap bar [dict get $row bars] {lrange $bar 1 2}]
+        set outline [dict get $row outline]
+    }
+
+    # gate bars out to their column
+    set xg [dict get $cols $gate]
+    foreach bar $bars {
+        lassign $bar py a
+        rect m1 $a [expr {$py - 0.115}] [expr {$xg + 0.3}] [expr {$py + 0.115}]
+        via1h $xg $py
+        via2 $xg $py
+        if {![dict exists $low $gate] || [dict get $low $gate] > $py} {
+            dict set low $gate $py
+        }
+    }
+    dict for {net y} $low {
+        rise $net [dict get $cols $net] $y
+    }
+    foreach net {VDD VSS} {
+        if {[dict exists $cols $net]} {
+            lappend ::supply($net) [dict get $cols $net]
+        }
+    }
+    return [list $outline [expr {$xr - 0.5}]]
+}
+
+# A group of devices of one polarity with one tap strip above them, tied to every supply
+# column that crosses it. Returns the right end of the group.
+proc bias_group {kind devices x} {
+    array set ::supply {VDD {} VSS {}}
+    set outlines {}
+    set x0 $x
+    foreach {device nets} $devices {
+        lassign [bias_device $device $nets $x] outline right
+        lappend outlines $outline
+        set x [expr {$right + 1.0}]
+    }
+    lassign [bbox $outlines] x1 y1 x2 y2
+    set ytap [expr {$y2 + 0.7}]
+    set tapnet [expr {$kind eq "n" ? "VDD" : "VSS"}]
+    tap $kind [expr {$x0 - 0.3}] $x $ytap
+    foreach xc $::supply($tapnet) {
+        via1h $xc $ytap
+        via2 $xc $ytap
+    }
+    if {$kind eq "n"} {
+        rect nwell [expr {$x0 - 0.8}] [expr {$y1 - 0.5}] [expr {$x + 0.6}] [expr {$ytap + 0.6}]
+    }
+    set ::row_bottom [expr {min($::row_bottom, $y1)}]
+    return $x
+}
+
+# =========================== bias resistors ==============================================
+# x offsets of the first and last terminal pads of a chain from its left edge
+proc chain_pads {w length stripes} {
+    set code [string map {. p} [format %.2f $w]]
+    set stripe [grid [expr {double($length) / $stripes}]]
+    lassign [generate res_high_po_$code w $w l $stripe nx $stripes guard 0] name shapes
+    lassign [bbox [dict get $shapes xpolycontact]] a b c d
+    set xs [lsort -real [lmap r [dict get $shapes viali] {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
+    return [list [expr {[lindex $xs 0] - $a}] [expr {[lindex $xs end] - $a}]]
+}
+
+# Chains hanging from pads level with the device taps, both ends on top
+proc bias_resistors {resistors x y} {
+    foreach {res first last} $resistors {
+        lassign $::resistor($res) w l
+        set stripes [even_stripes $l $::stripe_length]
+        lassign [chain_pads $w $l $stripes] da db
+        while {![clear [expr {$x + $da}]] || ![clear [expr {$x + $db}]]} {
+            set x [expr {$x + 0.5}]
+        }
+        set chain [resistor_chain $w $l $stripes $x $y top top]
+        foreach end {first last} net [list $first $last] {
+            lassign [dict get $chain $end] px py
+            via1 $px $py
+            via2 $px $py
+            rise $net $px $py
+            lappend ::columns $px
+        }
+        set x [expr {[lindex [dict get $chain outline] 2] + 1.5}]
+    }
+    return $x
+}
+
+# =========================== bias MIMs ===================================================
+# A row of MIMs with their tops at top. Each plate rises to the band from just above its array:
+# the top plate on metal 4 from over its first unit, the bottom plate from a tongue. A row under
+# another rises on metal 5, over the row above.
+proc bias_mims {mims x top metal} {
+    set bottom $top
+    foreach {cap topnet bottomnet} $mims {
+        lassign $::mim($cap) side columns rows
+        set height [mim_height $side $columns $rows]
+        set width [mim_width $side $columns $rows]
+
+        # slide the array right until both of its risers find room
+        set tries 0
+        lassign [mim_plate_span $side $columns $rows] r1 r2
+        while 1 {
+            set xt [free [expr {$x + ($r1 + $r2) / 2.0}] $metal [expr {$x + $r1 + 0.8}] [expr {$x + $r2 - 0.8}] 0]
+            set xb [free [expr {$x + 1.0}] $metal [expr {$x + 0.8}] [expr {$x + $width - 0.8}] 0]
+            if {$xt ne "" && $xb ne "" && abs($xt - $xb) >= ($metal eq "m5" ? 3.3 : 1.4)} {
+                break
+            }
+            set x [expr {$x + 0.5}]
+            if {[incr tries] > 200} {
+                error "no room for the risers of $cap"
+            }
+        }
+        set array [mim_array $side $columns $rows $x [expr {$top - $height}]]
+        lassign [dict get $array outline] a1 a2 a3 a4
+        lassign [lindex [dict get $array plates] [expr {$rows - 1}]] p1 p2 p3 p4
+        set above [expr {$a4 + 1.0}]
+
+        set xt [free [expr {($p1 + $p3) / 2.0}] $metal [expr {$p1 + 0.8}] [expr {$p3 - 0.8}]]
+        if {$metal eq "m4"} {
+            rise4 $topnet $xt [expr {($p2 + $p4) / 2.0}]
+        } else {
+            rect m4 [expr {$xt - 0.6}] [expr {($p2 + $p4) / 2.0}] [expr {$xt + 0.6}] [expr {$above + 0.6}]
+            rise5 $topnet $xt $above
+        }
+
+        set xb [free [expr {$a1 + 1.0}] $metal [expr {$a1 + 0.8}] [expr {$a3 - 0.8}]]
+        rect m3 [expr {$xb - 0.5}] [expr {$a4 - 0.5}] [expr {$xb + 0.5}] [expr {$a4 + 1.5}]
+        via3 $xb $above
+        if {$metal eq "m4"} {
+            rise4 $bottomnet $xb $above
+        } else {
+            rise5 $bottomnet $xb $above
+        }
+        set x [expr {$a3 + 3.0}]
+        set bottom [expr {min($bottom, $a2)}]
+    }
+    return $bottom
+}
+
+# =========================== bias ========================================================
+# Under the band: enable, timer, bypass switches and feedback source in one row of PMOS and
+# one of NMOS, the long resistors beside them, and their MIMs under the row. Drains, gates and
+# sources are given in that order.
+proc bias {left} {
+    set ::mirror 1
+    # full contacts on the bias MIMs, whose risers start over their top plates
+    set ::contact_cover 100
+    set ::row_y [expr {[band_line NBF] - 9.0}]
+    set ::row_bottom 1e9
+    set ::bias_bottom 1e9
+
+    set pmos {
+        MENP  {EN   ENB  VDD}
+        MT1P  {ENDB END  VDD}
+        MT2P  {FSB  EN   VDD}
+        MT2P  {FSB  ENDB VDD}
+        MT3P  {FS   FSB  VDD}
+        MBPP  {PBC  FSB  PBCF}
+        MBBP  {PG   FSB  PGF}
+        MRF   {VREF VREF VDD}
+        MSD   {PG   VSS  SD}
+        MDB   {SD   PG   VDD}
+    }
+    set nmos {
+        MENN  {EN   ENB  VSS}
+        MT1N  {ENDB END  VSS}
+        MT2N  {FSB  EN   FSM}
+        MT2N  {FSM  ENDB VSS}
+        MT3N  {FS   FSB  VSS}
+        MBPN  {PBC  FS   PBCF}
+        MBBN  {PG   FS   PGF}
+        MRS0  {VREF NBF  VSS}
+        MGM   {PG   VCF  GS}
+        MCL   {GC   NBF  VSS}
+    }
+    set x [bias_group n $pmos [expr {$left + 1.0}]]
+    set x [bias_group p $nmos [expr {$x + 2.5}]]
+
+    # resistors: ends in the order first, last
+    set resistors {
+        RGM   GS   GC
+        RTD   EN   END
+        RLP   VC   VCF
+        RC1   VC   VB1
+        RR1   VB1  VREF
+        RC2   VC   VB2
+        RD2   VB2  VDD
+        RFP   PBC  PBCF
+        RFB   PG   PGF
+    }
+    set right [bias_resistors $resistors [expr {$x + 2.0}] [expr {$::row_y + 6.0}]]
+
+    # MIMs in two rows: top plate, bottom plate
+    set first {
+        CB1   VB1  VDD
+        CB2   VB2  VDD
+        CLP   VCF  VSS
+    }
+    set second {
+        CFP   PBCF VDD
+        CFB   PGF  VDD
+        CKP   EN   PBCF
+        CKB   EN   PGF
+        CTD   END  VSS
+    }
+    set bottom [bias_mims $first [expr {$left + 1.0}] [expr {$::row_bottom - 2.5}] m4]
+    bias_mims $second [expr {$left + 1.0}] [expr {$bottom - 3.0}] m5
+    return $right
+}
+
+# =========================== top level ===================================================
+set bottom 0
+foreach side {-1 1} {
+    set mirror $side
+    set info($side) [core $bottom]
+    set band_top [expr {min($bottom, [dict get $info($side) bottom]) - 3.0}]
+    set top [expr {max($::rail, [dict get $info($side) top]) + 2.0}]
+    set edge [expr {[dict get $info($side) xout] + 1.5}]
+
+    foreach net {VSS EN ENB PBCF PGF} {
+        set y [band_line $net]
+        trunk $net $y
+        via2 $trunk($net) $y
+        lappend columns [X $trunk($net)]
+    }
+    trunk VDD [expr {$top + 1}]
+    foreach net {NS TP TN GKP GKN RP TL DF DB} {
+        trunk $net
+    }
+
+    # varactor supplies up to the rail, gate biases down to the band
+    foreach name {xvdd xout} {
+        set x [dict get $info($side) $name]
+        wire m3 0.5 $x [band_line VDD] $x [expr {$top + 1}]
+        via2 $x [band_line VDD]
+        lappend columns [X $x]
+    }
+    foreach name {xvb1 xvb2} net {VB1 VB2} {
+        set x [dict get $info($side) $name]
+        wire m3 0.5 $x [band_line $net] $x [dict get $info($side) [string tolower $net]]
+        via2 $x [band_line $net]
+        lappend columns [X $x]
+    }
+}
+set mirror 1
+channel_routes [dict get $info(1) tp] [dict get $info(1) tn]
+
+# bias block, then the rail and the band across the whole width
+set right [expr {max($edge, [bias -$edge] + 1.0)}]
+rect m3 -$edge $top $edge [expr {$top + 2}]
+foreach net $band_nets {
+    set y [band_line $net]
+    rect m2 -$edge [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+}
+
+# =========================== ports =======================================================
+label_at VDD metal3 -2 $top 2 [expr {$top + 2}]
+foreach net {VSS ENB VC PBC NBF} {
+    set y [band_line $net]
+    label_at $net metal2 -$edge [expr {$y - 0.3}] [expr {-$edge + 2}] [expr {$y + 0.3}]
+}
+foreach side {-1 1} tp {TIP TQP} tn {TIN TQN} {
+    set x [expr {$side * ($channel + 3)}]
+    label_at $tp metal4 [expr {$x - 0.5}] [expr {[dict get $info($side) tp] - 0.5}] [expr {$x + 0.5}] [expr {[dict get $info($side) tp] + 0.5}]
+    label_at $tn metal4 [expr {$x - 0.5}] [expr {[dict get $info($side) tn] - 0.5}] [expr {$x + 0.5}] [expr {[dict get $info($side) tn] + 0.5}]
+}
+
+# =========================== output ======================================================
+select top cell
+gds write $out/cadiq_core.gds
+quit -noprompt
