@@ -6,14 +6,16 @@ CONFIG ?= signoff/cadiq.toml
 PYTHON ?= python3
 
 .PHONY: all signoff test sim clean characterise tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
-        tail-margins fm-tone layout layout-png
-all: cosim
+        tail-margins fm-tone layout layout-png quad-corners
+all: cosim layout
 
 include rtl/cosim.mk
 
 # =========================== sign-off =====================================================
+# The whole macro, then the drawn core on its own; both always run, and either failing fails
 signoff: all
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	  signoff run signoff/cadiq_core.toml || status=$$?; exit $$status
 
 # =========================== tests ========================================================
 test: all
@@ -37,7 +39,7 @@ build/layout/cadiq_core.gds: layout/cadiq_core.tcl
 # The extraction that the benches simulate, with the parallel fingers and the resistor
 # stripes joined by merge.py. Magic writes no ports for a cell read from GDS, so merge.py puts
 # the schematic's own subcircuit line in its place.
-build/layout/cadiq_core.spice: build/layout/cadiq_core.gds layout/extract.tcl layout/merge.py
+build/layout/cadiq_core.spice: build/layout/cadiq_core.gds layout/extract.tcl layout/merge.py spice/cadiq_core.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
 	  > extract.log 2>&1 < /dev/null; test -s cadiq_core.spice || { tail -20 extract.log; exit 1; }
 	$(PYTHON) layout/merge.py $@ spice/cadiq_core.spice
@@ -61,10 +63,11 @@ TUNING_ARGS    = quad --samples 0 --corner $(CORNERS) --at vc=$(VC_STEPS)
 SEED_ARGS      = startup --corner tt --at seed=75u,37.5u
 IREF_ARGS      = osc --corner tt --at iref_dc=50u,55u
 WRONGSEQ_ARGS  = wrongseq --corner $(CORNERS)
+QUAD_MC_ARGS   = quad --corner ss_cold,ff_hot --samples 30
 FM_TONE_ARGS   = fm_tone --corner tt,ss_cold --at vc=1.0,1.2 -j 2
 
 characterise: all
-	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone
+	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone quad-corners
 
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))
@@ -85,6 +88,10 @@ iref-step: all
 
 wrong-sequence: all
 	$(call record,$(WRONGSEQ_ARGS))
+
+# Quadrature Monte Carlo at the two corners that the sign-off's tt row leaves out
+quad-corners: all
+	$(call record,$(QUAD_MC_ARGS))
 
 # Tones into a varactor gate and the fixed tail line, against the fm bench's slopes
 fm-tone: all

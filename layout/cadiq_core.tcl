@@ -60,7 +60,7 @@ array set resistor {
 # MIM capacitors (cap_mim_m3_1): netlist side, and the units they are split into
 #                 side   columns  rows
 array set mim {
-    CT     {8.9    1  1}
+    CT     {9.8    1  1}
     CC1    {47.5   2  2}
     CC2    {24.8   1  1}
     CB1    {77.5   4  2}
@@ -900,7 +900,7 @@ proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
     lassign [gate_resistor RG2 [list $e $f $g $h] $xvb2 $stripes $dir $xout] vb2 ytap
     set far [expr {$dir > 0 ? max($h, $ytap) + 1.0 : min($f, $ytap) - 1.0}]
     return [dict create busplate [lindex $plates [expr {$dir > 0 ? 0 : $r1 - 1}]] far $far \
-                        vb1 $vb1 vb2 $vb2]
+                        vb1 $vb1 vb2 $vb2 gate1 [list $a $b] gate2 [list $e $f]]
 }
 
 # The column: both tank nodes about the bus levels, the tank MIM between them
@@ -933,7 +933,9 @@ proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
         rect m4 [expr {$::channel - 0.5}] [expr {$y - 0.5}] $reach [expr {$y + 0.5}]
     }
     return [dict create tp $ytp tn $ytn bottom [dict get $lower far] top [dict get $upper far] \
-                        vb1 [dict get $upper vb1] vb2 [dict get $upper vb2]]
+                        vb1 [dict get $upper vb1] vb2 [dict get $upper vb2] \
+                        VG1P [dict get $upper gate1] VG2P [dict get $upper gate2] \
+                        VG1N [dict get $lower gate1] VG2N [dict get $lower gate2]]
 }
 
 # =========================== one core ====================================================
@@ -1415,6 +1417,17 @@ foreach side {-1 1} {
         lappend columns [X $x]
     }
 }
+# Inner nets that the benches probe, named as in the schematic's flat core: each varactor
+# gate on its MIM array's bottom-plate corner, and the tail node below its trunk's lowest end
+foreach side {-1 1} prefix {XCI XCQ} {
+    set mirror $side
+    foreach net {VG1P VG1N VG2P VG2N} {
+        lassign [dict get $info($side) $net] x y
+        label_at ${prefix}_$net metal3 [expr {$x + 0.05}] [expr {$y + 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    }
+    set y [expr {[tcl::mathfunc::min {*}$ends(TL)] - 0.2}]
+    label_at ${prefix}_TL metal3 $trunk(TL) $y $trunk(TL) $y
+}
 set mirror 1
 channel_routes [dict get $info(1) tp] [dict get $info(1) tn]
 
@@ -1428,7 +1441,7 @@ foreach net $band_nets {
 
 # =========================== ports =======================================================
 label_at VDD metal3 -2 $top 2 [expr {$top + 2}]
-foreach net {VSS ENB VC PBC NBF} {
+foreach net {VSS ENB VC PBC NBF VB1 VB2 PBCF PGF FS} {
     set y [band_line $net]
     label_at $net metal2 -$edge [expr {$y - 0.3}] [expr {-$edge + 2}] [expr {$y + 0.3}]
 }

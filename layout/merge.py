@@ -96,12 +96,16 @@ for line in others:
             dropped += number(fields[3])
             continue
     if line.lower().startswith(".ends"):
-        # Each finger keeps its own width; m counts them and the areas are shared out evenly
+        # Written as the schematic writes them: total width, fingers in nf and total junctions.
+        # The kit scales mismatch by 1/sqrt(w l mult) and never by ngspice's m, so fingers
+        # left as m copies of one width would each draw the mismatch of a single finger.
         for index, (key, entry) in enumerate(sorted(transistors.items())):
             drain, gate, source, body, model, width, length = key
-            m = entry["m"]
-            area = " ".join(f"{name}={entry[name] / m:.6g}" for name in ("ad", "as", "pd", "ps"))
-            out.append(f"XM{index} {drain} {gate} {source} {body} {model} {area} w={width} l={length} m={m}")
+            fingers = entry["m"]
+            total = number(width) * fingers
+            area = " ".join(f"{name}={entry[name]:.6g}" for name in ("ad", "as", "pd", "ps"))
+            out.append(f"XM{index} {drain} {gate} {source} {body} {model} {area} "
+                       f"w={total:.6g} l={length} nf={fingers}")
         for name, (a, b, body, model, length) in sorted(resistors.items()):
             out.append(f"{name} {a} {b} {body} {model} l={length:.3f}")
     out.append(line)

@@ -7,7 +7,7 @@
 
 * Input coupling
 * The tank sits near 0.6 V, which leaves no headroom for a tailed NMOS pair, so
-* each input is AC-coupled and its gate is biased from GATE, near VDD - 0.45 V.
+* each input is AC-coupled and its gate is biased from GATE, near VDD - 0.48 V.
 * 200 fF against the 11 fF gate, so 95 % of the tank swing reaches the pair
 XCP  INP  GP   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCN  INN  GN   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -16,8 +16,9 @@ XRGP GP   GATE VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRGN GN   GATE VSS sky130_fd_pr__res_high_po w=0.35 l=28
 
 * Gate bias
-* One unit through XRB and the feed switch, 8.9 kOhm together, sets GATE.
-XRB  TOP  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=7.8
+* One unit through XRB and the feed switch, 9.7 kOhm together, sets GATE. The top
+* tank swing at ff_cold then peaks on the gates about 40 mV under the 1.98 V limit.
+XRB  TOP  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
 XMB  GATE NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * Bias feed

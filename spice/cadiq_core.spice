@@ -79,8 +79,8 @@ XMT3N  FS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.
 * The two cores are written out flat, so that their inner nets (XCI_VG1P and the like) keep
 * the same names in the schematic and in the flat extraction of the drawn core.
 * =========================== tank ==========================================================
-* Fixed MIM across the tank, 0.30 pF differential, centres the band between the corners
-XCT_I     TIP       TIN       sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* Fixed MIM across the tank, 0.19 pF differential, centres the drawn core's band between the corners
+XCT_I     TIP       TIN       sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * Varactors: inversion-mode PMOS, S/D/well on VDD, each slice AC-coupled through a MIM 1.3 times
 * its Cmax, so the gate sees most of the node swing
@@ -148,7 +148,7 @@ XMHN_I    TIN       ENB       XCI_RP    VSS       sky130_fd_pr__nfet_01v8 w=0.42
 * Q core: the I core again, coupled from the inverted I tank, so I leads Q
 * ------------------------------------------------------------------------------------------
 * =========================== tank ==========================================================
-XCT_Q     TQP       TQN       sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCT_Q     TQP       TQN       sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 XCC1P_Q   TQP       XCQ_VG1P  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
 XCC1N_Q   TQN       XCQ_VG1N  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
