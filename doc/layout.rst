@@ -57,7 +57,16 @@ wiring in all (the sign-off's ``cadiq_core.wiring_fF``).
 Magic extracts each finger and each resistor stripe as its own device. ``layout/extract.tcl``
 writes that netlist without Magic's merge, and ``layout/merge.py`` then joins fingers with the
 same terminals, model, width and length into one device with ``m`` and the summed junction
-areas, and joins the stripes of each resistor into one device. The cell's ``extracted`` key in
+areas, and joins the stripes of each resistor into one device. Each joined device also gets
+``mult`` equal to ``m``, because the kit scales its mismatch by the area in ``w``, ``l`` and
+``mult`` and never by ngspice's ``m``: without it, a quadrature Monte Carlo on the extraction
+read 3.8 degrees of sigma, each group drawing the mismatch of a single finger. Writing the
+groups as the schematic does, with the total width in ``w`` and the fingers in ``nf``, was tried
+too and refused, since the kit's models treat ``nf`` fingers differently from single fingers
+(a 30 um, ten-finger NMOS at 0.9 V carries 2.94 mA with ``nf`` and 2.71 mA as ten fingers), and
+the extraction must simulate as Magic drew it. The inner nets that the benches probe (the
+varactor gates, the tail nodes, the taps, the filtered tail gates and the bypass line) carry
+labels in the layout, so they keep the schematic's names in the extraction. The cell's ``extracted`` key in
 ``signoff/cadiq_core.toml`` points the benches at the result, ``build/layout/cadiq_core.spice``.
 It holds 66 transistors, 21 resistors and the MIMs, and the 162 fF of the stripe links is
 dropped.
@@ -77,10 +86,29 @@ ss_cold   2.2817       2.2156       2.9694       2.7183
 ff_hot    2.2448       2.1814       2.7612       2.6065
 ========= ============ ============ ============ ============ ==========================
 
-The extraction lowers the band by 2.8 to 2.9 % at Vc = 0.2 V and by 5.6 to 8.5 % at
+These runs used an 8.9 um tank MIM. The extraction lowers the band by 2.8 to 2.9 % at Vc = 0.2 V and by 5.6 to 8.5 % at
 Vc = 1.6 V. At the top of the band the varactors sit near their least capacitance, so a gate's
 capacitance to ground reaches the tank almost whole through its 4.5 pF coupling MIM, and the
-gate nets cost about as much as the tank's own wiring.
+gate nets cost about as much as the tank's own wiring. Part of the difference is the device
+model itself, since the schematic's devices have ``nf`` fingers and the extraction's are single
+fingers.
+
+The tank MIM is now 9.8 um, which centres the extracted band between the corners. The
+following table gives the band edges on the extraction (``signoff sim signoff/cadiq.toml tune``
+at each corner, commit 5a76877 with the joined devices carrying ``mult``).
+
+========= ============ ============
+Corner    0.2 V (GHz)  1.6 V (GHz)
+========= ============ ============
+ss_cold   2.1914       2.6756
+ss_hot    2.3043       2.7395
+ff_cold   2.2759       2.7625
+ff_hot    2.1581       2.5682
+========= ============ ============
+
+The bottom edge keeps 2.4 % against 2.36 GHz (ss_hot) and the top edge 1.9 % against 2.52 GHz
+(ff_hot). On the schematic the same MIM puts ss_hot's bottom edge above 2.36 GHz, so the
+schematic is no longer held to the tuning rows.
 
 5 Design notes
 ==============

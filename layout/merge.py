@@ -96,16 +96,15 @@ for line in others:
             dropped += number(fields[3])
             continue
     if line.lower().startswith(".ends"):
-        # Written as the schematic writes them: total width, fingers in nf and total junctions.
-        # The kit scales mismatch by 1/sqrt(w l mult) and never by ngspice's m, so fingers
-        # left as m copies of one width would each draw the mismatch of a single finger.
+        # Each finger keeps its own width, as Magic extracted it, and m counts the fingers with
+        # the areas shared out evenly. The kit scales mismatch by 1/sqrt(w l mult) and never by
+        # ngspice's m, so mult = m gives the group the mismatch of its whole area.
         for index, (key, entry) in enumerate(sorted(transistors.items())):
             drain, gate, source, body, model, width, length = key
-            fingers = entry["m"]
-            total = number(width) * fingers
-            area = " ".join(f"{name}={entry[name]:.6g}" for name in ("ad", "as", "pd", "ps"))
+            m = entry["m"]
+            area = " ".join(f"{name}={entry[name] / m:.6g}" for name in ("ad", "as", "pd", "ps"))
             out.append(f"XM{index} {drain} {gate} {source} {body} {model} {area} "
-                       f"w={total:.6g} l={length} nf={fingers}")
+                       f"w={width} l={length} m={m} mult={m}")
         for name, (a, b, body, model, length) in sorted(resistors.items()):
             out.append(f"{name} {a} {b} {body} {model} l={length:.3f}")
     out.append(line)
