@@ -27,11 +27,13 @@ sim: all
 
 # =========================== layout =======================================================
 # The drawn core, written by Magic from the kit's device generators, and its picture
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/cadiq_core.gds build/layout/cadiq_core.spice
 
 build/layout/cadiq_core.gds: layout/cadiq_core.tcl
+	test -f $(MAGICRC) || { echo "no Magic set-up at $(MAGICRC)"; exit 1; }
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cadiq_core.tcl \
 	  > magic.log 2>&1 < /dev/null; test -s cadiq_core.gds || { tail -20 magic.log; exit 1; }

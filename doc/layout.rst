@@ -95,7 +95,7 @@ fingers.
 
 The tank MIM is now 9.8 um, which centres the extracted band between the corners. The
 following table gives the band edges on the extraction (``signoff sim signoff/cadiq.toml tune``
-at each corner, commit 5a76877 with the joined devices carrying ``mult``).
+at each corner, commit 8d37fd4).
 
 ========= ============ ============
 Corner    0.2 V (GHz)  1.6 V (GHz)
@@ -107,8 +107,9 @@ ff_hot    2.1581       2.5682
 ========= ============ ============
 
 The bottom edge keeps 2.4 % against 2.36 GHz (ss_hot) and the top edge 1.9 % against 2.52 GHz
-(ff_hot). On the schematic the same MIM puts ss_hot's bottom edge above 2.36 GHz, so the
-schematic is no longer held to the tuning rows.
+(ff_hot). On the schematic the same MIM puts ss_hot's bottom edge at 2.374 GHz, above
+2.36 GHz (the same bench with ``--schematic``), so the schematic is no longer held to the tuning
+rows: the extraction is the view that is signed off.
 
 5 Design notes
 ==============
