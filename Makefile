@@ -74,9 +74,10 @@ characterise: all
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))
 
+# The curve is checked even when a row of the sweep missed; either fails the target
 tuning-curve: all
-	$(call record,$(TUNING_ARGS))
-	$(PYTHON) benches/monotonic.py $(RESULTS)/$@.txt > build/monotonic.txt; status=$$?; \
+	status=0; $(call record,$(TUNING_ARGS)) || status=$$?; \
+	  $(PYTHON) benches/monotonic.py $(RESULTS)/$@.txt > build/monotonic.txt || status=$$?; \
 	  cat build/monotonic.txt | tee -a $(RESULTS)/$@.txt; exit $$status
 
 tail-margins: all
