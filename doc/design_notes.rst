@@ -125,7 +125,8 @@ The fixed tank MIM was cut from 12.1 to 8.9 um to leave room for the drawn core'
 tuning curve was not run again. The clean-clone run of commit b68d016 then failed tune_bottom at
 ss_hot (2.397 GHz against 2.36). The MIM is back at 12.2 um, which gives 2.304 GHz at ss_hot and
 2.589 GHz at the top of ff_hot (``signoff sim signoff/cadiq.toml tune`` at each corner on commit
-1dece5d). The drawn core is centred on its own extraction.
+1dece5d). Once the core was drawn, the band was centred on its extraction instead, with a
+9.8 um MIM (drawn core notes, section 4).
 
 1.11 Quadrature error at the bottom of the band
 -----------------------------------------------
@@ -279,3 +280,12 @@ While disabled, the LO buffer's input gates rested at VDD, and the tank's common
 tail turning on kicked them to 1.95 V at ff_cold, 30 mV under the stress limit. A weak PMOS leg
 now holds the bias node near its running level while NB is low, and the feed switch opens within
 a few ns of a disable. The worst gate then reaches 1.92 V (``doc/results/buffer-enable.txt``).
+
+3.8 Buffer gates near the stress limit at the top of the band
+-------------------------------------------------------------
+
+On the extraction the tank swings 2.01 Vpp at ff_cold, Vc = 1.6 V, and the LO buffer's input
+gates, biased near VDD - 0.45 V, peaked at 1.982 V against their body, just over the 1.98 V
+limit (``signoff sim signoff/cadiq.toml osc --corner ff_cold --at vc=1.6``). The bias resistor
+was lengthened from 7.8 to 8.6 um, which puts the gates 30 mV lower, and the peak fell to
+1.948 V. The core's own devices reach 1.90 V there.

@@ -34,13 +34,13 @@ The findings are listed in the order of the review.
    * - DR3
      - Varactor gate at 0.2 V against a 1.9 V well, plus its share of the swing, exceeds 1.98 V.
      - blocks
-     - Gate bias from a res_high_po divider at 0.84 Vc, coupling MIM about equal to Cmax so the gate sees half the node swing.
+     - Gate bias from two taps that keep a positive floor and stay below VDD (design notes 1.9), coupling MIMs 1.3 times the varactor's Cmax.
      - Row stress: the osc post script walks every kit device of the macro, gate to well of each varactor included, at both ff corners and all Vc values.
    * - DR4
      - A gate on VC itself nears flat-band at Vc = 1.6 V and 1.7 V, so the tuning curve folds back.
      - blocks
-     - The divider (0.84 Vc) keeps the gate 0.36 V below the well at Vc = 1.6 V and 1.7 V. That is past the capacitance minimum of a cold slow PMOS, so the curve still folds back at ss_cold.
-     - Rows tune_bottom and tune_top at ss_cold and ff_hot. ``make tuning-curve`` checks monotonic tuning in 0.1 V steps at every corner. It fails at ss_cold above Vc = 1.3 V, which is listed as open (design notes 1.8).
+     - Two varactor slices on two taps, one of which follows the PMOS threshold through VREF (design notes 1.9).
+     - Rows tune_bottom and tune_top at every corner. ``make tuning-curve`` checks monotonic tuning in 0.1 V steps at every corner, on the extraction: monotonic everywhere (characterisation report, section 2).
    * - DR5
      - The cap_mim_m3_1 corners move 12.5 to 13.6 % with the edge term, leaving little margin at the tuning edges.
      - blocks
@@ -74,8 +74,8 @@ The findings are listed in the order of the review.
    * - DR11
      - k = 0.25 gives m near 0.1 and about 10 degrees of error at 3 sigma.
      - blocks
-     - k = 0.75. The error turned out to be set by the coupling resistors' head mismatch and by AM-to-PM in the varactor, not by the tank mismatch alone (design notes 1.5 and 1.6).
-     - Row quad_error (30 samples at tt) on the schematic. ``make quad-k`` records the error at k = 0.75 and k = 0.25, where one sample of 30 locks in the wrong sequence. The extracted row comes with the drawn core.
+     - k = 1.0. The error turned out to be set by the coupling resistors' head mismatch, by AM-to-PM in the varactor and by the coupling lag, not by the tank mismatch alone (design notes 1.5, 1.6 and 1.11).
+     - Row quad_error (30 samples at tt) on the extraction, and ``make quad-corners`` at ss_cold and ff_hot. ``make quad-k`` recorded the error at k = 0.75 and k = 0.25 on the first circuit, where one sample of 30 locks in the wrong sequence.
    * - DR12
      - Back-to-back windows and a tester that reads at done see a doubled or short count.
      - blocks
@@ -106,7 +106,7 @@ built circuit and is kept below.
      - At enable the tank common mode steps by several hundred mV, and the coupling MIMs kick the varactor gates, which recover only through the divider in microseconds. Benches of some tens of ns then measure an unsettled tank.
      - blocks (false pass)
      - The tank nodes are held at a replica of the running common mode while disabled, with footer switches so that the held tank draws no current. The replica density is set to the oscillating common mode.
-     - Row gate_settled: the osc bench prints the largest mean offset of a varactor gate from the divider tap over its window.
+     - Row gate_settled, judged since R7 against each gate's own DC bias before the enable edge. It is not met (design notes 2.5).
    * - R2
      - With m = 0.3, a coupling lag under 17.5 degrees leaves the wrong sequence stable, and a large kick at enable can lock it.
      - blocks
