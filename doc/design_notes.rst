@@ -287,5 +287,5 @@ a few ns of a disable. The worst gate then reaches 1.92 V (``doc/results/buffer-
 On the extraction the tank swings 2.01 Vpp at ff_cold, Vc = 1.6 V, and the LO buffer's input
 gates, biased near VDD - 0.45 V, peaked at 1.982 V against their body, just over the 1.98 V
 limit (``signoff sim signoff/cadiq.toml osc --corner ff_cold --at vc=1.6``). The bias resistor
-was lengthened from 7.8 to 8.6 um, which puts the gates 30 mV lower, and the peak fell to
+was lengthened from 7.8 to 8.6 um, which puts the gates 35 mV lower, and the peak fell to
 1.948 V. The core's own devices reach 1.90 V there.

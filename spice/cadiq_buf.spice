@@ -17,7 +17,7 @@ XRGN GN   GATE VSS sky130_fd_pr__res_high_po w=0.35 l=28
 
 * Gate bias
 * One unit through XRB and the feed switch, 9.7 kOhm together, sets GATE. The top
-* tank swing at ff_cold then peaks on the gates about 40 mV under the 1.98 V limit.
+* tank swing at ff_cold then peaks on the gates about 30 mV under the 1.98 V limit.
 XRB  TOP  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
 XMB  GATE NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
