@@ -225,6 +225,15 @@ resistors would settle faster but fail pn_fm. A timed fast-settle path needs a l
 on each tap over 0.3 to 1.7 V with its own stability check, and is not built, so the row is
 listed as open.
 
+2.6 Bypass timer slowed by the drawn wiring
+-------------------------------------------
+
+On the first extraction the timer node carried about 110 fF of wiring and Miller coupling beside
+its 100 fF MIM, so the bypass released at 77 ns at tt instead of 40 ns, and later still at the
+slow corners. Every steady-state window from 60 ns then lay inside the bypass, and the fm bench
+refused to run (clean-clone run of commit 928058b). The timer resistor was cut from 430 to
+220 kohm, which brings the release on the extraction back to about 40 ns at tt.
+
 3 Test path and counter
 =======================
 

@@ -45,7 +45,7 @@ XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.
 * The bias lines' noise at 1 MHz reaches the tank common mode through the tail currents, and the
 * gates follow the common mode through their coupling MIMs. The tail gates therefore sit behind
 * 1 Mohm against their own 14 pF and a MIM, a corner near 8 kHz. The enable edge kicks them
-* through the tails' gate capacitance, so a timed bypass ties them to the diodes for 40 ns at tt (54 ns at ff_hot)
+* through the tails' gate capacitance, so a timed bypass ties them to the diodes for about 40 ns at tt
 * after the edge and then lets go.
 XRFP   PBC  PBCF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XCFP   PBCF VDD       sky130_fd_pr__cap_mim_m3_1   w=50   l=50
@@ -60,9 +60,11 @@ XMBBP  PG   FSB  PGF  VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.
 XCKP   EN   PBCF      sky130_fd_pr__cap_mim_m3_1   w=15.8 l=15.8
 XCKB   EN   PGF       sky130_fd_pr__cap_mim_m3_1   w=11.2 l=11.2
 
-* Bypass timer: FS is high from the enable edge until EN, delayed by 430 kohm and 100 fF,
-* crosses the inverter's threshold
-XRTD   EN   END  VSS  sky130_fd_pr__res_high_po    w=0.35 l=462
+* Bypass timer: FS is high from the enable edge until EN, delayed by 220 kohm against the
+* 100 fF MIM and about as much again of drawn wiring, crosses the inverter's threshold. The
+* drawn core releases near 40 ns at tt and 50 ns at ss_cold and ff_hot; this schematic alone
+* releases sooner, having none of that wiring.
+XRTD   EN   END  VSS  sky130_fd_pr__res_high_po    w=0.35 l=220
 XCTD   END  VSS       sky130_fd_pr__cap_mim_m3_1   w=7.1  l=7.1
 XMT1P  ENDB END  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1N  ENDB END  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
