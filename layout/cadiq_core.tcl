@@ -140,57 +140,28 @@ proc label_at {name layer x1 y1 x2 y2} {
 }
 
 # =========================== vias ========================================================
-# Centred vias. Via 1 on a finger's strip grows its metal 1 along the strip and its metal 2
-# across it, because the strips are narrower than the via's wide enclosure.
-proc via1 {x y} {
+# Centred vias, each a cut and its two metals given as layer, half width and half height.
+# Via 1 on a finger's strip grows its metal 1 along the strip and its metal 2 across it,
+# because the strips are narrower than the via's wide enclosure.
+proc centred {x y shapes} {
     set x [grid $x]
     set y [grid $y]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    foreach {layer half_x half_y} $shapes {
+        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
 }
+
+proc via1 {x y} {centred $x $y {via1 0.13 0.13  m1 0.13 0.18  m2 0.18 0.13}}
 
 # Via 1 on a horizontal bar: metal 1 grows along the bar, metal 2 across it
-proc via1h {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
+proc via1h {x y} {centred $x $y {via1 0.13 0.13  m1 0.18 0.13  m2 0.13 0.18}}
 
 # Via 1 on a short strip, both metals growing along it
-proc via1v {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
+proc via1v {x y} {centred $x $y {via1 0.13 0.13  m1 0.13 0.18  m2 0.13 0.18}}
 
-proc via2 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2   [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3   [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3   [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect m4   [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
-
-proc via4 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect m4   [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect m5   [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-}
+proc via2 {x y} {centred $x $y {via2 0.14 0.14  m2 0.14 0.19  m3 0.19 0.165}}
+proc via3 {x y} {centred $x $y {via3 0.16 0.16  m3 0.21 0.16  m4 0.165 0.165}}
+proc via4 {x y} {centred $x $y {via4 0.59 0.59  m4 0.6 0.6    m5 0.8 0.8}}
 
 # Stack from metal 1 up to the named metal
 proc stack {x y top} {
