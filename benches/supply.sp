@@ -12,8 +12,12 @@ Iseed  xdut.tip xdut.tin pulse(0 {seed} {ten} 5p 5p 15p)
 option method=gear
 save vsup#branch
 tran 2p 68n 60n
-meas tran isup avg vsup#branch from=25n to=40n
-let idd_ma = -isup * 1000
-echo "idd_ma = $&idd_ma"
+meas tran isup avg vsup#branch from=60n to=68n
+
+* No figure at all unless current flows out of the supply, so a failed measure is never a zero
+if isup < 0
+  let idd_ma = -isup * 1000
+  echo "idd_ma = $&idd_ma"
+end
 .endc
 .end

@@ -298,3 +298,12 @@ gates, biased near VDD - 0.45 V, peaked at 1.982 V against their body, just over
 limit (``signoff sim signoff/cadiq.toml osc --corner ff_cold --at vc=1.6``). The bias resistor
 was lengthened from 7.8 to 8.6 um, which puts the gates 35 mV lower, and the peak fell to
 1.948 V. The core's own devices reach 1.90 V there.
+
+3.9 Supply figure of zero after a window move
+---------------------------------------------
+
+When the steady-state windows moved to 60 ns, the supply bench kept its average from 25 to
+40 ns, before the saved record began. The measure failed, and the figure printed as 0.0 mA
+(clean-clone run of commit 9e2e6ca). The average now spans the saved window, and the bench
+prints no figure unless current flows, so a failed measure is an error. The row reads 9.98 mA at
+Vc = 1.6 V (``signoff sim signoff/cadiq.toml supply --corner tt``).
