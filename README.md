@@ -66,8 +66,12 @@ The project adds rows of its own, from the design reviews, judged in the same ru
 | pn_fm, FM term alone | at most -110 dBc/Hz | -114.9 dBc/Hz (Vc = 1.0 V) | -114.0 dBc/Hz, ss_hot, Vc = 1.0 V | met |
 | stress_rails | at most 1.98 V | 1.809 V (Vc = 1.7 V) | 1.933 V, ff_cold, Vc = 1.7 V | met |
 | quad_nominal | -0.5 to 0.5 degrees | -0.172 (Vc = 1.6 V) | -0.317, ss_cold, Vc = 1.6 V | met |
-| sequence_recovery | -45 to 45 degrees | 0.053 | -0.718, ss_cold | met |
+| sequence_recovery | -45 to 45 degrees | 0.051 (d) | -0.702, ss_cold (d) | met |
 | gate_settled | at most 5 mV | 37.9 mV (Vc = 1.25 V) | 84.0 mV, ss_cold, Vc = 1.25 V | open |
+
+(d) The wrongseq bench alone at every corner (`signoff sim signoff/cadiq.toml wrongseq`) on
+commit 1a66e01 with its window put back at 42 to 45 ns after release, as the row states; the run
+above read 50 to 56 ns after release.
 
 The drawn core covers 92,037 um2 against its 60,000 um2 budget (open), and its DRC, LVS and
 extraction pass. The whole run took 35 minutes 18 seconds from `bash .ci/run` to its last line on
