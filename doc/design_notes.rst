@@ -210,7 +210,8 @@ for about 40 ns after the edge (49 ns at ss_cold, 55 ns at ff_hot), and MIMs fro
 of the charge at the edge itself. The first osc window (47 to 55 ns) still lay inside the bypass
 at ss_cold and ff_hot, where the fm run found the envelope still growing, so every steady-state
 bench now measures from 60 ns. The wrong-sequence bench keeps its reading 42 to 45 ns after the
-drive is released (57 to 60 ns), as its row states, which lies after the bypass at every corner.
+drive is released (57 to 60 ns), as its row states, which lies after the bypass release
+simulated at tt, ss_cold and ff_hot (40, 52 and 49 ns).
 
 2.5 Varactor gates off their bias after the enable edge
 -------------------------------------------------------

@@ -70,7 +70,7 @@ The project adds rows of its own, from the design reviews, judged in the same ru
 | gate_settled | at most 5 mV | 37.9 mV (Vc = 1.25 V) | 84.0 mV, ss_cold, Vc = 1.25 V | open |
 
 (d) The wrongseq bench alone at every corner (`signoff sim signoff/cadiq.toml wrongseq`) on
-commit 1a66e01 with its window put back at 42 to 45 ns after release, as the row states; the run
+commit 463d14e, with its window put back at 42 to 45 ns after release, as the row states; the run
 above read 50 to 56 ns after release.
 
 The drawn core covers 92,037 um2 against its 60,000 um2 budget (open), and its DRC, LVS and
