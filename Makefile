@@ -6,7 +6,7 @@ CONFIG ?= signoff/cadiq.toml
 PYTHON ?= python3
 
 .PHONY: all signoff test sim clean characterise tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
-        tail-margins fm-tone layout layout-png quad-corners
+        tail-margins fm-tone layout layout-png quad-corners swing-tuning startup-envelope pushing plots
 all: cosim layout
 
 include rtl/cosim.mk
@@ -67,9 +67,14 @@ IREF_ARGS      = osc --corner tt --at iref_dc=50u,55u
 WRONGSEQ_ARGS  = wrongseq --corner $(CORNERS)
 QUAD_MC_ARGS   = quad --corner ss_cold,ff_hot --samples 30
 FM_TONE_ARGS   = fm_tone --corner tt,ss_cold --at vc=1.0,1.2 -j 2
+SWEEP_JOBS    ?= 2
+SWING_ARGS     = osc --corner $(CORNERS) --at vc=$(VC_ROWS) -j $(SWEEP_JOBS)
+STARTUP_ARGS   = startup --corner tt --at vc=0.2,1.6 -j 2
+PUSHING_ARGS   = fm --corner tt --at vc=0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6 -j $(SWEEP_JOBS)
 
 characterise: all
-	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone quad-corners
+	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone quad-corners \
+	  swing-tuning startup-envelope pushing
 
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))
@@ -95,6 +100,22 @@ wrong-sequence: all
 # Quadrature Monte Carlo at the two corners that the sign-off's tt row leaves out
 quad-corners: all
 	$(call record,$(QUAD_MC_ARGS))
+
+# Differential swing across tuning at every corner, for the datasheet
+swing-tuning: all
+	$(call record,$(SWING_ARGS))
+
+# Supply pushing across tuning, which equals the fm bench's K_g because VDD moves every gate 1:1
+pushing: all
+	$(call record,$(PUSHING_ARGS))
+
+# Start-up envelope of the I tank at both Vc ends, decimated from each run's saved waveform. The
+# run folders are read back, so the target first checks that it is reading this run's.
+STARTUP_RUNS := build/signoff/cadiq.sim.startup/spec/startup
+startup-envelope: all
+	status=0; rm -rf $(STARTUP_RUNS); $(call record,$(STARTUP_ARGS)) || status=$$?; \
+	  $(PYTHON) benches/envelope.py --enable-ns 2 --step-ns 0.5 $(STARTUP_RUNS)/*/ \
+	    >> $(RESULTS)/$@.txt || status=$$?; exit $$status
 
 # Tones into a varactor gate and the fixed tail line, against the fm bench's slopes
 fm-tone: all
