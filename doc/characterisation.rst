@@ -135,7 +135,8 @@ start.
 4 Reference step
 ================
 
-``make iref-step`` runs the osc bench at tt with 50 uA and 55 uA of IREF.
+``make iref-step`` runs the osc bench at tt with 50 uA and 55 uA of IREF, with the core as its
+extraction (commit 3c7a6cc). The table below gives the swing of the smaller tank.
 
 .. list-table::
    :header-rows: 1
@@ -145,28 +146,30 @@ start.
      - Swing at 55 uA (Vpp)
      - Change
    * - 0.2
-     - 1.081
-     - 1.206
-     - +11.5 %
+     - 1.025
+     - 1.156
+     - +12.7 %
    * - 0.55
-     - 1.112
-     - 1.237
-     - +11.2 %
+     - 1.125
+     - 1.254
+     - +11.5 %
    * - 0.9
-     - 1.315
-     - 1.432
-     - +8.9 %
+     - 1.396
+     - 1.513
+     - +8.4 %
    * - 1.25
-     - 1.427
-     - 1.528
-     - +7.0 %
+     - 1.708
+     - 1.812
+     - +6.1 %
    * - 1.6
-     - 1.197
-     - 1.313
-     - +9.7 %
+     - 1.913
+     - 2.007
+     - +5.0 %
 
-The cores are current-limited at four of the five points. At Vc = 1.25 V, where the swing is
-largest, the change is 7.0 % against the 8 % that the plan asks for, which is listed as open.
+The cores are current-limited up to Vc = 0.9 V. Above it the feedback tail adds its current while
+the tank already swings 1.7 to 1.9 Vpp, and the step buys less swing, so the core nears its
+voltage limit there. The first circuit, at lower swing, had 7.0 % at 1.25 V and 9.7 % at 1.6 V.
+Both points are listed as open.
 
 5 Coupling ratio
 ================
