@@ -25,7 +25,7 @@ The findings are listed in the order of the review.
      - Standard pfet_01v8 cross pairs at ss_cold, 1.7 V: V_GS,N + V_SG,P leaves no tail headroom, so the cores are not current-limited.
      - blocks
      - Cross pairs in nfet_01v8_lvt and pfet_01v8_lvt, the PMOS pair in its own n-well on the tail node.
-     - The osc bench prints the smallest V_SD - V_dsat of all four tail devices (tail_fix_i_v and the like) at every corner. ``make iref-step`` records the swing at 50 and 55 uA of IREF: 8.9 to 11.5 % at four Vc points and 7.0 % at Vc = 1.25 V, which is listed as open.
+     - The osc bench prints the smallest V_SD - V_dsat of all four tail devices (tail_fix_i_v and the like) at every corner. ``make iref-step`` records the swing at 50 and 55 uA of IREF on the extracted core: 8.4 to 12.7 % up to Vc = 0.9 V, 6.1 % at 1.25 V and 5.0 % at 1.6 V, where the core nears its voltage limit, which is listed as open.
    * - DR2
      - A current-limited core swings (4/pi) I R_p, so 2.1 mA per core overstresses the ff corners.
      - blocks
