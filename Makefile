@@ -93,8 +93,14 @@ wrong-sequence: all
 	$(call record,$(WRONGSEQ_ARGS))
 
 # Quadrature Monte Carlo at the two corners that the sign-off's tt row leaves out
+# Every sample's figure is listed after the summary, for the histogram of make plots.
 quad-corners: all
-	$(call record,$(QUAD_MC_ARGS))
+	status=0; $(call record,$(QUAD_MC_ARGS)) || status=$$?; \
+	  for log in build/signoff/cadiq.sim.quad/spec/quad/*_sample_*/post.log; do \
+	    value=$$(sed -n 's/^error_deg = //p' $$log); \
+	    test -n "$$value" || { echo "no error_deg in $$log" >&2; exit 1; }; \
+	    echo "sample $$(basename $$(dirname $$log)): error_deg=$$value"; \
+	  done > build/quad-samples.txt; sort -V build/quad-samples.txt >> $(RESULTS)/$@.txt; exit $$status
 
 # Tones into a varactor gate and the fixed tail line, against the fm bench's slopes
 fm-tone: all

@@ -226,7 +226,47 @@ recovers to I leading Q.
 =================================
 
 ``make quad-corners`` runs the quadrature Monte Carlo (30 samples) at ss_cold and ff_hot, at both
-Vc ends, on the extraction. The sign-off's quad_error row covers tt.
+Vc ends, on the extraction (commit 74602c7, 124 runs in 22 minutes on six cores). The sign-off's
+quad_error row covers tt. The table below gives the mean plus and minus 3 sigma, and the record
+lists every sample's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vc (V)
+     - Sigma (deg)
+     - Mean - 3 sigma (deg)
+     - Mean + 3 sigma (deg)
+     - Without mismatch (deg)
+   * - ss_cold
+     - 0.2
+     - 1.20
+     - -3.83
+     - 3.35
+     - -0.064
+   * - ss_cold
+     - 1.6
+     - 1.01
+     - -3.46
+     - 2.61
+     - -0.317
+   * - ff_hot
+     - 0.2
+     - 1.10
+     - -3.43
+     - 3.18
+     - -0.049
+   * - ff_hot
+     - 1.6
+     - 2.23
+     - -7.11
+     - 6.29
+     - -0.158
+
+Three of the four points hold the 5 degree limit with 1.2 to 1.6 degrees of margin. At ff_hot and
+Vc = 1.6 V the sigma doubles and the 3 sigma range reaches -7.11 degrees, so the limit is missed
+there. This is listed as open (design notes 1.12).
 
 8 FM check by injected tones
 ============================

@@ -170,6 +170,19 @@ the 50 ns limit. The resistors therefore stay at their value, and the 3.5 degree
 is listed as open. Earlier attempts at the top of the band were k from 0.75 to 1.0 (5.24 to 4.26
 degrees), a slice bias with less AM-to-PM (worse, reverted) and tails at L = 1 um (3.96 degrees).
 
+1.12 Quadrature error at ff_hot, top of the band
+------------------------------------------------
+
+``make quad-corners`` (commit 74602c7, extraction) holds the 5 degree limit at ss_cold at both Vc
+ends and at ff_hot at Vc = 0.2 V, but at ff_hot and Vc = 1.6 V the sigma is 2.23 degrees and the
+3 sigma range reaches -7.11 to 6.29 degrees. In those 30 samples the error follows the I and Q
+amplitude difference (correlation 0.95, 1.6 degrees per percent, amplitude sigma 1.3 %, read
+from each sample's saved tanks), as at tt in note 1.6. At ss_cold and Vc = 1.6 V the amplitude
+sigma is only 0.33 %, since the low supply holds the cores near their voltage limit, where the
+swing no longer follows the current. Whether the amplitude difference comes from the tail
+currents or from the coupling lags, which move amplitude and phase together, was not separated.
+The point is listed as open.
+
 2 Bias
 ======
 
