@@ -5,7 +5,7 @@
 CONFIG ?= signoff/cadiq.toml
 PYTHON ?= python3
 
-.PHONY: all signoff test sim clean characterise tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
+.PHONY: all signoff test sim clean characterise electrical tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
         tail-margins fm-tone layout layout-png quad-corners
 all: cosim layout
 
@@ -166,3 +166,14 @@ buffer-enable:
 
 clean:
 	rm -rf build
+
+# =========================== datasheet ====================================================
+# The electrical table of the datasheet, from the values.csv of a whole sign-off run; RUN names
+# that run in the table's caption
+RUN    ?= make signoff in this folder
+VALUES ?= build/signoff/cadiq/spec/values.csv build/signoff/cadiq_core/spec/values.csv
+electrical:
+	$(PYTHON) doc/electrical.py --run "$(RUN)" --config $(CONFIG) --config signoff/cadiq_core.toml \
+	  $(VALUES) > build/electrical.rst
+	mv build/electrical.rst $(RESULTS)/electrical.rst
+
