@@ -5,7 +5,7 @@
 CONFIG ?= signoff/cadiq.toml
 PYTHON ?= python3
 
-.PHONY: all signoff test sim clean characterise tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
+.PHONY: all signoff test sim clean characterise electrical tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
         tail-margins fm-tone layout layout-png quad-corners swing-tuning startup-envelope pushing plots
 all: cosim layout
 
@@ -98,8 +98,14 @@ wrong-sequence: all
 	$(call record,$(WRONGSEQ_ARGS))
 
 # Quadrature Monte Carlo at the two corners that the sign-off's tt row leaves out
+# Every sample's figure is listed after the summary, for the histogram of make plots.
 quad-corners: all
-	$(call record,$(QUAD_MC_ARGS))
+	status=0; $(call record,$(QUAD_MC_ARGS)) || status=$$?; \
+	  for log in build/signoff/cadiq.sim.quad/spec/quad/*_sample_*/post.log; do \
+	    value=$$(sed -n 's/^error_deg = //p' $$log); \
+	    test -n "$$value" || { echo "no error_deg in $$log" >&2; exit 1; }; \
+	    echo "sample $$(basename $$(dirname $$log)): error_deg=$$value"; \
+	  done > build/quad-samples.txt; sort -V build/quad-samples.txt >> $(RESULTS)/$@.txt; exit $$status
 
 # Differential swing across tuning at every corner, for the datasheet
 swing-tuning: all
@@ -181,3 +187,14 @@ buffer-enable:
 
 clean:
 	rm -rf build
+
+# =========================== datasheet ====================================================
+# The electrical table of the datasheet, from the values.csv of a whole sign-off run; RUN names
+# that run in the table's caption
+RUN    ?= make signoff in this folder
+VALUES ?= build/signoff/cadiq/spec/values.csv build/signoff/cadiq_core/spec/values.csv
+electrical:
+	$(PYTHON) doc/electrical.py --run "$(RUN)" --config $(CONFIG) --config signoff/cadiq_core.toml \
+	  $(VALUES) > build/electrical.rst
+	mv build/electrical.rst $(RESULTS)/electrical.rst
+
