@@ -49,6 +49,11 @@ build/layout/cadiq_core.spice: build/layout/cadiq_core.gds layout/extract.tcl la
 layout-png: build/layout/cadiq_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png
 
+# =========================== plots ========================================================
+# The datasheet's curves, drawn from the committed records in doc/results/ only, and the layout
+plots: layout-png
+	$(PYTHON) doc/plots.py --results $(RESULTS) --out doc
+
 # =========================== characterisation =============================================
 # Longer sweeps kept out of CI. Each writes what signoff sim printed to doc/results/, which is
 # committed; a missed row is recorded there too, and the target then exits non-zero.
@@ -121,7 +126,7 @@ STARTUP_RUNS := build/signoff/cadiq.sim.startup/spec/startup
 startup-envelope: all
 	status=0; rm -rf $(STARTUP_RUNS); $(call record,$(STARTUP_ARGS)) || status=$$?; \
 	  $(PYTHON) benches/envelope.py --enable-ns 2 --step-ns 0.5 $(STARTUP_RUNS)/*/ \
-	    >> $(RESULTS)/$@.txt || status=$$?; exit $$status
+	    >> $(RESULTS)/$@.txt 2>&1 || status=$$?; exit $$status
 
 # Tones into a varactor gate and the fixed tail line, against the fm bench's slopes
 fm-tone: all

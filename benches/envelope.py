@@ -38,13 +38,17 @@ def run_conditions(folder):
     vcs = [match[1] for match in map(VC_LINE.match, lines) if match]
     if not corner:
         raise MeasureError(f"{path}: first line names no corner")
-    if len(vcs) != 1:
-        raise MeasureError(f"{path}: {len(vcs)} '.param vc=' lines, one expected")
+    if not vcs:
+        raise MeasureError(f"{path}: no '.param vc=' line")
+
+    # signoff sets the row's values both ahead of the deck and after it
     try:
-        vc = float(vcs[0])
+        values = {float(text) for text in vcs}
     except ValueError:
-        raise MeasureError(f"{path}: Vc '{vcs[0]}' is not a number") from None
-    return corner[1], vc
+        raise MeasureError(f"{path}: Vc '{' '.join(vcs)}' is not a number") from None
+    if len(values) != 1:
+        raise MeasureError(f"{path}: '.param vc=' lines disagree ({', '.join(vcs)})")
+    return corner[1], values.pop()
 
 
 def decimated(time, signal, enable, step):

@@ -4,8 +4,8 @@ Cadiq characterisation
 
 The sweeps below run outside CI as make targets, at the corners that each names. Each target
 writes what ``signoff sim`` printed to ``doc/results/``, where the file's first line names the
-target. The figures here were copied from those files. Sections 2 and 7 were run on the
-current circuit, with the drawn core extracted, and section 8 on the schematic before the last
+target. The figures here were copied from those files. Sections 2, 7 and 9 to 11 were run on
+the current circuit, with the drawn core extracted, and section 8 on the schematic before the last
 changes. Sections 1 and 3 to 6 were run on the first
 circuit, on the schematic with estimated wire loads, and have not been run again since the bias
 network, the tail filters and the coupling ratio changed.
@@ -309,3 +309,153 @@ changed. The table gives the agreement in dB (measured over predicted).
 The sum agrees within about 2 dB for every source except the small slice's gate at ss_cold,
 Vc = 1.0 V, where that slice's slope is near zero (0.005 GHz/V), so its term is negligible in the
 total and its ratio is not meaningful.
+
+9 Swing across tuning
+=====================
+
+``make swing-tuning`` runs the osc bench at every corner and at five Vc points on the extraction
+(circuit of commit 3c7a6cc, 25 runs in 13.5 minutes on two cores). The table gives the smaller
+of the two tanks' differential swings in Vpp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.2 V
+     - 0.55 V
+     - 0.9 V
+     - 1.25 V
+     - 1.6 V
+   * - tt
+     - 1.025
+     - 1.125
+     - 1.396
+     - 1.708
+     - 1.913
+   * - ss_cold
+     - 1.093
+     - 1.267
+     - 1.554
+     - 1.858
+     - 2.011
+   * - ss_hot
+     - 1.032
+     - 1.144
+     - 1.419
+     - 1.724
+     - 1.914
+   * - ff_cold
+     - 1.165
+     - 1.239
+     - 1.505
+     - 1.827
+     - 2.016
+   * - ff_hot
+     - 0.730
+     - 0.793
+     - 1.020
+     - 1.327
+     - 1.575
+
+The swing is smallest at ff_hot and Vc = 0.2 V, 0.13 Vpp above the 0.6 Vpp floor. The same runs
+give the largest device voltage as 1.935 V (ff_cold, 1.6 V). Note that the gates are not settled
+in this window: the gate offset reaches 84.0 mV at ss_cold and 1.25 V, which is the open
+gate_settled case, so the swing at the upper Vc points is taken on a tank still recovering from
+the enable edge. The target exits non-zero because gate_settled is missed.
+
+10 Start-up envelope
+====================
+
+``make startup-envelope`` runs the startup bench at tt at both Vc ends (circuit of commit
+3c7a6cc, two runs in 104 s), and ``benches/envelope.py`` then reads the I tank's saved waveform
+of each run. It takes the peak to peak of every cycle after the enable edge and interpolates it
+on a 0.5 ns grid, which is appended to the record. The time to 90 % is 24.0 ns at Vc = 0.2 V and
+9.6 ns at 1.6 V. At Vc = 0.2 V the I envelope first falls to about 0.2 mV near 3.5 ns, because
+the seed kicks Q a quarter period ahead of I and the wrong sequence decays before the intended
+one grows.
+
+11 Supply pushing
+=================
+
+``make pushing`` runs the fm bench at tt from Vc = 0.2 to 1.6 V in 0.2 V steps (circuit of commit
+3c7a6cc, eight runs in 8.2 minutes on two cores). The n-wells of the varactors sit on VDD, so a
+supply step moves every gate's V_GS by the same amount, and the supply pushing is taken as K_g,
+the slope per volt of all eight gates moving together. The table gives it with the FM part of
+the phase noise from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vc (V)
+     - Frequency (GHz)
+     - Pushing (MHz/V)
+     - FM part at 1 MHz (dBc/Hz)
+   * - 0.2
+     - 2.222
+     - 175
+     - -129.8
+   * - 0.4
+     - 2.251
+     - 345
+     - -123.5
+   * - 0.6
+     - 2.304
+     - 600
+     - -118.4
+   * - 0.8
+     - 2.381
+     - 838
+     - -115.9
+   * - 1.0
+     - 2.471
+     - 944
+     - -114.9
+   * - 1.2
+     - 2.560
+     - 872
+     - -114.9
+   * - 1.4
+     - 2.633
+     - 680
+     - -115.8
+   * - 1.6
+     - 2.680
+     - 428
+     - -117.1
+
+12 Plots
+========
+
+``make plots`` draws the datasheet's curves into ``doc/`` from the committed records alone, and
+redraws ``doc/layout.png`` through ``make layout-png``. A record with a point of its sweep
+missing, a line that does not parse, or a target other than its own fails the plot, and no PNG is
+written for it. The plots and their records are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Record
+     - Contents
+   * - tuning-curve.png
+     - tuning-curve.txt
+     - frequency and 0.1 V step slope against Vc at the five corners
+   * - swing-tuning.png
+     - swing-tuning.txt
+     - smaller tank swing against Vc at the five corners
+   * - startup-envelope.png
+     - startup-envelope.txt
+     - I tank envelope from the enable edge at tt, both Vc ends
+   * - quad-error.png
+     - quad-corners.txt
+     - histogram of the 30 samples at ss_cold and ff_hot, both Vc ends
+   * - pushing.png
+     - pushing.txt
+     - supply pushing against Vc at tt
+   * - phase-noise.png
+     - phase-noise.txt
+     - Leeson estimate and FM part against Vc at tt
+
+The phase-noise plot is not drawn yet, because the leeson bench has no record. ``doc/plots.py``
+holds its function, which reads ``leeson.pn_dbc_hz`` from phase-noise.txt and the FM part from
+pushing.txt, and ``make plots`` reports it as not drawn.

@@ -29,7 +29,7 @@ def run_folder(path, corner="tt", vc="0.2", duration=40e-9, signal=None):
         signal = growth(time) * np.sin(2 * np.pi * F0 * (time - ENABLE))
     write_wrdata(path / "startup.dat", time, {"tip": 0.9 + 0.5 * signal, "tin": 0.9 - 0.5 * signal})
     (path / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n.param vdd=1.8\n.param vc={vc}\n"
-                                 ".include cells.spice\n")
+                                 f".include cells.spice\n.param vc={vc}\n.end\n")
     return path
 
 
@@ -68,7 +68,9 @@ def test_command_prints_runs_in_order(tmp_path, capsys):
 @pytest.mark.parametrize("damage, message", [
     (lambda folder: (folder / "startup.dat").unlink(), "cannot read"),
     (lambda folder: (folder / "run.sp").unlink(), "cannot read"),
-    (lambda folder: (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n"), "0 '.param vc=' lines"),
+    (lambda folder: (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n"), "no '.param vc=' line"),
+    (lambda folder: (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param vc=0.2\n.param vc=0.3\n"),
+     "lines disagree"),
     (lambda folder: (folder / "run.sp").write_text("* title\n.param vc=0.2\n"), "names no corner"),
     (lambda folder: (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param vc=low\n"),
      "not a number"),

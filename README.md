@@ -113,7 +113,8 @@ make test               # python3 -m pytest -q tests
 `.ci/run` runs all four in that order and then prints `signoff/pending`. While designing, one
 bench at one corner runs with `make sim BENCH=osc` (`signoff sim signoff/cadiq.toml osc --corner tt`).
 The longer sweeps are `make characterise`, whose results are kept in `doc/results/`, and
-`make layout-png` redraws `doc/layout.png` from the GDS in build/.
+`make layout-png` redraws `doc/layout.png` from the GDS in build/. `make plots` draws the
+datasheet's curves into `doc/` from those records alone, and redraws the layout picture.
 
 ## 4 Files
 
