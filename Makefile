@@ -5,7 +5,7 @@
 CONFIG ?= signoff/cadiq.toml
 PYTHON ?= python3
 
-.PHONY: all signoff test sim clean characterise tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
+.PHONY: all signoff test sim flow clean characterise tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence \
         tail-margins fm-tone layout layout-png quad-corners
 all: cosim layout
 
@@ -24,6 +24,11 @@ test: all
 # One bench at the typical corner while designing, e.g. make sim BENCH=osc
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner tt
+
+# =========================== counter flow =================================================
+# The counter through the stock flow on a clean build/flow, then its slack and violations
+flow:
+	flow/run_flow.sh
 
 # =========================== layout =======================================================
 # The drawn core, written by Magic from the kit's device generators, and its picture

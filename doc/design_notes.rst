@@ -309,3 +309,31 @@ When the steady-state windows moved to 60 ns, the supply bench kept its average 
 (clean-clone run of commit 9e2e6ca). The average now spans the saved window, and the bench
 prints no figure unless current flows, so a failed measure is an error. The row reads 9.98 mA at
 Vc = 1.6 V (``signoff sim signoff/cadiq.toml supply --corner tt``).
+
+4 Counter flow
+==============
+
+The counter goes through the stock OpenROAD flow on sky130hd by ``make flow``
+(``flow/run_flow.sh``), with clk16 at 5.0 ns. The flow repairs at the ss_100C_1v60 and
+ff_n40C_1v95 libraries together, and the final database is then timed again with one library
+loaded per session, its own SPEF and the SDC of ``flow/constraint.sdc``, which carries the 5 %
+early and late derate. The final SPEF leaves eight drivers unannotated (unused half-adder
+outputs, the tree's dummy load and the tie cell's free output), none with a net, so the script
+refuses only drivers that are partly annotated.
+
+4.1 Setup repair stopped short of its margin
+--------------------------------------------
+
+With ``SETUP_SLACK_MARGIN = 0.1`` the flow ended at 0.09 ns of setup slack at the slow corner,
+on the path from a count bit through the two limit compares into pass. Without abc the compares
+map to chains of or3 and or4 gates, which repair can only resize. A margin of 0.3 ns gave
+0.137 ns, and 0.5 ns gave no more, so 0.3 ns is kept. Both runs differed in that setting alone
+and were made before ``flow/`` was first committed.
+
+4.2 Figures script read the corner name as a number
+---------------------------------------------------
+
+The first run of ``flow/run_flow.sh`` completed the flow and then stopped in ``flow/figures.py``
+with a Python traceback, because the corner line went through the same float conversion as the
+slacks. The corner is now read as text, and every conversion error ends the script with a
+message and exit status 1, which the tests of garbled logs cover.

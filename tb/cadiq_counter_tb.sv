@@ -398,6 +398,74 @@ module cadiq_counter_tb;
         end_scenario(mismatches);
     endtask
 
+    task automatic check_cleared_after_release(input string what);
+        for (int cycle = 0; cycle < 6; cycle++) begin
+            @(negedge clk16);
+            check_known_zero($sformatf("%s, cycle %0d after release", what, cycle + 1));
+        end
+    endtask
+
+    task automatic next_window_counts();
+        logic [19:0] value;
+        window_at_phase(1'b1, 3);
+        #(WINDOW_TIME);
+        window = 1'b0;
+        expect_count(19, 20, value);
+        check(value == edges_in_window, $sformatf("next window reads %0d for %0d edges",
+                                                  value, edges_in_window));
+        check(pass === 1'b1, "next window passes");
+        cycles(4);
+    endtask
+
+    task automatic test_reset_mid_count();
+        int mismatches = model_mismatches;
+        begin_scenario("reset while a window counts");
+        window_at_phase(1'b1, 2);
+        cycles(8);
+        #(CLOCK_PERIOD / 3.0);
+        check(dut.window_sync === 1'b1 && count >= 5, $sformatf("counting at %0d before reset", count));
+        rst_n = 1'b0;
+        #0.1;
+        check_known_zero("reset asserted while counting");
+        cycles(2);
+        window = 1'b0;
+        cycles(2);
+        check_known_zero("reset held as the window falls");
+        #(CLOCK_PERIOD / 3.0);
+        rst_n = 1'b1;
+        check_cleared_after_release("counting window cut by reset");
+        cycles(4);
+        check(done === 1'b0, "the cut window gives no result");
+        next_window_counts();
+        end_scenario(mismatches);
+    endtask
+
+    // Reset lands after the first synchroniser stage has taken the window and
+    // before the second has, so the count has not started.
+    task automatic test_reset_before_count();
+        int mismatches = model_mismatches;
+        begin_scenario("reset in a window before the count starts");
+        window_at_phase(1'b1, 5);
+        @(posedge clk16);
+        #(CLOCK_PERIOD / 3.0);
+        check(dut.window_meta === 1'b1 && dut.window_sync === 1'b0,
+              "window taken by the first stage only");
+        rst_n = 1'b0;
+        #0.1;
+        check_known_zero("reset asserted before the count starts");
+        cycles(3);
+        check_known_zero("reset held with the window high");
+        window = 1'b0;
+        cycles(2);
+        #(CLOCK_PERIOD / 3.0);
+        rst_n = 1'b1;
+        check_cleared_after_release("window cut before its count");
+        cycles(4);
+        check(done === 1'b0, "the cut window gives no result");
+        next_window_counts();
+        end_scenario(mismatches);
+    endtask
+
     task automatic test_stopped_clock();
         int          mismatches = model_mismatches;
         logic [19:0] value;
@@ -465,6 +533,8 @@ module cadiq_counter_tb;
         test_limits();
         test_saturation();
         test_window_through_reset();
+        test_reset_mid_count();
+        test_reset_before_count();
         test_stopped_clock();
         test_reset_after_result();
 
