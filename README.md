@@ -51,13 +51,16 @@ named in the notes below the table.
 | function | -5 to 5 degrees | -0.196 | -0.625, ss_cold | not run |
 | logic_bench | 0 failed checks | 0 | no corner | RTL in Icarus |
 | phase_noise, pn_spread, agreement | | not built | | model |
-| setup_slack, hold_slack, routed | | not built | | OpenROAD flow |
+| setup_slack, hold_slack, routed | at least 0 ns, at least 0 ns, 0 violations | 0.137 ns (slow), 0.115 ns (fast), 0 (e) | no corner | OpenROAD flow |
 
 (a) `signoff sim signoff/cadiq.toml tune --schematic --corner ss_hot` on commit 8d37fd4, the
 same tank MIM; the band is centred on the extraction, so the schematic's bottom edge misses at
 ss_hot (drawn-core notes, section 4). (b) `signoff sim signoff/cadiq.toml quad --corner tt` on
 commit 1dece5d, before the core was drawn, with a 12.2 um tank MIM. (c) The osc bench with
-`--schematic` at ff_cold, Vc = 1.6 V, on commit 5a76877.
+`--schematic` at ff_cold, Vc = 1.6 V, on commit 5a76877. (e) `signoff sim signoff/cadiq.toml flow` on commit 0152e4d,
+which took 2 minutes 11 seconds; the flow bench was not yet part of the whole run above. The
+slacks are the worst of the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, each timed
+alone on the final database with a 5 % derate.
 
 The project adds rows of its own, from the design reviews, judged in the same run.
 
@@ -104,6 +107,13 @@ The main job, the whole sign-off at every corner:
 make signoff            # signoff run signoff/cadiq.toml, then signoff/cadiq_core.toml
 ```
 
+The counter alone through the stock OpenROAD flow, on a clean build/flow, printing its slack and
+violations (the flow bench of the sign-off runs the same script):
+
+```
+make flow               # flow/run_flow.sh
+```
+
 The tests (measurement scripts, extraction joining, counter bench and cosimulation):
 
 ```
@@ -124,6 +134,7 @@ The longer sweeps are `make characterise`, whose results are kept in `doc/result
 | benches/ | sign-off decks, their fixture and measurement scripts, characterisation decks |
 | rtl/ | the test-mode counter and its cosimulation wrapper |
 | tb/ | the counter's self-checking Icarus testbench |
+| flow/ | the counter's settings and SDC for the stock OpenROAD flow, its final timing and figures |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design notes, drawn-core notes, characterisation and recorded results |
