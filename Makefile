@@ -81,7 +81,7 @@ FM_TONE_ARGS   = fm_tone --corner tt,ss_cold --at vc=1.0,1.2 -j 2
 SWEEP_JOBS    ?= 2
 SWING_ARGS     = osc --corner $(CORNERS) --at vc=$(VC_ROWS) -j $(SWEEP_JOBS)
 STARTUP_ARGS   = startup --corner tt --at vc=0.2,1.6 -j 2
-PUSHING_ARGS   = fm --corner tt --at vc=0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6 -j $(SWEEP_JOBS)
+PUSHING_ARGS   = push --corner tt --at vc=0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6 -j $(SWEEP_JOBS)
 
 characterise: all
 	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone quad-corners \
@@ -122,7 +122,7 @@ quad-corners: all
 swing-tuning: all
 	$(call record,$(SWING_ARGS))
 
-# Supply pushing across tuning, which equals the fm bench's K_g because VDD moves every gate 1:1
+# Supply pushing across tuning, from a fast and a settled 50 mV supply step
 pushing: all
 	$(call record,$(PUSHING_ARGS))
 

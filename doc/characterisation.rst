@@ -377,51 +377,72 @@ one grows.
 11 Supply pushing
 =================
 
-``make pushing`` runs the fm bench at tt from Vc = 0.2 to 1.6 V in 0.2 V steps (circuit of commit
-3c7a6cc, eight runs in 8.2 minutes on two cores). The n-wells of the varactors sit on VDD, so a
-supply step moves every gate's V_GS by the same amount, and the supply pushing is taken as K_g,
-the slope per volt of all eight gates moving together. The table gives it with the FM part of
-the phase noise from the same runs.
+``make pushing`` runs the push bench at tt from Vc = 0.2 to 1.6 V in 0.2 V steps on the
+extraction (circuit of commit 3c7a6cc, eight runs in 2.5 minutes on three cores). Each run
+steps VDD by 50 mV at 66 ns and compares the frequency over 68 to 78 ns with that over 58 to
+66 ns (the fast figure), and runs again with VDD 50 mV up from the start (the settled figure).
+The taps, the filtered tail gates and the varactor gates sit behind microsecond time constants,
+so over the fast step they follow VDD only through their MIMs, as they do at 1 MHz. The fast
+figure is therefore taken as the pushing at 1 MHz. It is an estimate, because the varactor gates'
+own time constant (about 1 us) is not far above the 160 ns of one radian at 1 MHz.
+
+The last column gives the supply noise density at 1 MHz that puts the supply's FM term at
+-114 dBc/Hz, 10 dB under the phase-noise limit, from L = S_v K^2 / (2 f_m^2).
 
 .. list-table::
    :header-rows: 1
 
    * - Vc (V)
      - Frequency (GHz)
-     - Pushing (MHz/V)
-     - FM part at 1 MHz (dBc/Hz)
+     - Fast pushing (MHz/V)
+     - Settled pushing (MHz/V)
+     - Supply noise for -114 dBc/Hz (nV/rtHz)
    * - 0.2
      - 2.222
-     - 175
-     - -129.8
+     - -99
+     - -94
+     - 28.4
    * - 0.4
-     - 2.251
-     - 345
-     - -123.5
+     - 2.250
+     - -193
+     - -186
+     - 14.6
    * - 0.6
-     - 2.304
-     - 600
-     - -118.4
+     - 2.303
+     - -347
+     - -324
+     - 8.1
    * - 0.8
-     - 2.381
-     - 838
-     - -115.9
+     - 2.380
+     - -507
+     - -433
+     - 5.6
    * - 1.0
      - 2.471
-     - 944
-     - -114.9
+     - -611
+     - -479
+     - 4.6
    * - 1.2
      - 2.560
-     - 872
-     - -114.9
+     - -615
+     - -440
+     - 4.6
    * - 1.4
-     - 2.633
-     - 680
-     - -115.8
+     - 2.634
+     - -527
+     - -337
+     - 5.4
    * - 1.6
-     - 2.680
-     - 428
-     - -117.1
+     - 2.681
+     - -377
+     - -206
+     - 7.5
+
+The varactors' n-wells are on VDD, so a supply step changes every varactor's V_SG unless its gate
+follows. The gates are coupled to the tanks, whose common mode follows VDD only in part, so the
+fast pushing is about 0.65 times K_g (the fm bench's slope per volt of all eight gates). Near
+Vc = 1.1 V the macro needs a supply with under 4.6 nV/rtHz at 1 MHz, which only a dedicated
+low-noise regulator gives. This is a known limit of the macro.
 
 12 Plots
 ========

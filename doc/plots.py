@@ -300,42 +300,45 @@ def quad_error(results, out):
 
 
 def pushing_mhz_v(record):
-    return 1e3 * table(record, "fm", "kg_ghz_v", ("tt",), PUSHING_VC)["tt"]
+    """Fast and settled supply pushing at tt, MHz/V, from the push bench"""
+    return (table(record, "push", "push_fast_mhz_v", ("tt",), PUSHING_VC)["tt"],
+            table(record, "push", "push_static_mhz_v", ("tt",), PUSHING_VC)["tt"])
 
 
 def pushing(results, out):
-    record = load(results, "pushing", {"fm"})
-    push = pushing_mhz_v(record)
+    record = load(results, "pushing", {"push"})
+    fast, settled = pushing_mhz_v(record)
 
     fig, (axis,) = figure()
-    axis.plot(PUSHING_VC, push, "o-", color=COLOURS["tt"])
-    axis.set_title(f"Supply pushing across tuning at tt, {netlist(record)}, as K_g of the fm bench")
+    axis.plot(PUSHING_VC, fast, "o-", color=COLOURS["tt"], label="fast step (as at 1 MHz)")
+    axis.plot(PUSHING_VC, settled, "s--", color=COLOURS["tt"], label="settled step (DC)")
+    axis.axhline(0, color="0.6", linewidth=0.8)
+    axis.set_title(f"Supply pushing across tuning at tt, {netlist(record)}")
     axis.set_xlabel("Vc (V)")
     axis.set_ylabel("Pushing (MHz/V of VDD)")
-    axis.set_ylim(0, None)
+    axis.legend(loc="lower left", frameon=False)
     finish(fig, record, out)
 
 
 def phase_noise(results, out):
-    """Leeson estimate at 1 MHz (leeson.pn_dbc_hz, the phase_noise row) from phase-noise.txt,
-    with the FM part at tt (fm.pn_fm_dbc_hz) from pushing.txt, against Vc at tt"""
-    leeson_record = load(results, "phase-noise", {"leeson"})
-    points = sorted((point.condition("vc"), point.figure("pn_dbc_hz"))
-                    for point in leeson_record.select("leeson") if point.corner == "tt")
+    """Leeson estimate and FM part at 1 MHz against Vc at tt, both from the leeson bench's
+    record phase-noise.txt"""
+    record = load(results, "phase-noise", {"leeson"})
+    points = sorted((point.condition("vc"), point.figure("pn_dbc_hz"), point.figure("pn_fm_dbc_hz"))
+                    for point in record.select("leeson") if point.corner == "tt")
     if len(points) < 2:
-        raise RecordError(f"{leeson_record.path}: {len(points)} leeson points at tt")
-    fm_record = load(results, "pushing", {"fm"})
-    fm_part = table(fm_record, "fm", "pn_fm_dbc_hz", ("tt",), PUSHING_VC)["tt"]
+        raise RecordError(f"{record.path}: {len(points)} leeson points at tt")
+    vc, leeson, fm_part = zip(*points)
 
     fig, (axis,) = figure()
-    axis.plot(*zip(*points), "o-", color="tab:blue", label="Leeson estimate (model)")
-    axis.plot(PUSHING_VC, fm_part, "s-", color="tab:red", label="FM part (fm bench)")
+    axis.plot(vc, leeson, "o-", color="tab:blue", label="Leeson estimate (model)")
+    axis.plot(vc, fm_part, "s-", color="tab:red", label="FM part")
     axis.axhline(limit("phase_noise", "max"), **LIMIT_STYLE)
     axis.set_title("Phase noise at 1 MHz offset across tuning at tt")
     axis.set_xlabel("Vc (V)")
     axis.set_ylabel("Phase noise (dBc/Hz)")
     axis.legend(loc="upper right", frameon=False)
-    finish(fig, leeson_record, out)
+    finish(fig, record, out)
 
 
 PLOTS = {

@@ -67,7 +67,8 @@ def quad_lines(groups):
 
 
 def pushing_lines():
-    return [f"fm tt vc={vc:g}: pn_fm_dbc_hz=-115, kvco_ghz_v=0.4, kg_ghz_v={0.01 + 0.05 * vc:.6f}, k1_ghz_v=0.3"
+    return [f"push tt vc={vc:g}: f_ghz=2.4, push_fast_mhz_v={-100 - 300 * vc:.6g}, "
+            f"push_static_mhz_v={-90 - 200 * vc:.6g}, vdd_noise_nv_rthz=5"
             for vc in plots.PUSHING_VC] + [EXTRACTED.strip()]
 
 
@@ -134,7 +135,7 @@ def test_phase_noise_asked_for_without_its_record_fails(results, tmp_path, capsy
 
 
 def test_phase_noise_draws_from_a_leeson_record(results, tmp_path):
-    write(results, "phase-noise", [f"leeson tt vc={vc:g}: pn_dbc_hz={-117 + vc:.2f}" for vc in (0.2, 0.9, 1.6)]
+    write(results, "phase-noise", [f"leeson tt vc={vc:g}: pn_dbc_hz={-117 + vc:.2f}, pn_fm_dbc_hz={-120 + vc:.2f}" for vc in (0.2, 0.9, 1.6)]
           + [EXTRACTED.strip()])
     plots.phase_noise(results, tmp_path / "phase-noise.png")
     assert (tmp_path / "phase-noise.png").exists()
@@ -181,9 +182,11 @@ def test_step_slope_is_the_known_slope():
     assert slopes == pytest.approx([0.5, 0.1])
 
 
-def test_pushing_is_kg_in_mhz_per_volt(tmp_path):
-    record = read(write(tmp_path, "pushing", pushing_lines()), {"fm"})
-    assert plots.pushing_mhz_v(record) == pytest.approx(1e3 * (0.01 + 0.05 * np.array(plots.PUSHING_VC)))
+def test_pushing_reads_fast_and_settled_steps(tmp_path):
+    record = read(write(tmp_path, "pushing", pushing_lines()), {"push"})
+    fast, settled = plots.pushing_mhz_v(record)
+    assert fast == pytest.approx(-100 - 300 * np.array(plots.PUSHING_VC))
+    assert settled == pytest.approx(-90 - 200 * np.array(plots.PUSHING_VC))
 
 
 def test_netlist_is_read_from_the_record(tmp_path):
