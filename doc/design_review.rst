@@ -168,3 +168,34 @@ circuit as changed.
      - blocks
      - Tail probes moved to the schematic-only bench tail, wire loads moved to the top level, cores written out flat, and a dummy crossover on the other coupling pair.
      - LVS through signoff on the drawn core, and the project row quad_nominal on the extraction, both Vc ends, every corner.
+
+4 Review of the drawn core (R11 to R14)
+=======================================
+
+The extracted core was reviewed against the records of its characterisation. Each case below
+names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The varactor wells sit on VDD and the gates follow the supply only through their coupling, so a supply step pushes the frequency by up to -615 MHz/V at 1 MHz (tt, Vc = 1.2 V). Supply noise above 4.6 nV/rtHz at 1 MHz then puts the supply's FM term within 10 dB of the phase-noise limit.
+     - major
+     - None in the macro. The datasheet states the pushing across tuning and the supply noise density that the radio's regulator must meet.
+     - ``make pushing`` (push bench, fast and settled 50 mV steps at tt), datasheet section 6.
+   * - R12
+     - At ff_hot and Vc = 1.6 V the quadrature error's sigma doubles to 2.23 degrees and the 3 sigma range reaches -7.11 to 6.29 degrees, outside 5 degrees. The error follows the I and Q amplitude difference, since the cores are current-limited there.
+     - major
+     - Not fixed. Listed as open (design notes 1.12).
+     - ``make quad-corners`` (30 samples at ss_cold and ff_hot, both Vc ends, extraction).
+   * - R13
+     - A 10 % IREF step moves the swing by only 6.1 % at Vc = 1.25 V and 5.0 % at 1.6 V, because the tank swings 1.7 to 1.9 Vpp there and the core nears its voltage limit where the feedback tail adds its current.
+     - minor
+     - Not fixed. Listed as open.
+     - ``make iref-step`` on the extraction.
