@@ -143,13 +143,7 @@ def phase_points(count=PHASES):
     return np.pi * np.arange(count) / count
 
 
-def forced_deck(vc, environment, top, common, v_peak, f0):
-    """Both tanks forced at a phase of the running cycle, I = V cos(theta), Q = V sin(theta),
-    each on the running common mode. .noise at f0 gives the short-circuit differential current
-    noise into the I tank, enabled and disabled; an AC drive of the Q tank then gives the
-    coupling pair's transadmittance at f0 and far below."""
-    lines = [deck_head(f"Cadiq leeson: noise of the running cores at Vc = {vc} V", vc, environment),
-             fixture_lines(top), f"""
+FORCING = """
 * Tank nodes forced; (i_p - i_n) / 2 into 1 ohm is the differential short-circuit current
 Vfip   xdut.tip 0  dc {common}
 Vfin   xdut.tin 0  dc {common}
@@ -162,38 +156,16 @@ Rsense lz_out 0  1
 * Spare input for .noise, which reports output noise only
 Vnin   lz_in  0  dc 0 ac 1
 Rnin   lz_in  0  1k
+"""
 
+
+def coupling_deck(vc, environment, top, common, f0):
+    """The coupling pair's transadmittance from the Q tank into the I tank at f0 and far below,
+    both tanks forced at the running common mode, enabled less disabled"""
+    return deck_head(f"Cadiq leeson: coupling drive at Vc = {vc} V", vc, environment) \
+        + fixture_lines(top) + FORCING.format(common=common) + f"""
 .control
 let enabled = @vsup[dc]
-"""]
-    for k, theta in enumerate(phase_points()):
-        i_half = 0.5 * v_peak * math.cos(theta)
-        q_half = 0.5 * v_peak * math.sin(theta)
-        lines.append(f"""
-* Phase {k}
-alter vfip dc = {common + i_half:.6f}
-alter vfin dc = {common - i_half:.6f}
-alter vfqp dc = {common + q_half:.6f}
-alter vfqn dc = {common - q_half:.6f}
-alter ven dc = enabled
-op
-let current = (i(vfip) - i(vfin)) / 2
-echo "current_{k}_on = $&current" >> forced_op.txt
-noise v(lz_out) vnin lin 1 {f0:.6e} {f0:.6e} 1
-print all > noise_{k}_on.txt
-alter ven dc = 0
-op
-let current = (i(vfip) - i(vfin)) / 2
-echo "current_{k}_off = $&current" >> forced_op.txt
-noise v(lz_out) vnin lin 1 {f0:.6e} {f0:.6e} 1
-print all > noise_{k}_off.txt
-""")
-    lines.append(f"""
-* Coupling transadmittance from the Q tank, both tanks at the common mode
-alter vfip dc = {common}
-alter vfin dc = {common}
-alter vfqp dc = {common}
-alter vfqn dc = {common}
 alter vfqp acmag = 0.5
 alter vfqn acmag = 0.5
 alter vfqn acphase = 180
@@ -209,8 +181,46 @@ ac lin 1 {F_LOW_HZ:.6e} {F_LOW_HZ:.6e}
 print v(lz_out) > couple_low_off.txt
 .endc
 .end
-""")
-    return "".join(lines)
+"""
+
+
+def forcing_lines(common, v_peak, theta, attenuation, lag):
+    """I tank at V cos(theta); Q tank at a V sin(theta - lag), the drive that the coupling gates
+    see through their series resistors, since at DC they sit at the Q tank's own voltage"""
+    i_half = 0.5 * v_peak * math.cos(theta)
+    q_half = 0.5 * v_peak * attenuation * math.sin(theta - lag)
+    return [f"alter vfip dc = {common + i_half:.6f}", f"alter vfin dc = {common - i_half:.6f}",
+            f"alter vfqp dc = {common + q_half:.6f}", f"alter vfqn dc = {common - q_half:.6f}"]
+
+
+def forced_deck(vc, environment, top, common, v_peak, f0, attenuation, lag, amplitudes, commons):
+    """.noise at f0 of the short-circuit differential current into the I tank at each phase of
+    the running cycle, enabled and disabled; then the cores' DC currents over a grid of
+    amplitudes and common modes for the describing function"""
+    lines = [deck_head(f"Cadiq leeson: noise of the running cores at Vc = {vc} V", vc, environment),
+             fixture_lines(top), FORCING.format(common=common), ".control\nlet enabled = @vsup[dc]\n"]
+    for k, theta in enumerate(phase_points()):
+        lines += [f"\n* Phase {k}"] + forcing_lines(common, v_peak, theta, attenuation, lag)
+        for state, level in (("on", "enabled"), ("off", "0")):
+            lines += [f"alter ven dc = {level}",
+                      f"noise v(lz_out) vnin lin 1 {f0:.6e} {f0:.6e} 1",
+                      f"print all > noise_{k}_{state}.txt"]
+
+    # Describing function: enabled at every amplitude and common mode, disabled per amplitude
+    lines.append("\n* Describing function")
+    for j, amplitude in enumerate(amplitudes):
+        for state in ("on", "off"):
+            grid = commons if state == "on" else commons[:1]
+            lines.append(f"alter ven dc = {'enabled' if state == 'on' else 0}")
+            for c, level in enumerate(grid):
+                for k, theta in enumerate(phase_points()):
+                    lines += forcing_lines(level, amplitude, theta, attenuation, lag)
+                    lines += ["op", "let differential = (i(vfip) - i(vfin)) / 2",
+                              "let common = i(vfip) + i(vfin)",
+                              f'echo "d_{j}_{c}_{k}_{state} = $&differential" >> forced_op.txt',
+                              f'echo "s_{j}_{c}_{k}_{state} = $&common" >> forced_op.txt']
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -276,6 +286,62 @@ def read_coupling(folder):
     return values["high_on"] - values["high_off"], values["low_on"] - values["low_off"]
 
 
+def read_tank(folder):
+    """Resonance, R_p, Q_L from the phase slope and from the -3 dB width"""
+    frequency, impedance = read_sweep(os.path.join(folder, "tank_ac.dat"))
+    f_tank, r_p = tank.resonance(frequency, impedance)
+    return (f_tank, r_p, tank.q_from_phase_slope(frequency, impedance, f_tank),
+            tank.q_from_bandwidth(frequency, impedance, f_tank))
+
+
+def tail_current(folder, runs):
+    """Running tail current per core, fixed tail current per core, and K_I, A. The holds,
+    replicas and bias of the core draw the disabled current in both states."""
+    path = os.path.join(folder, "tank_op.txt")
+    op = fm.read_values(path)
+    disabled = fm.value(op, "disabled_a", path)
+    enabled = fm.value(op, "enabled_a", path)
+    fixed = fm.value(op, "fixed_only_a", path)
+    running = (runs.core_a - disabled) / CORES
+    fixed_tail = (fixed - disabled) / CORES
+    k_i = (enabled - disabled) / (fixed - disabled) - 1 if fixed != disabled else math.nan
+    if not (running > 0 and fixed_tail > 0 and math.isfinite(k_i)):
+        raise MeasureError(f"{folder}: tail current {running * 1e3:.4f} mA running and "
+                           f"{fixed_tail * 1e3:.4f} mA fixed, not a running core")
+    return running, fixed_tail, k_i
+
+
+AMPLITUDE_SCALES = (0.6, 0.8, 1.0, 1.2, 1.4)   # of the current limit's differential peak
+COMMON_STEPS     = (-0.1, -0.05, 0.0, 0.05, 0.1)    # V about the running common mode
+
+
+def describing_grid(limit_vpp, v_common):
+    amplitudes = [0.5 * limit_vpp * scale for scale in AMPLITUDE_SCALES]
+    return amplitudes, [v_common + step for step in COMMON_STEPS]
+
+
+def describing_function(folder, r_parallel, limit_vpp, v_common):
+    """Swing and common mode where the forced cores' DC currents balance the tank"""
+    amplitudes, commons = describing_grid(limit_vpp, v_common)
+    path = os.path.join(folder, "forced_op.txt")
+    values = fm.read_values(path)
+    theta = phase_points()
+
+    def read(kind, j, c, state):
+        return np.array([fm.value(values, f"{kind}_{j}_{c}_{k}_{state}", path) for k in range(PHASES)])
+
+    balanced, levels = [], []
+    for j in range(len(amplitudes)):
+        passive = read("d", j, 0, "off")
+        fundamentals = [swing.fundamental(theta, read("d", j, c, "on") - passive) for c in range(len(commons))]
+        common_currents = [float(np.mean(read("s", j, c, "on"))) for c in range(len(commons))]
+        value, level = swing.balanced_fundamental(commons, common_currents, fundamentals)
+        balanced.append(value)
+        levels.append(level)
+    vpp = swing.describing_swing_vpp(amplitudes, balanced, r_parallel)
+    return vpp, float(np.interp(vpp / 2, amplitudes, levels))
+
+
 class Transients:
     """Frequency, swing, common mode, tail node and core supply of the fm bench's Vc - 50 mV
     and Vc + 50 mV runs. Their mean stands for Vc itself: the swing's curvature over 50 mV is
@@ -311,22 +377,8 @@ class Point:
         self.fm_dbc_hz = fm.dbc_hz(noise.psd[0])
 
         # Tank and tail current
-        frequency, impedance = read_sweep(os.path.join(folder, "tank_ac.dat"))
-        self.f_tank, self.r_p = tank.resonance(frequency, impedance)
-        self.q_l = tank.q_from_phase_slope(frequency, impedance, self.f_tank)
-        self.q_bandwidth = tank.q_from_bandwidth(frequency, impedance, self.f_tank)
-        path = os.path.join(folder, "tank_op.txt")
-        op = fm.read_values(path)
-        disabled = fm.value(op, "disabled_a", path)
-        enabled = fm.value(op, "enabled_a", path)
-        fixed = fm.value(op, "fixed_only_a", path)
-        # The holds, replicas and bias of the core draw the disabled current in both states
-        self.i_tail = (self.runs.core_a - disabled) / CORES
-        self.i_fixed = (fixed - disabled) / CORES
-        self.k_i = (enabled - disabled) / (fixed - disabled) - 1 if fixed != disabled else math.nan
-        if not (self.i_tail > 0 and self.i_fixed > 0 and math.isfinite(self.k_i)):
-            raise MeasureError(f"{folder}: tail current {self.i_tail * 1e3:.4f} mA running and "
-                               f"{self.i_fixed * 1e3:.4f} mA fixed, not a running core")
+        self.f_tank, self.r_p, self.q_l, self.q_bandwidth = read_tank(folder)
+        self.i_tail, self.i_fixed, self.k_i = tail_current(folder, self.runs)
 
         # Noise factor from the forced phases
         theta = phase_points()
@@ -336,19 +388,13 @@ class Point:
         self.s_eff = leeson.phase_weighted_density(theta, self.s_active)
         self.noise_factor = leeson.noise_factor(self.s_eff, self.r_p, kelvin)
 
-        # Quasi-static fundamental of the cores' current at the running swing, a cross-check
-        path = os.path.join(folder, "forced_op.txt")
-        op = fm.read_values(path)
-        current = np.array([fm.value(op, f"current_{k}_on", path) - fm.value(op, f"current_{k}_off", path)
-                            for k in range(PHASES)])
-        self.quasi_static_vpp = 2 * self.r_p * abs(2 * np.mean(current * np.cos(theta)))
-
-        # Swing
+        # Swing: the plan's current limit, then the describing function that the row judges
         high, low = read_coupling(folder)
         self.attenuation, self.lag = swing.coupling_drive(high, low)
         self.in_phase, self.coupling_share, self.m = swing.nmos_steering(self.attenuation, self.lag)
-        self.model_vpp, self.limit = swing.swing_vpp(self.i_tail, self.r_p, self.in_phase,
-                                                     self.runs.v_tail, self.runs.v_common)
+        self.limit_vpp = swing.current_limited_vpp(self.i_tail, self.r_p, self.in_phase)
+        self.model_vpp, self.model_common = describing_function(folder, self.r_p, self.limit_vpp,
+                                                                self.runs.v_common)
         self.swing_error = swing.swing_error_pct(self.model_vpp, self.runs.vpp)
 
         # Leeson estimate, on the transistors' swing
@@ -378,10 +424,12 @@ COLUMNS = (
     ("lag",     "deg",    lambda p: f"{math.degrees(p.lag):.1f}"),
     ("m",       "",       lambda p: f"{p.m:.3f}"),
     ("c_N",     "",       lambda p: f"{p.in_phase:.3f}"),
+    ("limit",   "Vpp",    lambda p: f"{p.limit_vpp:.4f}"),
     ("model",   "Vpp",    lambda p: f"{p.model_vpp:.4f}"),
-    ("qs",      "Vpp",    lambda p: f"{p.quasi_static_vpp:.4f}"),
     ("tran",    "Vpp",    lambda p: f"{p.runs.vpp:.4f}"),
     ("error",   "%",      lambda p: f"{p.swing_error:+.2f}"),
+    ("V_cm",    "V",      lambda p: f"{p.model_common:.3f}"),
+    ("tran",    "V",      lambda p: f"{p.runs.v_common:.3f}"),
     ("Leeson",  "dBc/Hz", lambda p: f"{p.leeson_dbc_hz:.2f}"),
     ("FM",      "dBc/Hz", lambda p: f"{p.fm_dbc_hz:.2f}"),
     ("total",   "dBc/Hz", lambda p: f"{p.total_dbc_hz:.2f}"),
@@ -396,9 +444,10 @@ def table(points, corner, seconds):
     lines = [f"Leeson estimate with the FM term at {corner}, per Vc ({seconds:.0f} s for the corner)",
              "f0, swing, common mode and supply from the fm transients at Vc -/+ 50 mV; R_p and Q_L "
              "from the held tank's AC sweep; F from quasi-static .noise at forced tank phases "
-             "(ngspice has no periodic noise analysis); qs is the quasi-static fundamental of the "
-             "cores' DC current, a cross-check of the model's swing; quad is the injection picture's "
-             "3 sigma of the quadrature error"]
+             "(ngspice has no periodic noise analysis); limit is the current limit with the coupling "
+             "share, model the describing function of the forced cores' DC currents, with its "
+             "common mode V_cm beside the transient's; quad is the injection picture's 3 sigma of "
+             "the quadrature error"]
     lines += ["  ".join(text.rjust(width) for text, width in zip(row, widths)) for row in rows]
     return lines
 
@@ -466,12 +515,17 @@ def main(argv=None):
                 run_ngspice(folder, "fm", fm_deck(vc, environment, top))
                 run_ngspice(folder, "tank", tank_deck(vc, environment, top))
                 runs = Transients(folder, start)
+                run_ngspice(folder, "coupling", coupling_deck(vc, environment, top, runs.v_common, runs.f0))
                 # The forced deck appends to its operating-point file
                 stale = os.path.join(folder, "forced_op.txt")
                 if os.path.exists(stale):
                     os.remove(stale)
-                run_ngspice(folder, "forced", forced_deck(vc, environment, top, runs.v_common,
-                                                          runs.vpp / 2, runs.f0))
+                attenuation, lag = swing.coupling_drive(*read_coupling(folder))
+                limit = swing.current_limited_vpp(tail_current(folder, runs)[0], read_tank(folder)[1],
+                                                  swing.nmos_steering(attenuation, lag)[0])
+                amplitudes, commons = describing_grid(limit, runs.v_common)
+                run_ngspice(folder, "forced", forced_deck(vc, environment, top, runs.v_common, runs.vpp / 2,
+                                                          runs.f0, attenuation, lag, amplitudes, commons))
             points.append(Point(vc, folder, environment["temp"], start))
             print(f"# Vc = {vc:g} V done after {time.time() - started:.0f} s", flush=True)
 

@@ -109,3 +109,52 @@ def swing_error_pct(model, transistors):
     if not (math.isfinite(transistors) and transistors > 0 and math.isfinite(model)):
         raise ModelError(f"swing {transistors!r} V from the transistors is not positive")
     return 100 * (model - transistors) / transistors
+
+
+# =========================== describing function =============================================
+
+def fundamental(theta, current):
+    """I_1 = 2 mean(i(theta) exp(-j theta)) of a differential current sampled evenly over half
+    a cycle: a balanced core's current is odd about the half cycle, i(theta + pi) = -i(theta),
+    so the half cycle gives the whole fundamental"""
+    theta = np.asarray(theta, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if theta.shape != current.shape or len(theta) < 4 or not np.all(np.isfinite(current)):
+        raise ModelError("phases and currents must be equal finite lists of four or more")
+    return complex(2 * np.mean(current * np.exp(-1j * theta)))
+
+
+def crossing(grid, values, name):
+    """Where values, sampled on a rising grid, pass through zero once, by linear interpolation"""
+    grid = np.asarray(grid, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(grid) < 2 or grid.shape != values.shape or np.any(np.diff(grid) <= 0) \
+            or not np.all(np.isfinite(values)):
+        raise ModelError(f"{name}: the grid must rise and its values be finite")
+    sign = np.sign(values)
+    changes = np.flatnonzero(sign[:-1] * sign[1:] < 0)
+    if len(changes) != 1:
+        raise ModelError(f"{name}: {len(changes)} zero crossings on the grid from {grid[0]:.4g} "
+                         f"to {grid[-1]:.4g}, one expected")
+    k = changes[0]
+    share = values[k] / (values[k] - values[k + 1])
+    return k, float(share), float(grid[k] + share * (grid[k + 1] - grid[k]))
+
+
+def balanced_fundamental(commons, common_currents, fundamentals):
+    """The fundamental where the cores' mean common-mode current vanishes, and that common
+    mode. The PMOS tail feeds I into the tank, so the tank's common mode settles where the
+    NMOS pairs take I back over the cycle; between grid points both are interpolated."""
+    k, share, common = crossing(commons, common_currents, "common-mode balance")
+    value = fundamentals[k] + share * (fundamentals[k + 1] - fundamentals[k])
+    return complex(value), common
+
+
+def describing_swing_vpp(amplitudes, fundamentals, r_parallel):
+    """V_pp = 2 V, where R_p Re I_1(V) = V: the differential peak at which the cores' in-phase
+    fundamental, balanced in common mode, just replaces the tank's loss"""
+    if not (math.isfinite(r_parallel) and r_parallel > 0):
+        raise ModelError(f"R_p = {r_parallel!r} is not positive")
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    excess = r_parallel * np.real(np.asarray(fundamentals, dtype=complex)) - amplitudes
+    return 2 * crossing(amplitudes, excess, "amplitude balance")[2]

@@ -44,12 +44,21 @@ def test_fm_deck_keeps_the_fm_bench(tmp_path):
 
 def test_forced_deck_phases():
     environment = {"header": "h.spice", "netlist": "n.spice"}
-    deck = leeson.forced_deck(0.9, environment, "top.spice", 0.6, 0.5, F0)
+    deck = leeson.forced_deck(0.9, environment, "top.spice", 0.6, 0.5, F0, 1.0, 0.0, [0.5], [0.6])
     # Phase 0: I at its peak, Q at the common mode; phase 6 of 12 is a quarter cycle on
     assert "alter vfip dc = 0.850000" in deck and "alter vfqp dc = 0.600000" in deck
     quarter = deck.split("* Phase 6")[1]
     assert "alter vfip dc = 0.600000" in quarter and "alter vfqp dc = 0.850000" in quarter
     assert deck.count("noise v(lz_out)") == 2 * leeson.PHASES
+
+
+def test_forced_deck_lags_the_coupling_drive():
+    # Half the drive, 90 degrees late: at phase 0 the Q tank sits at -a V / 2 on its P side
+    environment = {"header": "h.spice", "netlist": "n.spice"}
+    deck = leeson.forced_deck(0.9, environment, "top.spice", 0.6, 0.5, F0, 0.5, math.pi / 2,
+                              [0.5, 0.6], [0.55, 0.6, 0.65])
+    assert "alter vfqp dc = 0.475000" in deck.split("* Phase 1")[0]
+    assert deck.count("\nop\n") == leeson.PHASES * (2 * 3 + 2)
 
 
 # =========================== readers =========================================================

@@ -224,6 +224,36 @@ def test_bad_swing_input(arguments):
         swing.current_limited_vpp(*arguments)
 
 
+def test_fundamental_from_half_a_cycle():
+    # i = 2 mA cos(theta - 30 deg), sampled over half a cycle: the whole fundamental, lagging
+    theta = np.pi * np.arange(12) / 12
+    value = swing.fundamental(theta, 2e-3 * np.cos(theta - np.pi / 6))
+    assert abs(value) == pytest.approx(2e-3, rel=1e-9)
+    assert math.degrees(np.angle(value)) == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_balance_interpolates_between_common_modes():
+    # Common-mode current falls through zero a quarter of the way from 0.60 to 0.64 V
+    value, common = swing.balanced_fundamental([0.56, 0.60, 0.64], [2e-4, 1e-4, -3e-4],
+                                               [1e-3, 2e-3, 6e-3])
+    assert common == pytest.approx(0.61)
+    assert value == pytest.approx(3e-3)
+    with pytest.raises(ModelError):
+        swing.balanced_fundamental([0.56, 0.60, 0.64], [3e-4, 2e-4, 1e-4], [1, 2, 3])
+
+
+def test_describing_swing_of_a_saturating_core():
+    # R_p I_1 = 1.2 V tanh(V / 0.4 V) against V: 450 ohm, crossing near V = 1.16 V
+    amplitudes = np.linspace(0.4, 1.6, 7)
+    fundamentals = 1.2 * np.tanh(amplitudes / 0.4) / 450
+    vpp = swing.describing_swing_vpp(amplitudes, fundamentals, 450)
+    peak = vpp / 2
+    assert 1.2 * math.tanh(peak / 0.4) == pytest.approx(peak, abs=0.02)
+    # A core that never reaches the tank's loss has no swing on the grid
+    with pytest.raises(ModelError):
+        swing.describing_swing_vpp(amplitudes, 0.1 * fundamentals, 450)
+
+
 # =========================== quadrature ======================================================
 
 def test_error_per_detuning_without_lag():
