@@ -330,16 +330,24 @@ def describing_function(folder, r_parallel, limit_vpp, v_common):
     def read(kind, j, c, state):
         return np.array([fm.value(values, f"{kind}_{j}_{c}_{k}_{state}", path) for k in range(PHASES)])
 
+    # The grid climbs in amplitude until the cores can no longer balance their common mode on
+    # it; the swing must lie below that point
     balanced, levels = [], []
     for j in range(len(amplitudes)):
         passive = read("d", j, 0, "off")
         fundamentals = [swing.fundamental(theta, read("d", j, c, "on") - passive) for c in range(len(commons))]
         common_currents = [float(np.mean(read("s", j, c, "on"))) for c in range(len(commons))]
-        value, level = swing.balanced_fundamental(commons, common_currents, fundamentals)
+        try:
+            value, level = swing.balanced_fundamental(commons, common_currents, fundamentals)
+        except ModelError:
+            if j < 2:
+                raise
+            break
         balanced.append(value)
         levels.append(level)
-    vpp = swing.describing_swing_vpp(amplitudes, balanced, r_parallel)
-    return vpp, float(np.interp(vpp / 2, amplitudes, levels))
+    reached = amplitudes[:len(balanced)]
+    vpp = swing.describing_swing_vpp(reached, balanced, r_parallel)
+    return vpp, float(np.interp(vpp / 2, reached, levels))
 
 
 class Transients:

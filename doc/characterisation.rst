@@ -266,3 +266,278 @@ changed. The table gives the agreement in dB (measured over predicted).
 The sum agrees within about 2 dB for every source except the small slice's gate at ss_cold,
 Vc = 1.0 V, where that slice's slope is near zero (0.005 GHz/V), so its term is negligible in the
 total and its ratio is not meaningful.
+
+9 Phase-noise model
+===================
+
+The phase-noise figures of the specification come from the ``leeson`` bench, a command bench
+(``benches/leeson.py``) that builds its own decks around the macro with the extracted core and
+runs them at each corner, at Vc = 0.2, 0.55, 0.9, 1.25 and 1.6 V. The model it feeds is in
+``model/``. Every figure below is a Leeson estimate from that model, never a periodic noise
+simulation, because ngspice has none: the noise factor is a quasi-static estimate from
+``.noise`` at frozen points of the cycle.
+
+9.1 Method
+----------
+
+Four decks are run at each Vc, in one process for each corner, the last of them in two parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it gives
+   * - fm bench, as written, with the core fed through its own 0 V source
+     - FM term (as the fm bench computes it), f0, swing, common mode, tail node and core
+       supply current from its transients at Vc - 50 mV and Vc + 50 mV, averaged
+   * - held I tank, disabled
+     - resonance, R_p and Q_L (phase slope, with the -3 dB width as a check) from an AC
+       sweep; core supply disabled, enabled and enabled at Vc = 0 V
+   * - coupling drive
+     - the coupling pair's transadmittance from the Q tank into the I tank at f0 against
+       10 MHz, enabled less disabled, giving the coupling gates' attenuation a and lag
+   * - forced phases
+     - ``.noise`` at f0 of the differential short-circuit current into the I tank at twelve
+       phases over half a cycle, enabled and disabled
+   * - forced phases, second part
+     - the cores' DC currents at those phases over five amplitudes and five common modes
+
+The tank nodes are forced at the running common mode, the I tank at V cos(theta) and the Q tank
+at a V sin(theta - lag), which is the drive that the coupling gates see once their series
+resistors have acted (at DC they sit at the Q tank's own voltage). A balanced core repeats
+every half cycle, so half a cycle is sampled. The active noise is the enabled less the disabled
+density, which removes the coil, the varactor loss and every other passive source already
+counted in 4kT/R_p. The model then applies the equations below, each a function of
+``model/leeson.py`` or ``model/swing.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - Signal power
+     - P_s = V_pk^2 / (2 R_p), V_pk half the transient's differential peak to peak
+   * - Phase-weighted noise
+     - S_eff = 2 mean(S_act(theta) sin^2 theta), the impulse sensitivity of a sinusoidal tank
+   * - Noise factor
+     - F = 1 + S_eff R_p / (4 k T)
+   * - Leeson estimate
+     - L = 10 lg[(2 F k T / P_s) (1 + (f0 / (2 Q_L df))^2)] at df = 1 MHz
+   * - Total
+     - L_total = 10 lg(10^(L/10) + 10^(L_fm/10))
+   * - Tail current
+     - I = (core supply running - core supply disabled) / 2
+   * - Swing
+     - 2 V, where R_p Re I_1(V) = V, with I_1 the fundamental of the forced cores' current at
+       the common mode where their mean common-mode current vanishes
+
+The plan's current limit, 2 (2/pi) I R_p (1 + c), with c the in-phase share of the NMOS current
+when the cross and coupling pairs switch it between them, is printed beside the swing. It is
+not the row's figure, because the NMOS sources sit on the footer and not on a tail, and the
+pairs switch fully at no corner (design notes 4.4).
+
+The estimate has these limits. The quasi-static points leave out the devices' charging
+currents and the tank's common-mode ripple at 2 f0, and upconverted flicker noise (the 1/f^3
+region) is not counted. R_p and Q_L are those of the held tank at its own resonance, which lies
+above f0 by 1 to 4 %. The estimate is that of one tank; the coupled pair's own change of phase
+noise is not modelled. The transients' figures at Vc are the mean of the fm bench's runs 50 mV
+either side, so no transient is run for the swing alone. The coupling lag comes from a
+small-signal run at the balanced operating point, which at ss_cold (Vc of 0.9 V and above) puts
+the coupling devices near threshold and reads 74 to 88 degrees.
+
+9.2 Results at tt
+-----------------
+
+The table gives the model's inputs and figures at tt from ``signoff sim signoff/cadiq.toml
+leeson --corner tt,ss_cold,ff_hot -j 3`` at commit 3c62ec6 (the bench writes the same table,
+with more columns, to ``leeson_table.txt`` in its run folder and prints it in its log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vc (V)
+     - f0 (GHz)
+     - R_p (ohm)
+     - Q_L
+     - F
+     - I (mA)
+     - K_I
+     - Swing, model (Vpp)
+     - Swing, transient (Vpp)
+     - Leeson (dBc/Hz)
+     - FM (dBc/Hz)
+     - Total (dBc/Hz)
+   * - 0.20
+     - 2.2222
+     - 434.5
+     - 10.08
+     - 5.44
+     - 0.9622
+     - 0.000
+     - 1.0265
+     - 1.0221
+     - -117.40
+     - -129.82
+     - -117.16
+   * - 0.55
+     - 2.2884
+     - 458.2
+     - 10.34
+     - 5.32
+     - 0.9649
+     - 0.002
+     - 1.1234
+     - 1.1230
+     - -118.05
+     - -119.39
+     - -115.65
+   * - 0.90
+     - 2.4248
+     - 517.2
+     - 10.94
+     - 5.22
+     - 1.0308
+     - 0.076
+     - 1.4323
+     - 1.3917
+     - -119.45
+     - -115.24
+     - -113.84
+   * - 1.25
+     - 2.5801
+     - 597.5
+     - 11.66
+     - 5.62
+     - 1.1505
+     - 0.202
+     - 1.8233
+     - 1.7018
+     - -120.26
+     - -115.08
+     - -113.93
+   * - 1.60
+     - 2.6803
+     - 651.3
+     - 12.05
+     - 6.64
+     - 1.2519
+     - 0.314
+     - 2.0706
+     - 1.9066
+     - -120.11
+     - -117.05
+     - -115.31
+
+The noise factor stays between 5.2 and 6.6 across tuning. The Leeson estimate is worst at
+Vc = 0.2 V, where the swing and R_p are smallest, and the feedback tail (K_I = 0.31 at 1.6 V,
+worth 20 lg(1 + K_I) = 2.4 dB) more than makes up for the top end, so the estimate improves by
+2.9 dB toward the top instead of staying flat. From Vc = 0.9 V upward the FM term is the larger
+part of the total.
+
+9.3 Quadrature error from the injection picture
+-----------------------------------------------
+
+``model/quadrature.py`` predicts the spread of the quadrature error from the injection picture
+with the coupling lag phi, which gives an error of Q dC/C (1 + m sin phi)^2 / (2 m (m + sin phi))
+for a tank mismatch dC/C (Q / (2 m^2) with no lag, the plan's figure to within m^2). To it are
+added the lag mismatch of the coupling resistors (half their lag difference) and the thresholds
+of the NMOS cross and coupling devices, which move the instants where each takes over the NMOS
+current and so turn a tank's current. The PMOS pair steers alone, so its offset moves only the
+duty cycle. Q_L, m, a, the lag and the slice slopes come from the leeson run; the kit's mismatch
+constants (MIM, res_high_po body and head, and the lvt NMOS and PMOS thresholds) are typed in
+from its model files. The table gives the prediction at tt from the run of section 9.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (sigma, degrees)
+     - Vc = 0.2 V
+     - Vc = 1.6 V
+   * - Tank and coupling MIMs (upper bound)
+     - 0.127
+     - 0.284
+   * - Varactor thresholds
+     - 0.060
+     - 0.256
+   * - Coupling resistor lag
+     - 0.133
+     - 0.118
+   * - NMOS thresholds
+     - 0.679
+     - 0.427
+   * - Total
+     - 0.706
+     - 0.585
+   * - 3 sigma
+     - 2.12
+     - 1.76
+
+The quad row's Monte Carlo (30 samples at tt on the extraction, as run by CI) spans about -3.64
+to 3.38 degrees at the Vc ends, about 1.17 degrees of sigma, so the picture accounts for 50 to
+60 % of the measured sigma; the rest comes from terms it leaves out. The prediction is recorded
+here and is not a row. At ss_cold the lag reads 88 degrees at Vc = 1.25 V (section 9.1), m falls
+to 0.03 and the prediction there (11 degrees at 3 sigma) is not meaningful.
+
+9.4 Corners
+-----------
+
+The table gives the bench's figures at every corner. tt, ss_cold and ff_hot come from
+``signoff sim signoff/cadiq.toml leeson --corner tt,ss_cold,ff_hot -j 3`` and ss_hot from
+``signoff sim signoff/cadiq.toml leeson --corner ss_hot,ff_cold -j 2``, both at commit 3c62ec6.
+In that run ff_cold stopped at its last point (design notes 4.5); its figures come from
+``python3 benches/leeson.py --reuse`` on that run's folder after the fix, which changed the model
+step only, and a fresh ff_cold run of the fixed bench has not been made. The swing error is the larger magnitude of the two Vc ends, and the limits are
+the specification's (-104 dBc/Hz, 1 dB as a stretch, 10 %) and the project's pn_total row
+(-104 dBc/Hz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Leeson, worst (dBc/Hz)
+     - Spread (dB)
+     - Swing error (%)
+     - Total with FM, worst (dBc/Hz)
+     - F, largest
+     - Run time (s)
+   * - tt
+     - -117.4
+     - 2.859
+     - 8.601
+     - -113.84
+     - 6.635
+     - 763
+   * - ss_cold
+     - -119.3
+     - 3.762
+     - 5.997
+     - -113.84
+     - 5.321
+     - 739
+   * - ss_hot
+     - -116.468
+     - 2.767
+     - 6.531
+     - -112.825
+     - 6.556
+     - 781
+   * - ff_cold
+     - -118.679
+     - 2.323
+     - 7.111
+     - -113.340
+     - 8.838
+     - 2400
+   * - ff_hot
+     - -114.48
+     - 4.362
+     - 9.259
+     - -114.09
+     - 5.607
+     - 795
+
+Every corner meets phase_noise, agreement and pn_total. The spread misses its 1 dB stretch
+limit at every corner, and ff_hot's swing error of 9.3 % (Vc = 1.6 V) is the closest to its
+limit. The run times are those of runs made three and two at a time; ff_cold's is its time to
+the failure at its last point, most of it in the describing function's operating points, which
+converge there only by gmin stepping.

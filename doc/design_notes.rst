@@ -309,3 +309,63 @@ When the steady-state windows moved to 60 ns, the supply bench kept its average 
 (clean-clone run of commit 9e2e6ca). The average now spans the saved window, and the bench
 prints no figure unless current flows, so a failed measure is an error. The row reads 9.98 mA at
 Vc = 1.6 V (``signoff sim signoff/cadiq.toml supply --corner tt``).
+
+4 Phase-noise model
+===================
+
+4.1 The leeson bench found no bias block
+----------------------------------------
+
+The first run of the leeson bench stopped in its first deck with "unknown subckt ... cadiq_bias".
+A command bench receives only the cells named in its own ``cell`` key, and the bench named the
+core alone, while its decks instantiate the whole macro. The bench now lists all six leaf cells.
+
+4.2 Tail current read with the wrong sign
+-----------------------------------------
+
+The first reading of the core's supply took the current of the 0 V source VCORE as negative,
+and the bench refused the point with a tail current of -1.03 mA. ngspice gives the current that
+enters the source's positive terminal, which is positive for a supply feeding the core. The sign
+was corrected, and the bench still refuses any point whose running or fixed tail current is not
+positive.
+
+4.3 Hand runs of the decks gave other figures
+---------------------------------------------
+
+The decks were first run by hand with a header copied from an fm run. At tt, Vc = 0.2 V, that
+run read 1.113 Vpp and 1.026 mA per core, while the same decks under ``signoff sim`` read
+1.022 Vpp and 0.962 mA, matching the fm bench. The hand run lacked the ngspice settings that
+signoff supplies to every run (its own ``.spiceinit``). Every figure in the datasheet is
+therefore taken from ``signoff sim`` runs, and ``--reuse`` is used by hand only to evaluate the
+model on a finished run folder.
+
+4.4 Current-limit swing model off at the corners
+------------------------------------------------
+
+The first swing model took each core as current-limited, 2 (2/pi) I R_p (1 + c), with the PMOS
+pair steering its tail current and the NMOS current shared by the cross and coupling pairs as
+switches (c from the coupling gates' measured lag). Its error at the Vc ends was 7.7 % at tt,
+-10.6 % at ss_cold (0.973 against 1.088 Vpp at Vc = 0.2 V) and +38.6 % at ff_hot (1.007 against
+0.727 Vpp at Vc = 0.2 V), from ``signoff sim signoff/cadiq.toml leeson`` at commit f170d0f. The
+NMOS sources sit on the footer and not on a tail, so nothing limits their current to I within
+the cycle. At ff_hot the tank's common mode lies far above the lvt threshold and both NMOS of a
+pair conduct over most of the cycle, which gives less fundamental than a switch; at ss_cold it
+lies close to the threshold and they conduct in pulses, which gives more.
+
+The swing is now the describing function of the forced cores: their DC currents over a grid of
+amplitudes and common modes, the common mode taken where the cores' mean common-mode current
+vanishes, and the amplitude where R_p times the in-phase fundamental equals the amplitude. The
+Q tank is forced with the drive that the coupling gates see (attenuated and lagged), since at DC
+they sit at the Q tank's own voltage. On the runs of commit f170d0f at Vc = 0.2 V this reads
+1.027 Vpp against 1.022 at tt and 0.777 against 0.727 at ff_hot.
+
+4.5 No common-mode balance at the top of the grid at ff_cold
+------------------------------------------------------------
+
+At ff_cold, Vc = 1.6 V, the bench stopped with "common-mode balance: 0 zero crossings on the
+grid" (``signoff sim signoff/cadiq.toml leeson --corner ss_hot,ff_cold -j 2``, commit 3c62ec6).
+The grid's largest amplitude, 1.4 times the current limit (3.16 Vpp), drives the tank nodes
+below ground and above the tail node, where the cores take current from the common mode at
+every common mode on the grid. The swing itself (2.01 Vpp) lay between the second and third
+amplitudes. The describing function now climbs the amplitude grid only as far as the balance
+holds, needs two balanced amplitudes, and still fails if the swing is not reached on them.

@@ -183,3 +183,41 @@ def test_swing_error_magnitude_at_either_end(errors, worst):
 def test_figures_need_both_ends():
     with pytest.raises(MeasureError):
         leeson.figures([point(0.2, -116.0, 1.0, -114.0)])
+
+
+def write_forced_grid(folder, balanced_up_to):
+    """Cores whose in-phase fundamental gives R_p I_1 = 1.1 V at every amplitude, and whose
+    common-mode current crosses zero at 0.625 V up to the given amplitude"""
+    amplitudes, commons = leeson.describing_grid(2.0, 0.6)
+    theta = leeson.phase_points()
+    lines = []
+    for j, amplitude in enumerate(amplitudes):
+        for c, level in enumerate(commons):
+            differential = 1.1 / 450 * np.cos(theta)
+            common = (0.625 - level) if j <= balanced_up_to else 1.0 + level
+            for k in range(leeson.PHASES):
+                lines.append(f"d_{j}_{c}_{k}_on = {differential[k]:.9e}")
+                lines.append(f"s_{j}_{c}_{k}_on = {common:.9e}")
+        for k in range(leeson.PHASES):
+            lines.append(f"d_{j}_0_{k}_off = 0")
+            lines.append(f"s_{j}_0_{k}_off = 0")
+    (folder / "forced_op.txt").write_text("\n".join(lines) + "\n")
+    return amplitudes
+
+
+def test_describing_function_finds_the_swing(tmp_path):
+    # Grid peaks 0.6 to 1.4 V; R_p I_1 = 1.1 V crosses V at 1.1 V, so 2.2 Vpp at 0.625 V
+    write_forced_grid(tmp_path, balanced_up_to=4)
+    vpp, common = leeson.describing_function(str(tmp_path), 450, 2.0, 0.6)
+    assert vpp == pytest.approx(2.2, rel=1e-6)
+    assert common == pytest.approx(0.625, abs=1e-9)
+
+
+def test_describing_function_stops_where_the_balance_is_lost(tmp_path):
+    # No balance above 1.2 V peak: the swing still lies on the balanced part of the grid
+    write_forced_grid(tmp_path, balanced_up_to=3)
+    assert leeson.describing_function(str(tmp_path), 450, 2.0, 0.6)[0] == pytest.approx(2.2, rel=1e-6)
+    # No balance above 0.8 V: the crossing is never reached, which must fail
+    write_forced_grid(tmp_path, balanced_up_to=1)
+    with pytest.raises(leeson.ModelError):
+        leeson.describing_function(str(tmp_path), 450, 2.0, 0.6)
