@@ -321,17 +321,22 @@ def pushing(results, out):
 
 
 def phase_noise(results, out):
-    """Leeson estimate and FM part at 1 MHz against Vc at tt, both from the leeson bench's
-    record phase-noise.txt"""
-    record = load(results, "phase-noise", {"leeson"})
-    points = sorted((point.condition("vc"), point.figure("pn_dbc_hz"), point.figure("pn_fm_dbc_hz"))
-                    for point in record.select("leeson") if point.corner == "tt")
-    if len(points) < 2:
-        raise RecordError(f"{record.path}: {len(points)} leeson points at tt")
-    vc, leeson, fm_part = zip(*points)
+    """Leeson estimate and FM part at 1 MHz against Vc at tt, from the per-Vc lines (pn) of the
+    leeson bench as drawn in split-tail.txt, with the Leeson estimate of the copy whose feedback
+    tails are held off (pn_off) beside them"""
+    record = load(results, "split-tail", {"pn", "pn_off"})
+    curves = {}
+    for label in ("pn", "pn_off"):
+        curves[label] = sorted((point.condition("vc"), point.figure("pn_dbc_hz"), point.figure("pn_fm_dbc_hz"))
+                               for point in record.select(label) if point.corner == "tt")
+        if len(curves[label]) < 2:
+            raise RecordError(f"{record.path}: {len(curves[label])} {label} points at tt")
+    vc, leeson, fm_part = zip(*curves["pn"])
+    vc_off, leeson_off, _ = zip(*curves["pn_off"])
 
     fig, (axis,) = figure()
     axis.plot(vc, leeson, "o-", color="tab:blue", label="Leeson estimate (model)")
+    axis.plot(vc_off, leeson_off, "o--", color="tab:blue", alpha=0.6, label="Leeson, feedback tails off")
     axis.plot(vc, fm_part, "s-", color="tab:red", label="FM part")
     axis.axhline(limit("phase_noise", "max"), **LIMIT_STYLE)
     axis.set_title("Phase noise at 1 MHz offset across tuning at tt")
@@ -351,7 +356,7 @@ PLOTS = {
 }
 
 # Plots whose record does not exist yet: named on request only, and reported by a full run
-NOT_RECORDED = {"phase-noise": "phase-noise.txt, from the leeson bench, is not recorded yet"}
+NOT_RECORDED = {}
 
 
 # =========================== command line =================================================

@@ -72,6 +72,14 @@ def pushing_lines():
             for vc in plots.PUSHING_VC] + [EXTRACTED.strip()]
 
 
+def split_tail_lines():
+    lines = ["leeson tt: pn_dbc_hz=-117, spread_db=2.9, swing_error_pct=8.6, pn_total_dbc_hz=-113.8"]
+    for label, step in (("pn", 1.0), ("pn_off", 0.0)):
+        lines += [f"{label} tt vc={vc:g}: pn_dbc_hz={-117 - step * vc:.2f}, pn_fm_dbc_hz={-120 + vc:.2f}, "
+                  f"pn_total_dbc_hz=-114, k_i={0.2 * vc * step:.3f}, swing_vpp=1.2" for vc in (0.2, 0.9, 1.6)]
+    return lines + [EXTRACTED.strip()]
+
+
 def write(folder, target, lines):
     path = folder / f"{target}.txt"
     path.write_text(header(target) + "\n".join(lines) + "\n")
@@ -87,6 +95,7 @@ def results(tmp_path):
     write(folder, "startup-envelope", startup_lines())
     write(folder, "quad-corners", quad_lines(quad_groups()))
     write(folder, "pushing", pushing_lines())
+    write(folder, "split-tail", split_tail_lines())
     return folder
 
 
@@ -96,7 +105,8 @@ def read(path, benches):
 
 # =========================== every plot ===================================================
 
-@pytest.mark.parametrize("name", ["tuning-curve", "swing-tuning", "startup-envelope", "quad-error", "pushing"])
+@pytest.mark.parametrize("name", ["tuning-curve", "swing-tuning", "startup-envelope", "quad-error", "pushing",
+                                  "phase-noise"])
 def test_each_plot_is_a_small_png(results, tmp_path, name):
     out = tmp_path / f"{name}.png"
     plots.PLOTS[name](results, out)
@@ -105,12 +115,11 @@ def test_each_plot_is_a_small_png(results, tmp_path, name):
     assert out.stat().st_size < 80_000
 
 
-def test_command_draws_every_recorded_plot_and_names_the_missing_one(results, tmp_path, capsys):
+def test_command_draws_every_plot(results, tmp_path):
     assert plots.main(["--results", str(results), "--out", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.glob("*.png")) == \
-        ["pushing.png", "quad-error.png", "startup-envelope.png", "swing-tuning.png", "tuning-curve.png"]
-    assert "phase-noise.png not drawn: phase-noise.txt, from the leeson bench, is not recorded yet" \
-        in capsys.readouterr().err
+        ["phase-noise.png", "pushing.png", "quad-error.png", "startup-envelope.png", "swing-tuning.png",
+         "tuning-curve.png"]
 
 
 def test_command_fails_on_a_broken_record_and_draws_the_others(results, tmp_path, capsys):
@@ -130,15 +139,16 @@ def test_unknown_plot_name_is_refused(results):
 
 
 def test_phase_noise_asked_for_without_its_record_fails(results, tmp_path, capsys):
+    (results / "split-tail.txt").unlink()
     assert plots.main(["--results", str(results), "--out", str(tmp_path), "phase-noise"]) == 1
-    assert "phase-noise.txt: cannot read" in capsys.readouterr().err
+    assert "split-tail.txt: cannot read" in capsys.readouterr().err
 
 
-def test_phase_noise_draws_from_a_leeson_record(results, tmp_path):
-    write(results, "phase-noise", [f"leeson tt vc={vc:g}: pn_dbc_hz={-117 + vc:.2f}, pn_fm_dbc_hz={-120 + vc:.2f}" for vc in (0.2, 0.9, 1.6)]
-          + [EXTRACTED.strip()])
-    plots.phase_noise(results, tmp_path / "phase-noise.png")
-    assert (tmp_path / "phase-noise.png").exists()
+def test_phase_noise_needs_both_curves(results, tmp_path):
+    lines = [line for line in split_tail_lines() if not line.startswith("pn_off")]
+    write(results, "split-tail", lines)
+    with pytest.raises(RecordError, match="0 pn_off points at tt"):
+        plots.phase_noise(results, tmp_path / "phase-noise.png")
 
 
 # =========================== sweeps =======================================================
