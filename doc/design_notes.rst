@@ -183,6 +183,20 @@ swing no longer follows the current. Whether the amplitude difference comes from
 currents or from the coupling lags, which move amplitude and phase together, was not separated.
 The point is listed as open.
 
+1.13 The feedback tail now acts at the end that needs it least
+--------------------------------------------------------------
+
+Note 1.2 turned the transconductor round because the first tank's R_p was lowest at the top of
+the band. The varactor slices of note 1.8 lose far less at Vc = 1.6 V, and the leeson bench's
+AC sweep of the held tank now reads R_p of 434 ohm at Vc = 0.2 V rising to 651 ohm at 1.6 V at
+tt (``signoff sim signoff/cadiq.toml leeson --corner tt``, commit 3c62ec6), as the coil alone
+gives. The feedback tail still adds its current toward the top (K_I = 0.31 at 1.6 V), so the
+Leeson estimate improves by 2.9 dB toward the top instead of staying flat, and pn_spread is
+missed at every corner. The fix is to turn the transconductor back, so that K_I falls with Vc,
+and to check the stress and start-up rows at the low-Vc end with the larger current. It is not
+made, and pn_spread is listed as open. ``make split-tail`` records the estimate with the
+feedback tails held off.
+
 2 Bias
 ======
 
