@@ -200,7 +200,7 @@ names the run that shows it.
      - Not fixed. Listed as open.
      - ``make iref-step`` on the extraction.
    * - R14
-     - R_p of the extracted tank rises from 434 ohm at Vc = 0.2 V to 651 ohm at 1.6 V (tt), so the feedback tail, whose K_I rises with Vc, adds current where R_p is highest. The Leeson estimate then improves by 2.4 to 4.4 dB toward the top instead of staying flat. No locked row fails when the feedback tails are lost, because the low end, where they do not act, sets the worst phase noise.
+     - R_p of the extracted tank rises from 434 ohm at Vc = 0.2 V to 651 ohm at 1.6 V (tt), so the feedback tail, whose K_I rises with Vc, adds current where R_p is highest. The Leeson estimate then spreads by 2.3 to 4.4 dB across tuning, best at the top, instead of staying flat. With the feedback tails lost, the osc bench still meets swing and stress (tt and ff_hot, Vc = 0.2 and 1.6 V, on a patched copy), and the worst phase noise is set at the low end, where the tails do not act, so losing them is seen only by pn_spread, a stretch row.
      - major
      - Not fixed: the transconductor must be turned back so that K_I falls with Vc (design notes 1.13). pn_spread is listed as open.
      - The leeson bench prints K_I, R_p and the Leeson estimate at five Vc points; ``make split-tail`` records the estimate with the feedback tails held off.
