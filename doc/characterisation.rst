@@ -474,12 +474,8 @@ written for it. The plots and their records are listed below.
      - pushing.txt
      - supply pushing against Vc at tt
    * - phase-noise.png
-     - phase-noise.txt
-     - Leeson estimate and FM part against Vc at tt
-
-The phase-noise plot is not drawn yet, because the leeson bench has no record. ``doc/plots.py``
-holds its function, which reads ``leeson.pn_dbc_hz`` from phase-noise.txt and the FM part from
-pushing.txt, and ``make plots`` reports it as not drawn.
+     - split-tail.txt
+     - Leeson estimate as drawn and with the feedback tails held off, and FM part, against Vc at tt
 
 13 Phase-noise model
 ====================

@@ -130,7 +130,7 @@ target and commit that wrote it.
 
 .. figure:: phase-noise.png
 
-   Phase noise at 1 MHz across tuning at tt, Leeson estimate and FM part (``make phase-noise``).
+   Phase noise at 1 MHz across tuning at tt, Leeson estimate as drawn and with the feedback tails held off, and FM part (``make split-tail``).
 
 .. figure:: swing-tuning.png
 
