@@ -41,7 +41,7 @@ def read_table(path):
 
 def record_lines(path, label, corner):
     return [f"{label} {corner} vc={row['Vc']:g}: "
-            + ", ".join(f"{name}={row[column]:g}" for name, column in FIGURES)
+            + ", ".join(f"{name}={row[column] + 0.0:g}" for name, column in FIGURES)
             for row in read_table(path)]
 
 

@@ -751,3 +751,58 @@ limit at every corner, and ff_hot's swing error of 9.3 % (Vc = 1.6 V) is the clo
 limit. The run times are those of runs made three and two at a time; ff_cold's is its time to
 the failure at its last point, most of it in the describing function's operating points, which
 converge there only by gmin stepping.
+
+14 The split tail's worth
+=========================
+
+``make split-tail`` runs the leeson bench at tt on the extraction as drawn and on a copy whose
+feedback tails are held off (the clamp of the feedback transconductor on VSS, core drawn and
+extracted again), both at once (circuit of commit 3c7a6cc, about 14 minutes). The table gives the
+Leeson estimate, the noise factor and the transient swing of both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vc (V)
+     - K_I
+     - Swing (Vpp), drawn / off
+     - F, drawn / off
+     - Leeson (dBc/Hz), drawn / off
+     - Gain (dB)
+   * - 0.2
+     - 0.000
+     - 1.022 / 1.021
+     - 5.44 / 5.43
+     - -117.40 / -117.39
+     - 0.01
+   * - 0.55
+     - 0.002
+     - 1.123 / 1.119
+     - 5.32 / 5.31
+     - -118.05 / -118.03
+     - 0.02
+   * - 0.9
+     - 0.076
+     - 1.392 / 1.298
+     - 5.22 / 5.07
+     - -119.45 / -118.96
+     - 0.49
+   * - 1.25
+     - 0.202
+     - 1.702 / 1.466
+     - 5.62 / 4.88
+     - -120.26 / -119.56
+     - 0.70
+   * - 1.6
+     - 0.314
+     - 1.907 / 1.570
+     - 6.64 / 4.91
+     - -120.11 / -119.69
+     - 0.42
+
+At Vc = 1.6 V the specification expects 20 lg(1 + K_I), 2.4 dB for the drawn K_I of 0.31 and
+2.9 dB at 0.4. The split tail gives 0.42 dB there. The swing grows by 21 % for 31 % more current,
+because the tank swings near 1.9 Vpp and the core nears its voltage limit (section 4), and the
+noise factor rises from 4.9 to 6.6 with the larger current. The feedback tail also acts at the end
+whose R_p is highest (design notes 1.13), while the worst estimate sits at Vc = 0.2 V, where it
+does not act. The total with the FM term improves by 0.9 to 1.0 dB at 1.25 and 1.6 V.
