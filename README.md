@@ -29,63 +29,59 @@ extraction.
 
 ## 2 Results
 
-Every figure in the first table comes from one run of `.ci/run` on a clean clone of commit
-beb2c8b (both configurations, all five corners). The core is simulated as its extraction and
-the other blocks as schematics with estimated wire loads, since only the core is drawn yet; the
-sign-off therefore words each row as met on the schematic. Its verdicts were SIGNOFF OPEN for
-`signoff/cadiq.toml` and for `signoff/cadiq_core.toml`: everything that failed is listed in
-`signoff/pending`. The schematic column gives the core's own schematic where a run of it exists,
-named in the notes below the table.
+Every figure in the first two tables comes from one run of `.ci/run` on a clean clone of commit
+744702d (both configurations, all five corners, 74 minutes on this machine's 8 cores). The core
+is simulated as its extraction and the other blocks as schematics with estimated wire loads,
+since only the core is drawn yet; the sign-off therefore words each row as met on the schematic.
+The phase-noise rows come from the model (the leeson bench), the slack rows from the stock
+OpenROAD flow. That run ended SIGNOFF FAIL for `signoff/cadiq.toml` on one item alone: a pending
+row for the stretch row pn_spread, which signoff gates nowhere and so refuses to see listed. The
+next commit lists it under a key of its own, and was not run whole again. `signoff/cadiq_core.toml`
+ended SIGNOFF OPEN. The datasheet (`doc/datasheet.rst`) gives the least, typical and largest
+figure of every row.
 
-| Row | Limit | Extracted core, tt | Extracted core, worst corner | Core schematic |
+| Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| tune_bottom | at most 2.36 GHz | 2.225 GHz | 2.304 GHz, ss_hot | 2.374 GHz, ss_hot (a) |
-| tune_top | at least 2.52 GHz | 2.688 GHz | 2.568 GHz, ff_hot | not run |
-| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -3.64 to 3.38 | tt only | -4.57 to 4.19, Vc = 0.2 V (b) |
-| startup | at most 50 ns | 24.0 ns (Vc = 0.2 V) | 46.0 ns, ff_hot, Vc = 0.2 V | not run |
-| swing | at least 0.6 Vpp | 1.03 Vpp (Vc = 0.2 V) | 0.73 Vpp, ff_hot, Vc = 0.2 V | not run |
-| stress | at most 1.98 V | 1.808 V | 1.935 V, ff_cold, Vc = 1.6 V | 1.907 V, ff_cold, Vc = 1.6 V (c) |
-| supply, test mode | at most 20 mA | 9.98 mA (Vc = 1.6 V) | tt only | not run |
-| count, minus f T / 16 | -1 to 1 counts | -0.80 (Vc = 0.2 V) | -0.80, tt | not run |
-| function_tt, LO quadrature error | -5 to 5 degrees | -0.196 | tt only | not run |
-| function | -5 to 5 degrees | -0.196 | -0.625, ss_cold | not run |
+| tune_bottom | at most 2.36 GHz | 2.225 GHz | 2.304 GHz, ss_hot | extracted core |
+| tune_top | at least 2.52 GHz | 2.688 GHz | 2.568 GHz, ff_hot | extracted core |
+| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -3.64 (Vc = 0.2 V) | tt only | extracted core |
+| startup | at most 50 ns | 24.0 ns (Vc = 0.2 V) | 46.0 ns, ff_hot, Vc = 0.2 V | extracted core |
+| swing | at least 0.6 Vpp | 1.03 Vpp (Vc = 0.2 V) | 0.73 Vpp, ff_hot, Vc = 0.2 V | extracted core |
+| stress | at most 1.98 V | 1.808 V | 1.935 V, ff_cold, Vc = 1.6 V | extracted core |
+| supply, test mode | at most 20 mA | 9.98 mA (Vc = 1.6 V) | tt only | extracted core |
+| count, minus f T / 16 | -1 to 1 counts | -0.80 (Vc = 0.2 V) | -0.80, tt | cosimulation |
+| function_tt, LO quadrature error | -5 to 5 degrees | -0.196 | tt only | extracted core |
+| function | -5 to 5 degrees | -0.196 | -0.625, ss_cold | extracted core |
+| phase_noise, Leeson estimate at 1 MHz | at most -104 dBc/Hz | -117.4 | -114.5, ff_hot | model |
+| pn_spread (stretch) | at most 1 dB | 2.86 | 4.36, ff_hot (missed) | model |
+| agreement, model swing against transient | at most 10 % | 8.6 | 9.26, ff_hot | model |
 | logic_bench | 0 failed checks | 0 | no corner | RTL in Icarus |
-| phase_noise, pn_spread, agreement | | not built | | model |
-| setup_slack, hold_slack, routed | at least 0 ns, at least 0 ns, 0 violations | 0.137 ns (slow), 0.115 ns (fast), 0 (e) | no corner | OpenROAD flow |
-
-(a) `signoff sim signoff/cadiq.toml tune --schematic --corner ss_hot` on commit 8d37fd4, the
-same tank MIM; the band is centred on the extraction, so the schematic's bottom edge misses at
-ss_hot (drawn-core notes, section 4). (b) `signoff sim signoff/cadiq.toml quad --corner tt` on
-commit 1dece5d, before the core was drawn, with a 12.2 um tank MIM. (c) The osc bench with
-`--schematic` at ff_cold, Vc = 1.6 V, on commit 5a76877. (e) `signoff sim signoff/cadiq.toml flow` on commit 0152e4d,
-which took 2 minutes 11 seconds; the flow bench was not yet part of the whole run above. The
-slacks are the worst of the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, each timed
-alone on the final database with a 5 % derate.
+| setup_slack | at least 0 ns | 0.137 ns (slow library) | no corner | OpenROAD flow |
+| hold_slack | at least 0 ns | 0.115 ns (fast library) | no corner | OpenROAD flow |
+| routed | 0 violations | 0 | no corner | OpenROAD flow |
 
 The project adds rows of its own, from the design reviews, judged in the same run.
 
 | Row | Limit | tt | Worst of the corners | Status |
 |---|---|---|---|---|
-| pn_fm, FM term alone | at most -110 dBc/Hz | -114.9 dBc/Hz (Vc = 1.0 V) | -114.0 dBc/Hz, ss_hot, Vc = 1.0 V | met |
+| pn_total, Leeson with the FM part | at most -104 dBc/Hz | -113.8 dBc/Hz | -112.8 dBc/Hz, ss_hot | met |
+| pn_fm, FM part alone | at most -110 dBc/Hz | -114.9 dBc/Hz (Vc = 1.0 V) | -114.0 dBc/Hz, ss_hot, Vc = 1.0 V | met |
 | stress_rails | at most 1.98 V | 1.809 V (Vc = 1.7 V) | 1.933 V, ff_cold, Vc = 1.7 V | met |
 | quad_nominal | -0.5 to 0.5 degrees | -0.172 (Vc = 1.6 V) | -0.317, ss_cold, Vc = 1.6 V | met |
-| sequence_recovery | -45 to 45 degrees | 0.051 (d) | -0.702, ss_cold (d) | met |
+| sequence_recovery | -45 to 45 degrees | 0.051 | -0.702, ss_cold | met |
 | gate_settled | at most 5 mV | 37.9 mV (Vc = 1.25 V) | 84.0 mV, ss_cold, Vc = 1.25 V | open |
 
-(d) The wrongseq bench alone at every corner (`signoff sim signoff/cadiq.toml wrongseq`) on
-commit 463d14e, with its window put back at 42 to 45 ns after release, as the row states; the run
-above read 50 to 56 ns after release.
+The four planted faults (two circuit slips, one layout slip, one logic slip) were each caught in
+that run. The drawn core covers 92,037 um2 against its 60,000 um2 budget (open), and its DRC, LVS
+and extraction pass. The whole run took 73 minutes 45 seconds, well over the 30-minute aim: the
+main configuration's spec check took 3,523 s, set by the leeson bench at ff_cold (about 41
+minutes alone, its operating points converging only by gmin stepping), the fm bench and the
+quadrature Monte Carlo; the faults took 723 s.
 
-The drawn core covers 92,037 um2 against its 60,000 um2 budget (open), and its DRC, LVS and
-extraction pass. The whole run took 35 minutes 18 seconds from `bash .ci/run` to its last line on
-this machine's 8 cores, over the 30-minute aim: the main sign-off's spec check took 1,874 s of
-it, the largest blocks being the fm bench (40 runs of four transients each), the quadrature Monte
-Carlo (62 runs) and the count bench's cosimulated transients. The planted circuit fault took 72 s,
-and the drawn core's configuration about 3 minutes.
-
-The longer sweeps (tuning curve in 0.1 V steps, FM tone check, and the first circuit's tank,
-seed, reference and coupling sweeps) are in `doc/characterisation.rst`, and the drawn core in
-`doc/layout.rst`.
+Everything still open is listed in `signoff/pending` with its figure and reason. The longer
+sweeps (tuning curve, swing across tuning, supply pushing, start-up envelope, quadrature at the
+corners, the split tail's worth and others) are in `doc/characterisation.rst`, the drawn core in
+`doc/layout.rst`, and the plots are drawn by `make plots`.
 
 ## 3 Commands
 
@@ -135,6 +131,7 @@ datasheet's curves into `doc/` from those records alone, and redraws the layout 
 | benches/ | sign-off decks, their fixture and measurement scripts, characterisation decks |
 | rtl/ | the test-mode counter and its cosimulation wrapper |
 | tb/ | the counter's self-checking Icarus testbench |
+| model/ | the Leeson, swing and quadrature-error model (Python, numpy and scipy) that the leeson bench calls |
 | flow/ | the counter's settings and SDC for the stock OpenROAD flow, its final timing and figures |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
