@@ -752,6 +752,10 @@ limit. The run times are those of runs made three and two at a time; ff_cold's i
 the failure at its last point, most of it in the describing function's operating points, which
 converge there only by gmin stepping.
 
+The clean-clone run of commit 744702d ran every corner afresh, ff_cold included, and gave the same
+worst figures: -118.68 dBc/Hz, 2.323 dB, 7.11 % and -113.34 dBc/Hz at ff_cold, with ff_cold's
+five points taking 2,444 s in that run.
+
 14 The split tail's worth
 =========================
 
