@@ -227,7 +227,6 @@ electrical:
 	$(PYTHON) doc/electrical.py --run "$(RUN)" --config $(CONFIG) --config signoff/cadiq_core.toml \
 	  $(VALUES) > build/electrical.rst
 	mv build/electrical.rst $(RESULTS)/electrical.rst
-	$(PYTHON) doc/electrical.py --run "$(RUN)" --config $(CONFIG) --pending signoff/pending \
-	  > build/known-limits.rst
+	$(PYTHON) doc/electrical.py --pending signoff/pending > build/known-limits.rst
 	mv build/known-limits.rst $(RESULTS)/known-limits.rst
 

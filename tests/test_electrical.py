@@ -69,11 +69,16 @@ def test_row_without_label_fails(tmp_path):
 def test_pending_items_are_listed_and_a_bare_key_fails(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# heading\n\ncadiq:spec:swing   still open: 0.5 V\nfault-x   not built yet\n")
-    result = subprocess.run([sys.executable, str(SCRIPT), "--run", "r", "--config", str(CONFIG),
-                             "--pending", str(pending)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--pending", str(pending)],
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "- ``cadiq:spec:swing``: still open: 0.5 V\n- ``fault-x``: not built yet\n" in result.stdout
     pending.write_text("cadiq:spec:swing\n")
-    result = subprocess.run([sys.executable, str(SCRIPT), "--run", "r", "--config", str(CONFIG),
-                             "--pending", str(pending)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--pending", str(pending)],
+                            capture_output=True, text=True)
     assert result.returncode == 1 and "a key with no reason" in result.stderr
+
+
+def test_table_without_its_run_or_values_is_refused(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "--config", str(CONFIG)], capture_output=True, text=True)
+    assert result.returncode == 2 and "needs --run, --config" in result.stderr
