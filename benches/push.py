@@ -54,7 +54,7 @@ def window_frequency(record, begin_ns, end_ns):
     return waveform.frequency(time, signal, begin_ns * 1e-9, end_ns * 1e-9, name="tip - tin")
 
 
-def supply_step(record, begin_ns, end_ns):
+def mean_supply(record, begin_ns, end_ns):
     time, vdd = record.time, record.column("vdd")
     inside = (time >= begin_ns * 1e-9) & (time <= end_ns * 1e-9)
     return float(np.mean(vdd[inside]))
@@ -75,10 +75,10 @@ def figures(folder):
     before = window_frequency(fast, *BEFORE_NS)
     after = window_frequency(fast, *AFTER_NS)
     static = window_frequency(settled, *BEFORE_NS)
-    moved = supply_step(fast, *AFTER_NS) - supply_step(fast, *BEFORE_NS)
+    moved = mean_supply(fast, *AFTER_NS) - mean_supply(fast, *BEFORE_NS)
     if abs(moved - step) > 0.2 * step:
         raise MeasureError(f"the supply moved by {moved * 1e3:.2f} mV against a {step * 1e3:.0f} mV step")
-    moved_static = supply_step(settled, *BEFORE_NS) - supply_step(fast, *BEFORE_NS)
+    moved_static = mean_supply(settled, *BEFORE_NS) - mean_supply(fast, *BEFORE_NS)
     if abs(moved_static - step) > 0.2 * step:
         raise MeasureError(f"the settled run's supply is {moved_static * 1e3:.2f} mV up, "
                            f"against a {step * 1e3:.0f} mV step")
