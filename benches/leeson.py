@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -104,7 +105,7 @@ def fixture_lines(top):
 
 
 def tank_deck(vc, environment, top):
-    """AC sweep of the held I tank, then the core's supply disabled, enabled, and enabled at Vc = 0"""
+    """AC sweep of the held I tank, then the core's supply disabled, enabled, and enabled at Vc = VDD"""
     return deck_head(f"Cadiq leeson: tank and tail current at Vc = {vc} V", vc, environment) \
         + fixture_lines(top) + f"""
 * Differential test current into the I tank, as in the tank_ac bench
@@ -129,8 +130,9 @@ op
 let core_a = {CORE_SUPPLY}
 echo "enabled_a = $&core_a" >> tank_op.txt
 
-* The transconductor is off at Vc = 0, so the fixed tails alone run
-alter vtune dc = 0
+* At Vc = VDD the transconductor takes the whole fixed unit, so the fixed tails alone run
+let value = @vsup[dc]
+alter vtune dc = value
 op
 let core_a = {CORE_SUPPLY}
 echo "fixed_only_a = $&core_a" >> tank_op.txt
@@ -499,11 +501,34 @@ def environment_of(options):
     return environment
 
 
+def simulate(vc, folder, environment, top, start):
+    """The four runs at one Vc: fm transients, tank sweep, coupling drive, forced phases"""
+    os.makedirs(folder, exist_ok=True)
+    run_ngspice(folder, "fm", fm_deck(vc, environment, top))
+    run_ngspice(folder, "tank", tank_deck(vc, environment, top))
+    runs = Transients(folder, start)
+    run_ngspice(folder, "coupling", coupling_deck(vc, environment, top, runs.v_common, runs.f0))
+    # The forced deck appends to its operating-point file
+    stale = os.path.join(folder, "forced_op.txt")
+    if os.path.exists(stale):
+        os.remove(stale)
+    attenuation, lag = swing.coupling_drive(*read_coupling(folder))
+    limit = swing.current_limited_vpp(tail_current(folder, runs)[0], read_tank(folder)[1],
+                                      swing.nmos_steering(attenuation, lag)[0])
+    amplitudes, commons = describing_grid(limit, runs.v_common)
+    run_ngspice(folder, "forced", forced_deck(vc, environment, top, runs.v_common, runs.vpp / 2,
+                                              runs.f0, attenuation, lag, amplitudes, commons))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Leeson estimate of the Cadiq QVCO with its FM term.")
     parser.add_argument("--vc", type=float, nargs="*", default=list(VC_POINTS), help="tuning voltages")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in $SIGNOFF_DIR")
+    parser.add_argument("--jobs", type=int, default=len(VC_POINTS),
+                        help="Vc points simulated at once, one ngspice thread each")
     options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     started = time.time()
     try:
         environment = environment_of(options)
@@ -515,27 +540,17 @@ def main(argv=None):
             handle.write(text)
 
         start = fm.START_NS * 1e-9
-        points = []
-        for vc in options.vc:
-            folder = os.path.join(work, f"vc_{vc:g}")
-            os.makedirs(folder, exist_ok=True)
-            if not options.reuse:
-                run_ngspice(folder, "fm", fm_deck(vc, environment, top))
-                run_ngspice(folder, "tank", tank_deck(vc, environment, top))
-                runs = Transients(folder, start)
-                run_ngspice(folder, "coupling", coupling_deck(vc, environment, top, runs.v_common, runs.f0))
-                # The forced deck appends to its operating-point file
-                stale = os.path.join(folder, "forced_op.txt")
-                if os.path.exists(stale):
-                    os.remove(stale)
-                attenuation, lag = swing.coupling_drive(*read_coupling(folder))
-                limit = swing.current_limited_vpp(tail_current(folder, runs)[0], read_tank(folder)[1],
-                                                  swing.nmos_steering(attenuation, lag)[0])
-                amplitudes, commons = describing_grid(limit, runs.v_common)
-                run_ngspice(folder, "forced", forced_deck(vc, environment, top, runs.v_common, runs.vpp / 2,
-                                                          runs.f0, attenuation, lag, amplitudes, commons))
-            points.append(Point(vc, folder, environment["temp"], start))
-            print(f"# Vc = {vc:g} V done after {time.time() - started:.0f} s", flush=True)
+        folders = {vc: os.path.join(work, f"vc_{vc:g}") for vc in options.vc}
+        if not options.reuse:
+            # Each Vc point runs in its own folder, one ngspice thread each
+            with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+                running = {pool.submit(simulate, vc, folders[vc], environment, top, start): vc
+                           for vc in options.vc}
+                for done in concurrent.futures.as_completed(running):
+                    done.result()
+                    print(f"# Vc = {running[done]:g} V simulated after {time.time() - started:.0f} s",
+                          flush=True)
+        points = [Point(vc, folders[vc], environment["temp"], start) for vc in options.vc]
 
         lines = table(points, environment["corner"], time.time() - started)
         with open(os.path.join(work, TABLE_FILE), "w") as handle:

@@ -6,15 +6,17 @@
 # Netlist sizes: total width, length and fingers. Each finger keeps the netlist's w/nf, so that
 # the extraction falls in the same model bin as the schematic. A pair's first device stands for
 # both (MNP and MNN, MKP and MKN, MPP and MPN, MTF and MTB, MSF and MSB, MHP and MHN, MT2P1 and
-# MT2P2, MT2N1 and MT2N2). MV1 is one half of the large varactor slice.
+# MT2P2, MT2N1 and MT2N2, MPX and MPM). MV1 is one half of the large varactor slice.
 #                 model                      w      l      nf
 array set size {
     MENP   {pfet_01v8                    4      0.15   1}
     MENN   {nfet_01v8                    2      0.15   1}
     MRF    {pfet_01v8                    40     1      4}
     MRS0   {nfet_01v8                    0.8    0.5    1}
-    MGM    {nfet_01v8                    2      1      1}
-    MCL    {nfet_01v8                    4      0.5    1}
+    MGM    {nfet_01v8_lvt                8      1      2}
+    MCL    {nfet_01v8                    5      0.5    1}
+    MPX    {pfet_01v8                    20     1      4}
+    MFU    {nfet_01v8                    4      0.5    1}
     MDB    {pfet_01v8                    100    1      10}
     MSD    {pfet_01v8                    10     0.15   2}
     MBPN   {nfet_01v8                    20     0.15   4}
@@ -51,7 +53,7 @@ array set resistor {
     RFP    {0.35   1075}
     RFB    {0.35   1075}
     RTD    {0.35   220}
-    RGM    {0.35   8.6}
+    RGM    {0.35   2}
     RG1    {0.35   323}
     RG2    {0.35   645}
     RK     {1.41   6}
@@ -1011,7 +1013,7 @@ proc channel_routes {ytp ytn} {
 # =========================== band ========================================================
 # Lines of metal 2 under both cores, from the top: the nets the cores take, then the bias
 # block's own
-set band_nets {VB1 VB2 VDD VSS EN ENB PBCF PGF VC VREF VCF PG GS GC SD PBC FS FSB END ENDB FSM NBF}
+set band_nets {VB1 VB2 VDD VSS EN ENB PBCF PGF VC VREF VCF PG PX GS GC SD PBC FS FSB END ENDB FSM NBF}
 
 proc band_line {net} {
     return [expr {$::band_top - 0.3 - [lsearch $::band_nets $net] * 1.3}]
@@ -1306,6 +1308,8 @@ proc bias {left} {
         MRF   {VREF VREF VDD}
         MSD   {PG   VSS  SD}
         MDB   {SD   PG   VDD}
+        MPX   {PX   PX   VDD}
+        MPX   {PG   PX   VDD}
     }
     set nmos {
         MENN  {EN   ENB  VSS}
@@ -1316,8 +1320,9 @@ proc bias {left} {
         MBPN  {PBC  FS   PBCF}
         MBBN  {PG   FS   PGF}
         MRS0  {VREF NBF  VSS}
-        MGM   {PG   VCF  GS}
+        MGM   {PX   VCF  GS}
         MCL   {GC   NBF  VSS}
+        MFU   {PG   NBF  VSS}
     }
     set x [bias_group n $pmos [expr {$left + 1.0}]]
     set x [bias_group p $nmos [expr {$x + 2.5}]]
