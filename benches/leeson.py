@@ -46,13 +46,23 @@ CORE_SUPPLY = "i(v.xdut.vcore)"
 # Decks
 # ---------------------------------------------------------------------------
 
+# PBC reaches the core through RPBC. Opening it and closing RPOFF parks the fixed tails' gates
+# at VDD, so the feedback tails' current can be read alone.
+PBC_SWITCH = "RPBC   PBC  PBCC  1e-3\nRPOFF  PBCC VDD   1e12"
+
+
 def core_supply_top(text):
     """The top level with the core fed through its own 0 V source, VCORE, so that its supply
-    current can be read without naming a device of the extraction"""
+    current can be read without naming a device of the extraction, and with PBC behind a switch"""
     text, count = re.subn(r"^(XCORE\s+)VDD(\s)", r"\1VDDC\2", text, flags=re.M | re.I)
     if count != 1:
         raise MeasureError(f"the top level holds {count} XCORE lines fed from VDD, one expected")
-    text = re.sub(r"^(XCORE\s.*)$", r"\1\nVCORE  VDD  VDDC  0", text, count=1, flags=re.M | re.I)
+    text, count = re.subn(r"^(XCORE\s+\S+\s+\S+\s+\S+\s+\S+\s+)PBC(\s)", r"\1PBCC\2", text,
+                          flags=re.M | re.I)
+    if count != 1:
+        raise MeasureError("the top level's XCORE line does not take PBC fifth")
+    text = re.sub(r"^(XCORE\s.*)$", r"\1\nVCORE  VDD  VDDC  0\n" + PBC_SWITCH, text, count=1,
+                  flags=re.M | re.I)
     include = os.path.join(ROOT, "spice", "cadiq_ind.spice")
     text, count = re.subn(r"^\.include\s+cadiq_ind\.spice\s*$", f".include {include}", text,
                           flags=re.M | re.I)
@@ -105,7 +115,8 @@ def fixture_lines(top):
 
 
 def tank_deck(vc, environment, top):
-    """AC sweep of the held I tank, then the core's supply disabled, enabled, and enabled at Vc = VDD"""
+    """AC sweep of the held I tank, then the core's supply disabled and enabled, and with the
+    fixed tails off enabled and disabled"""
     return deck_head(f"Cadiq leeson: tank and tail current at Vc = {vc} V", vc, environment) \
         + fixture_lines(top) + f"""
 * Differential test current into the I tank, as in the tank_ac bench
@@ -130,12 +141,16 @@ op
 let core_a = {CORE_SUPPLY}
 echo "enabled_a = $&core_a" >> tank_op.txt
 
-* At Vc = VDD the transconductor takes the whole fixed unit, so the fixed tails alone run
-let value = @vsup[dc]
-alter vtune dc = value
+* Fixed tails off, enabled and then disabled, for the feedback tails' own current
+alter r.xdut.rpbc = 1e12
+alter r.xdut.rpoff = 1e-3
 op
 let core_a = {CORE_SUPPLY}
-echo "fixed_only_a = $&core_a" >> tank_op.txt
+echo "feedback_only_a = $&core_a" >> tank_op.txt
+alter ven dc = 0
+op
+let core_a = {CORE_SUPPLY}
+echo "feedback_base_a = $&core_a" >> tank_op.txt
 .endc
 .end
 """
@@ -298,15 +313,16 @@ def read_tank(folder):
 
 def tail_current(folder, runs):
     """Running tail current per core, fixed tail current per core, and K_I, A. The holds,
-    replicas and bias of the core draw the disabled current in both states."""
+    replicas and bias of the core draw the disabled current; with the fixed tails off, the
+    replicas are off too, so the feedback tails are read against their own disabled base."""
     path = os.path.join(folder, "tank_op.txt")
     op = fm.read_values(path)
     disabled = fm.value(op, "disabled_a", path)
     enabled = fm.value(op, "enabled_a", path)
-    fixed = fm.value(op, "fixed_only_a", path)
+    feedback = fm.value(op, "feedback_only_a", path) - fm.value(op, "feedback_base_a", path)
     running = (runs.core_a - disabled) / CORES
-    fixed_tail = (fixed - disabled) / CORES
-    k_i = (enabled - disabled) / (fixed - disabled) - 1 if fixed != disabled else math.nan
+    fixed_tail = (enabled - disabled - feedback) / CORES
+    k_i = feedback / CORES / fixed_tail if fixed_tail > 0 else math.nan
     if not (running > 0 and fixed_tail > 0 and math.isfinite(k_i)):
         raise MeasureError(f"{folder}: tail current {running * 1e3:.4f} mA running and "
                            f"{fixed_tail * 1e3:.4f} mA fixed, not a running core")

@@ -14,7 +14,7 @@ array set size {
     MRF    {pfet_01v8                    40     1      4}
     MRS0   {nfet_01v8                    0.8    0.5    1}
     MGM    {nfet_01v8_lvt                8      1      2}
-    MCL    {nfet_01v8                    5      0.5    1}
+    MCL    {nfet_01v8                    2      0.5    1}
     MPX    {pfet_01v8                    20     1      4}
     MFU    {nfet_01v8                    4      0.5    1}
     MDB    {pfet_01v8                    100    1      10}

@@ -31,17 +31,17 @@ XCB2   VB2  VDD       sky130_fd_pr__cap_mim_m3_1   w=54.8 l=54.8
 * One low-pass, transconductor and diode drive both feedback tails, so that a mismatch here
 * moves the I and Q currents together and not apart. The tank's R_p is lowest at the bottom of
 * the band (design notes 1.13), so the feedback current is one unit less what the transconductor
-* takes: K_I = 0.4 up to Vc = 0.5 V, falling to zero near 1.1 V.
+* takes: K_I = 0.4 up to Vc = 0.5 V, falling to 0.22 from 1 V up.
 * Low-pass on Vc, 1 Mohm and 5 pF
 XRLP   VC   VCF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1077
 XCLP   VCF  VSS       sky130_fd_pr__cap_mim_m3_1   w=49.8 l=49.8
 * Transconductor: LVT so that it turns on near Vc = 0.45 V, 11 kohm degeneration so that it takes
-* the whole unit within 0.6 V; the sink clamps it at 1.25 units, so K_I reaches zero at the top
+* half a unit within 0.5 V; the sink clamps it there, so the top of the band keeps K_I = 0.22
 XMGM   PX   VCF  GS   VSS  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRGM   GS   GC   VSS  sky130_fd_pr__res_high_po    w=0.35 l=2
-XMCL   GC   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCL   GC   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1:1 PMOS mirror returns the transconductor's current to PG, against one fixed unit. Wide, so
-* that the transconductor keeps its drain headroom and takes the whole unit at ss_cold
+* that the transconductor keeps its drain headroom at ss_cold
 XMPX   PX   PX   VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=1    nf=4  ad=2.9  as=4.35 pd=21.5  ps=32.3
 XMPM   PG   PX   VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=1    nf=4  ad=2.9  as=4.35 pd=21.5  ps=32.3
 * Fixed unit, as the reference diode: the feedback diode carries it less the mirrored current

@@ -27,6 +27,30 @@ def test_top_level_feeds_the_core_through_its_own_source():
     assert f".include {ROOT / 'spice' / 'cadiq_ind.spice'}" in text
 
 
+def test_top_level_puts_pbc_behind_its_switch():
+    text = leeson.core_supply_top((ROOT / "spice" / "cadiq_qvco.spice").read_text())
+    core = [line.split() for line in text.splitlines() if line.startswith("XCORE")][0]
+    assert core[5] == "PBCC"
+    assert "RPBC   PBC  PBCC  1e-3" in text and "RPOFF  PBCC VDD   1e12" in text
+
+
+def test_tail_current_reads_the_feedback_tails_apart(tmp_path):
+    # 0.2 mA of bias, two 1.0 mA fixed tails, two 0.3 mA feedback tails, 0.1 mA of replicas
+    (tmp_path / "tank_op.txt").write_text("disabled_a = 3e-4\nenabled_a = 2.9e-3\n"
+                                          "feedback_only_a = 8e-4\nfeedback_base_a = 2e-4\n")
+    runs = SimpleNamespace(core_a=2.9e-3)
+    running, fixed, k_i = leeson.tail_current(str(tmp_path), runs)
+    assert running == pytest.approx(1.3e-3)
+    assert fixed == pytest.approx(1.0e-3)
+    assert k_i == pytest.approx(0.3)
+
+
+def test_tail_current_without_the_feedback_runs_is_refused(tmp_path):
+    (tmp_path / "tank_op.txt").write_text("disabled_a = 3e-4\nenabled_a = 2.9e-3\n")
+    with pytest.raises(MeasureError):
+        leeson.tail_current(str(tmp_path), SimpleNamespace(core_a=2.9e-3))
+
+
 def test_top_level_without_core_is_refused():
     with pytest.raises(MeasureError):
         leeson.core_supply_top(".include cadiq_ind.spice\nXBIAS VDD VSS cadiq_bias\n")
