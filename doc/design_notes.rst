@@ -24,8 +24,9 @@ were widened to 30 um (NMOS) and 60 um (PMOS) and the fixed tail raised to 1.0 m
 The plan put the feedback current at the low-Vc end, where the coil alone has its lowest
 parallel resistance. The tank sweep (``make tank-ac``) showed the opposite: the depleted
 varactor adds enough loss at Vc = 1.6 V that R_p falls below its value at Vc = 0.2 V. The
-transconductor was turned round, so the feedback current now rises with Vc and reaches
-K_I = 0.4 at the top, as the specification asks for the end with the lowest R_p.
+transconductor was turned round, so the feedback current rose with Vc and reached K_I = 0.4 at
+the top, as the specification asks for the end with the lowest R_p. Note 1.13 turned it back
+once the varactor slices had moved the lowest R_p to the bottom of the band.
 
 1.3 Enable edge kicked PBC and slowed start-up
 ----------------------------------------------
@@ -183,19 +184,43 @@ swing no longer follows the current. Whether the amplitude difference comes from
 currents or from the coupling lags, which move amplitude and phase together, was not separated.
 The point is listed as open.
 
-1.13 The feedback tail now acts at the end that needs it least
---------------------------------------------------------------
+1.13 The feedback tail acted at the end that needed it least
+------------------------------------------------------------
 
 Note 1.2 turned the transconductor round because the first tank's R_p was lowest at the top of
 the band. The varactor slices of note 1.8 lose far less at Vc = 1.6 V, and the leeson bench's
 AC sweep of the held tank now reads R_p of 434 ohm at Vc = 0.2 V rising to 651 ohm at 1.6 V at
 tt (``signoff sim signoff/cadiq.toml leeson --corner tt``, commit 3c62ec6), as the coil alone
-gives. The feedback tail still adds its current toward the top (K_I = 0.31 at 1.6 V), so the
-Leeson estimate improves by 2.9 dB toward the top instead of staying flat, and pn_spread is
-missed at every corner. The fix is to turn the transconductor back, so that K_I falls with Vc,
-and to check the stress and start-up rows at the low-Vc end with the larger current. It is not
-made, and pn_spread is listed as open. ``make split-tail`` records the estimate with the
-feedback tails held off.
+gives. With K_I rising to 0.31 at the top, the Leeson estimate improved by 2.9 dB toward the top
+instead of staying flat, and pn_spread read 2.3 to 4.4 dB over the corners (clean-clone run of
+commit 744702d).
+
+The feedback diode now carries one fixed unit of the reference less the current that the
+transconductor takes, returned through a PMOS mirror, so K_I falls with Vc. Two shapes were
+tried, each on the extraction with ``signoff sim signoff/cadiq.toml leeson`` at tt and ff_hot.
+
+.. list-table:: Attempts on the shape of K_I
+   :header-rows: 1
+
+   * - Commit
+     - K_I from Vc = 0.2 to 1.6 V (ff_hot)
+     - pn_spread, tt / ff_hot
+     - agreement, tt / ff_hot
+   * - 55c4bd7
+     - 0.36, 0.30, 0.09, 0, 0
+     - 0.78 dB / 1.11 dB
+     - 9.28 % / 10.01 %
+   * - affba1f
+     - 0.41, 0.36, 0.25, 0.23, 0.22
+     - 0.30 dB / 0.46 dB
+     - 8.68 % / 9.65 %
+
+The first shape took the feedback current away by Vc = 1.1 V. At ff_hot the middle of the band
+then ran on the fixed tails alone (Leeson -117.2 dBc/Hz at Vc = 0.9 V against -118.3 at 0.2 V),
+and the model's swing error at the top passed 10 %, because the core's voltage limit binds less
+with the smaller current and the describing function overestimates the swing there most. The
+second shape clamps the transconductor at half a unit, so a floor of K_I = 0.22 is kept across
+the upper half of the band. It is the circuit as built.
 
 2 Bias
 ======
