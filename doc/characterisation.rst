@@ -136,7 +136,7 @@ start.
 ================
 
 ``make iref-step`` runs the osc bench at tt with 50 uA and 55 uA of IREF, with the core as its
-extraction (commit 3c7a6cc). The table below gives the swing of the smaller tank.
+extraction (commit affba1f). The table below gives the swing of the smaller tank.
 
 .. list-table::
    :header-rows: 1
@@ -146,30 +146,31 @@ extraction (commit 3c7a6cc). The table below gives the swing of the smaller tank
      - Swing at 55 uA (Vpp)
      - Change
    * - 0.2
-     - 1.025
-     - 1.156
-     - +12.7 %
+     - 1.529
+     - 1.661
+     - +8.6 %
    * - 0.55
-     - 1.125
-     - 1.254
-     - +11.5 %
+     - 1.589
+     - 1.724
+     - +8.5 %
    * - 0.9
-     - 1.396
-     - 1.513
-     - +8.4 %
+     - 1.616
+     - 1.747
+     - +8.1 %
    * - 1.25
-     - 1.708
-     - 1.812
-     - +6.1 %
+     - 1.749
+     - 1.870
+     - +7.0 %
    * - 1.6
-     - 1.913
-     - 2.007
-     - +5.0 %
+     - 1.838
+     - 1.954
+     - +6.3 %
 
-The cores are current-limited up to Vc = 0.9 V. Above it the feedback tail adds its current while
-the tank already swings 1.7 to 1.9 Vpp, and the step buys less swing, so the core nears its
-voltage limit there. The first circuit, at lower swing, had 7.0 % at 1.25 V and 9.7 % at 1.6 V.
-Both points are listed as open.
+With the feedback tails at K_I = 0.41 the bottom of the band already swings 1.5 Vpp, so the step
+buys 8.1 to 8.6 % up to Vc = 0.9 V, just over the 8 % that shows a current-limited core. At
+1.25 and 1.6 V the tank swings 1.75 to 1.84 Vpp, the core nears its voltage limit, and the step
+gives 6.9 and 6.3 %. Both points are listed as open. The circuit with K_I rising toward the top
+(commit 3c7a6cc) gave 12.7 % at 0.2 V and 6.1 and 5.0 % at the top.
 
 5 Coupling ratio
 ================
@@ -367,10 +368,10 @@ the enable edge. The target exits non-zero because gate_settled is missed.
 ====================
 
 ``make startup-envelope`` runs the startup bench at tt at both Vc ends (circuit of commit
-3c7a6cc, two runs in 104 s), and ``benches/envelope.py`` then reads the I tank's saved waveform
+affba1f, two runs in 59 s), and ``benches/envelope.py`` then reads the I tank's saved waveform
 of each run. It takes the peak to peak of every cycle after the enable edge and interpolates it
-on a 0.5 ns grid, which is appended to the record. The time to 90 % is 24.0 ns at Vc = 0.2 V and
-9.6 ns at 1.6 V. At Vc = 0.2 V the I envelope first falls to about 0.2 mV near 3.5 ns, because
+on a 0.5 ns grid, which is appended to the record. The time to 90 % is 15.3 ns at Vc = 0.2 V and
+10.2 ns at 1.6 V, against 24.0 and 9.6 ns before the feedback source was turned (commit 3c7a6cc). At Vc = 0.2 V the I envelope first falls to about 0.2 mV near 3.5 ns, because
 the seed kicks Q a quarter period ahead of I and the wrong sequence decays before the intended
 one grows.
 
@@ -378,7 +379,7 @@ one grows.
 =================
 
 ``make pushing`` runs the push bench at tt from Vc = 0.2 to 1.6 V in 0.2 V steps on the
-extraction (circuit of commit 3c7a6cc, eight runs in 2.5 minutes on three cores). Each run
+extraction (circuit of commit affba1f, eight runs in 2.3 minutes on three cores). Each run
 steps VDD by 50 mV at 66 ns and compares the frequency over 68 to 78 ns with that over 58 to
 66 ns (the fast figure), and runs again with VDD 50 mV up from the start (the settled figure).
 The taps, the filtered tail gates and the varactor gates sit behind microsecond time constants,
@@ -398,50 +399,50 @@ The last column gives the supply noise density at 1 MHz that puts the supply's F
      - Settled pushing (MHz/V)
      - Supply noise for -114 dBc/Hz (nV/rtHz)
    * - 0.2
-     - 2.222
-     - -99
-     - -94
-     - 28.4
+     - 2.221
+     - -97
+     - -98
+     - 29.1
    * - 0.4
-     - 2.250
-     - -193
-     - -186
-     - 14.6
+     - 2.251
+     - -192
+     - -195
+     - 14.7
    * - 0.6
-     - 2.303
-     - -347
-     - -324
-     - 8.1
+     - 2.305
+     - -338
+     - -326
+     - 8.3
    * - 0.8
-     - 2.380
-     - -507
-     - -433
-     - 5.6
+     - 2.381
+     - -491
+     - -430
+     - 5.7
    * - 1.0
-     - 2.471
-     - -611
-     - -479
-     - 4.6
+     - 2.472
+     - -594
+     - -472
+     - 4.7
    * - 1.2
-     - 2.560
-     - -615
-     - -440
-     - 4.6
+     - 2.561
+     - -605
+     - -434
+     - 4.7
    * - 1.4
      - 2.634
-     - -527
-     - -337
-     - 5.4
+     - -531
+     - -340
+     - 5.3
    * - 1.6
-     - 2.681
-     - -377
-     - -206
-     - 7.5
+     - 2.684
+     - -394
+     - -214
+     - 7.2
 
 The varactors' n-wells are on VDD, so a supply step changes every varactor's V_SG unless its gate
 follows. The gates are coupled to the tanks, whose common mode follows VDD only in part, so the
 fast pushing is about 0.65 times K_g (the fm bench's slope per volt of all eight gates). Near
-Vc = 1.1 V the macro needs a supply with under 4.6 nV/rtHz at 1 MHz, which only a dedicated
+Vc = 1.1 V the macro needs a supply with under 4.7 nV/rtHz at 1 MHz, which only a dedicated
 low-noise regulator gives. This is a known limit of the macro.
 
 12 Plots
@@ -760,9 +761,9 @@ five points taking 2,444 s in that run.
 =========================
 
 ``make split-tail`` runs the leeson bench at tt on the extraction as drawn and on a copy whose
-feedback tails are held off (the clamp of the feedback transconductor on VSS, core drawn and
-extracted again), both at once (circuit of commit 3c7a6cc, about 14 minutes). The table gives the
-Leeson estimate, the noise factor and the transient swing of both.
+feedback tails are held off (the fixed unit of the feedback source on VSS, core drawn and
+extracted again), both at once (circuit of commit affba1f, about 6.5 minutes). The table gives
+the Leeson estimate, the noise factor and the transient swing of both.
 
 .. list-table::
    :header-rows: 1
@@ -774,39 +775,39 @@ Leeson estimate, the noise factor and the transient swing of both.
      - Leeson (dBc/Hz), drawn / off
      - Gain (dB)
    * - 0.2
-     - 0.000
-     - 1.022 / 1.021
-     - 5.44 / 5.43
-     - -117.40 / -117.39
-     - 0.01
+     - 0.411
+     - 1.526 / 1.022
+     - 6.33 / 5.44
+     - -120.22 / -117.40
+     - 2.82
    * - 0.55
-     - 0.002
-     - 1.123 / 1.119
-     - 5.32 / 5.31
-     - -118.05 / -118.03
-     - 0.02
+     - 0.374
+     - 1.584 / 1.120
+     - 6.16 / 5.31
+     - -120.39 / -118.03
+     - 2.36
    * - 0.9
-     - 0.076
-     - 1.392 / 1.298
-     - 5.22 / 5.07
-     - -119.45 / -118.96
-     - 0.49
+     - 0.248
+     - 1.614 / 1.298
+     - 5.73 / 5.07
+     - -120.33 / -118.97
+     - 1.36
    * - 1.25
-     - 0.202
-     - 1.702 / 1.466
-     - 5.62 / 4.88
-     - -120.26 / -119.56
-     - 0.70
+     - 0.229
+     - 1.743 / 1.466
+     - 5.79 / 4.88
+     - -120.34 / -119.57
+     - 0.77
    * - 1.6
-     - 0.314
-     - 1.907 / 1.570
-     - 6.64 / 4.91
-     - -120.11 / -119.69
-     - 0.42
+     - 0.227
+     - 1.833 / 1.571
+     - 6.15 / 4.91
+     - -120.09 / -119.69
+     - 0.40
 
-At Vc = 1.6 V the specification expects 20 lg(1 + K_I), 2.4 dB for the drawn K_I of 0.31 and
-2.9 dB at 0.4. The split tail gives 0.42 dB there. The swing grows by 21 % for 31 % more current,
-because the tank swings near 1.9 Vpp and the core nears its voltage limit (section 4), and the
-noise factor rises from 4.9 to 6.6 with the larger current. The feedback tail also acts at the end
-whose R_p is highest (design notes 1.13), while the worst estimate sits at Vc = 0.2 V, where it
-does not act. The total with the FM term improves by 0.9 to 1.0 dB at 1.25 and 1.6 V.
+At Vc = 0.2 V, where R_p is lowest, the specification expects 20 lg(1 + K_I), 3.0 dB for the
+drawn K_I of 0.41. The split tail gives 2.82 dB there, with the swing up by 49 % and the noise
+factor up from 5.4 to 6.3. Toward the top the feedback current falls to its floor of 0.23, and
+the tank, already at 1.5 to 1.6 Vpp with the fixed tails alone, nears the core's voltage limit,
+so the gain falls to 0.40 dB at 1.6 V. The estimate as drawn stays within 0.30 dB across tuning,
+against 2.29 dB with the feedback tails held off.

@@ -152,27 +152,27 @@ The varactors' n-wells sit on VDD, so a supply step moves every varactor's V_SG 
 follows. ``make pushing`` steps VDD by 50 mV at tt, once fast (the taps, tail gates and varactor
 gates then follow only through their MIMs, as at 1 MHz) and once settled. The table gives both
 figures and the supply noise density at 1 MHz that keeps the supply's FM term at -114 dBc/Hz,
-10 dB under the phase-noise limit, from L = S_v K^2 / (2 f_m^2) (circuit of commit 3c7a6cc,
+10 dB under the phase-noise limit, from L = S_v K^2 / (2 f_m^2) (circuit of commit affba1f,
 extracted core).
 
 ====== ========= ============= ============== =====================
 Vc (V) f (GHz)   Fast (MHz/V)  Settled (MHz/V) Supply noise (nV/rtHz)
 ====== ========= ============= ============== =====================
-0.2    2.222     -99           -94            28.4
-0.4    2.250     -193          -186           14.6
-0.6    2.303     -347          -324           8.1
-0.8    2.380     -507          -433           5.6
-1.0    2.471     -611          -479           4.6
-1.2    2.560     -615          -440           4.6
-1.4    2.634     -527          -337           5.4
-1.6    2.681     -377          -206           7.5
+0.2    2.221     -97           -98            29.1
+0.4    2.251     -192          -195           14.7
+0.6    2.305     -338          -326           8.3
+0.8    2.381     -491          -430           5.7
+1.0    2.472     -594          -472           4.7
+1.2    2.561     -605          -434           4.7
+1.4    2.634     -531          -340           5.3
+1.6    2.684     -394          -214           7.2
 ====== ========= ============= ============== =====================
 
 .. figure:: pushing.png
 
    Supply pushing across tuning at tt (``make pushing``).
 
-The supply must therefore carry under 4.6 nV/rtHz at 1 MHz in the middle of the band, which
+The supply must therefore carry under 4.7 nV/rtHz at 1 MHz in the middle of the band, which
 calls for a dedicated low-noise regulator with its own output filter.
 
 7 Test mode and counter timing
