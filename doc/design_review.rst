@@ -185,7 +185,7 @@ names the run that shows it.
      - Fix
      - Covered by
    * - R11
-     - The varactor wells sit on VDD and the gates follow the supply only through their coupling, so a supply step pushes the frequency by up to -615 MHz/V at 1 MHz (tt, Vc = 1.2 V). Supply noise above 4.6 nV/rtHz at 1 MHz then puts the supply's FM term within 10 dB of the phase-noise limit.
+     - The varactor wells sit on VDD and the gates follow the supply only through their coupling, so a supply step pushes the frequency by up to -605 MHz/V at 1 MHz (tt, Vc = 1.2 V, commit affba1f). Supply noise above 4.7 nV/rtHz at 1 MHz then puts the supply's FM term within 10 dB of the phase-noise limit.
      - major
      - None in the macro. The datasheet states the pushing across tuning and the supply noise density that the radio's regulator must meet.
      - ``make pushing`` (push bench, fast and settled 50 mV steps at tt), datasheet section 6.
@@ -195,13 +195,13 @@ names the run that shows it.
      - Not fixed. Listed as open (design notes 1.12).
      - ``make quad-corners`` (30 samples at ss_cold and ff_hot, both Vc ends, extraction).
    * - R13
-     - A 10 % IREF step moves the swing by only 6.1 % at Vc = 1.25 V and 5.0 % at 1.6 V, because the tank swings 1.7 to 1.9 Vpp there and the core nears its voltage limit where the feedback tail adds its current.
+     - A 10 % IREF step moves the swing by only 6.9 % at Vc = 1.25 V and 6.3 % at 1.6 V (commit affba1f; 6.1 and 5.0 % before the feedback source was turned), because the tank swings 1.75 to 1.84 Vpp there and the core nears its voltage limit.
      - minor
      - Not fixed. Listed as open.
      - ``make iref-step`` on the extraction.
    * - R14
      - R_p of the extracted tank rises from 434 ohm at Vc = 0.2 V to 651 ohm at 1.6 V (tt), so the feedback tail, whose K_I rises with Vc, adds current where R_p is highest. The Leeson estimate then spreads by 2.3 to 4.4 dB across tuning, best at the top, instead of staying flat. With the feedback tails lost, the osc bench still meets swing and stress (tt and ff_hot, Vc = 0.2 and 1.6 V, on a patched copy), and the worst phase noise is set at the low end, where the tails do not act, so losing them is seen only by pn_spread, a stretch row.
      - major
-     - Not fixed: the transconductor must be turned back so that K_I falls with Vc (design notes 1.13). pn_spread is listed as open.
+     - Fixed: the feedback diode now carries one unit less the transconductor's current, so K_I falls from 0.41 at the bottom of the band to a floor of 0.22 from Vc = 1 V up (design notes 1.13, two shapes tried). pn_spread reads 0.30 dB at tt and 0.85 dB at worst (ss_cold), and the split tail is worth 2.82 dB at Vc = 0.2 V (commit affba1f, leeson bench at each corner). The six-unit PBC diode fault is no longer caught, since the feedback tails keep their current, and is listed as a miss; a PBC sink drawn at L = 5 um is the circuit fault that the swing row catches.
      - The leeson bench prints K_I, R_p and the Leeson estimate at five Vc points; ``make split-tail`` records the estimate with the feedback tails held off.
 
