@@ -315,7 +315,7 @@ total and its ratio is not meaningful.
 =====================
 
 ``make swing-tuning`` runs the osc bench at every corner and at five Vc points on the extraction
-(circuit of commit 3c7a6cc, 25 runs in 13.5 minutes on two cores). The table gives the smaller
+(circuit of commit affba1f, 25 runs in 9 minutes on three cores). The table gives the smaller
 of the two tanks' differential swings in Vpp.
 
 .. list-table::
@@ -328,41 +328,42 @@ of the two tanks' differential swings in Vpp.
      - 1.25 V
      - 1.6 V
    * - tt
-     - 1.025
-     - 1.125
-     - 1.396
-     - 1.708
-     - 1.913
+     - 1.529
+     - 1.589
+     - 1.616
+     - 1.749
+     - 1.838
    * - ss_cold
-     - 1.093
-     - 1.267
-     - 1.554
-     - 1.858
-     - 2.011
+     - 1.619
+     - 1.784
+     - 1.811
+     - 1.918
+     - 1.981
    * - ss_hot
-     - 1.032
-     - 1.144
-     - 1.419
-     - 1.724
-     - 1.914
+     - 1.557
+     - 1.621
+     - 1.647
+     - 1.766
+     - 1.845
    * - ff_cold
-     - 1.165
-     - 1.239
-     - 1.505
-     - 1.827
-     - 2.016
+     - 1.643
+     - 1.689
+     - 1.703
+     - 1.830
+     - 1.909
    * - ff_hot
-     - 0.730
-     - 0.793
-     - 1.020
-     - 1.327
-     - 1.575
+     - 1.217
+     - 1.222
+     - 1.235
+     - 1.387
+     - 1.516
 
-The swing is smallest at ff_hot and Vc = 0.2 V, 0.13 Vpp above the 0.6 Vpp floor. The same runs
-give the largest device voltage as 1.935 V (ff_cold, 1.6 V). Note that the gates are not settled
-in this window: the gate offset reaches 84.0 mV at ss_cold and 1.25 V, which is the open
-gate_settled case, so the swing at the upper Vc points is taken on a tank still recovering from
-the enable edge. The target exits non-zero because gate_settled is missed.
+The swing is smallest at ff_hot and Vc = 0.2 V, 0.62 Vpp above the 0.6 Vpp floor, now that the
+feedback tails carry K_I = 0.41 at the bottom of the band. The same runs give the largest device
+voltage as 1.909 V (ff_cold, 1.6 V). Note that the gates are not settled in this window: the gate
+offset reaches 84.2 mV at ss_cold and 1.6 V, which is the open gate_settled case, so the swing at
+the upper Vc points is taken on a tank still recovering from the enable edge. The target exits
+non-zero because gate_settled is missed.
 
 10 Start-up envelope
 ====================
