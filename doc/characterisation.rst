@@ -227,9 +227,9 @@ recovers to I leading Q.
 =================================
 
 ``make quad-corners`` runs the quadrature Monte Carlo (30 samples) at ss_cold and ff_hot, at both
-Vc ends, on the extraction (commit 74602c7, 124 runs in 22 minutes on six cores). The sign-off's
-quad_error row covers tt. The table below gives the mean plus and minus 3 sigma, and the record
-lists every sample's figure.
+Vc ends, on the extraction (commit affba1f, 124 runs in 28 minutes on the cores left by two other
+jobs). The sign-off's quad_error row covers tt. The table below gives the mean plus and minus
+3 sigma, and the record lists every sample's figure.
 
 .. list-table::
    :header-rows: 1
@@ -242,32 +242,33 @@ lists every sample's figure.
      - Without mismatch (deg)
    * - ss_cold
      - 0.2
-     - 1.20
-     - -3.83
-     - 3.35
-     - -0.064
+     - 1.83
+     - -5.19
+     - 5.80
+     - -0.071
    * - ss_cold
      - 1.6
-     - 1.01
-     - -3.46
-     - 2.61
-     - -0.317
+     - 1.34
+     - -4.19
+     - 3.85
+     - -0.337
    * - ff_hot
      - 0.2
-     - 1.10
-     - -3.43
-     - 3.18
-     - -0.049
+     - 0.86
+     - -2.58
+     - 2.58
+     - -0.057
    * - ff_hot
      - 1.6
-     - 2.23
-     - -7.11
-     - 6.29
-     - -0.158
+     - 2.40
+     - -6.88
+     - 7.51
+     - -0.168
 
-Three of the four points hold the 5 degree limit with 1.2 to 1.6 degrees of margin. At ff_hot and
-Vc = 1.6 V the sigma doubles and the 3 sigma range reaches -7.11 degrees, so the limit is missed
-there. This is listed as open (design notes 1.12).
+ss_cold at Vc = 1.6 V and ff_hot at 0.2 V hold the 5 degree limit. ff_hot at 1.6 V misses it as
+before the feedback source was turned (-7.11 to 6.29 degrees, commit 74602c7), and ss_cold at
+0.2 V now misses it too (-3.83 to 3.35 degrees before), where K_I = 0.41 raises the tail current
+by 41 %. Both are listed as open (design notes 1.12).
 
 8 FM check by injected tones
 ============================

@@ -184,6 +184,13 @@ swing no longer follows the current. Whether the amplitude difference comes from
 currents or from the coupling lags, which move amplitude and phase together, was not separated.
 The point is listed as open.
 
+With the feedback source turned (note 1.13, commit affba1f), the same target gives sigma 1.83
+degrees and -5.19 to 5.80 degrees at ss_cold and Vc = 0.2 V, where the tail current rose by
+41 % and the swing from 1.09 to 1.62 Vpp, and -6.88 to 7.51 degrees at ff_hot and 1.6 V. The
+phase-noise spread and the quadrature spread at the bottom of the band pull against each other
+through K_I. The circuit keeps K_I = 0.41 there, since phase noise is the macro's main figure and
+the sign-off's quad_error row (tt) is met, and both points are listed as open.
+
 1.13 The feedback tail acted at the end that needed it least
 ------------------------------------------------------------
 

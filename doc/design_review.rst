@@ -190,7 +190,7 @@ names the run that shows it.
      - None in the macro. The datasheet states the pushing across tuning and the supply noise density that the radio's regulator must meet.
      - ``make pushing`` (push bench, fast and settled 50 mV steps at tt), datasheet section 6.
    * - R12
-     - At ff_hot and Vc = 1.6 V the quadrature error's sigma doubles to 2.23 degrees and the 3 sigma range reaches -7.11 to 6.29 degrees, outside 5 degrees. The error follows the I and Q amplitude difference, since the cores are current-limited there.
+     - At ff_hot and Vc = 1.6 V the quadrature error's sigma doubles to 2.23 degrees and the 3 sigma range reaches -7.11 to 6.29 degrees, outside 5 degrees. The error follows the I and Q amplitude difference, since the cores are current-limited there. With the feedback source turned (commit affba1f) it reads -6.88 to 7.51 degrees there, and ss_cold at Vc = 0.2 V, with 41 % more tail current, reads -5.19 to 5.80 degrees.
      - major
      - Not fixed. Listed as open (design notes 1.12).
      - ``make quad-corners`` (30 samples at ss_cold and ff_hot, both Vc ends, extraction).
