@@ -65,9 +65,9 @@ array set mim {
     CT     {9.8    1  1}
     CC1    {47.5   2  2}
     CC2    {24.8   1  1}
-    CB1    {77.5   4  2}
-    CB2    {54.8   2  2}
-    CLP    {49.8   2  2}
+    CB1    {77.5   4  3}
+    CB2    {54.8   2  3}
+    CLP    {49.8   2  3}
     CFP    {50     2  2}
     CFB    {50     2  2}
     CKP    {15.8   1  1}
@@ -78,9 +78,6 @@ array set mim {
 # Top plate contact of the MIMs, in percent of the plate's width. A narrow contact leaves less
 # metal 4 over the plate, which Magic would take for wiring to the bottom plate.
 set contact_cover    10
-
-# Stripe length of the long bias resistors
-set stripe_length    120
 
 # =========================== set-up =======================================================
 set out [pwd]
@@ -163,7 +160,6 @@ proc via1v {x y} {centred $x $y {via1 0.13 0.13  m1 0.13 0.18  m2 0.13 0.18}}
 
 proc via2 {x y} {centred $x $y {via2 0.14 0.14  m2 0.14 0.19  m3 0.19 0.165}}
 proc via3 {x y} {centred $x $y {via3 0.16 0.16  m3 0.21 0.16  m4 0.165 0.165}}
-proc via4 {x y} {centred $x $y {via4 0.59 0.59  m4 0.6 0.6    m5 0.8 0.8}}
 
 # Stack from metal 1 up to the named metal
 proc stack {x y top} {
@@ -461,14 +457,23 @@ proc even_stripes {length span} {
 }
 
 # =========================== MIM capacitors ==============================================
+# Width and length of the units of a MIM split into columns and rows: square unless given
+proc mim_unit_size {side columns rows unit} {
+    if {$unit ne ""} {
+        return $unit
+    }
+    set size [grid [expr {double($side) / sqrt($columns * $rows)}]]
+    if {$columns * $rows == 1} {set size $side}
+    return [list $size $size]
+}
+
 # An array of equal cap_mim_m3_1 units with one bottom plate of metal 3 and one top plate of
 # metal 4, lower left corner of the metal 3 at (x, y). Units stand 1.6 um apart or more, so that
 # their bottom plates keep the 1.2 um of capm.2b. Returns the metal 3 outline, the top plates
 # of the units {x1 y1 x2 y2} and the outline of all capm.
-proc mim_array {side columns rows x y} {
-    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
-    if {$columns * $rows == 1} {set unit $side}
-    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
+proc mim_array {side columns rows x y {unit {}}} {
+    lassign [mim_unit_size $side $columns $rows $unit] w l
+    lassign [generate cap_mim_m3_1 w $w l $l nx 1 ny 1 ccov $::contact_cover] name shapes
     lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
     lassign [bbox [dict get $shapes mimcap]] c1x c1y c2x c2y
     lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
@@ -554,14 +559,16 @@ proc next_row {device unit pattern x gap nets} {
     return $row
 }
 
-# Tap strip across the core column, on the cursor, tied to the trunk of net
-proc next_tap {kind net x1 x2 gap} {
+# Tap strip across the core column, on the cursor, tied to the trunk of net, or at x to a plate
+proc next_tap {kind net x1 x2 gap {x {}}} {
     set y [grid [expr {$::cursor + $gap + 0.25}]]
     tap $kind $x1 $x2 $y
-    set x $::trunk($net)
+    if {$x eq ""} {
+        set x $::trunk($net)
+        lappend ::ends($net) $y
+    }
     via1h $x $y
     via2 $x $y
-    lappend ::ends($net) $y
     set ::cursor [expr {$y + 0.25}]
     return $y
 }
@@ -600,6 +607,11 @@ array set trunk_offset {
 foreach net [array names trunk_offset] {
     set trunk($net) [expr {$column + $trunk_offset($net)}]
 }
+
+# Via 2 from the tails' VDD straps and well taps onto the plate over them, between the plate's
+# MIM and the PBCF trunk; and the lanes that VSS, EN and ENB take past the lower plate
+set plate_via [expr {$trunk(PBCF) - 1.05}]
+array set lane [list VSS [expr {$column + 12.75}] EN [expr {$column + 14.25}] ENB [expr {$column + 15.75}]]
 
 # Channel tracks: the buses of each core, four private tracks and the two coupling inputs, top
 # to bottom. Verticals sit at these offsets from the centre line.
@@ -643,8 +655,9 @@ proc holds {gap} {
 }
 
 # =========================== core half ===================================================
-# Rows of the core column from the bottom: replica, holds, footer, coupling pair, cross pair,
-# PMOS cross pair in its own well, then the tail.
+# Rows of the core column from the bottom: half of the tails, replica, holds, footer, coupling
+# pair, cross pair, PMOS cross pair in its own well, then the switches and the other half of the
+# tails. The tails are split about the pairs so that the column spans the varactor column.
 proc core_half {bottom} {
     global trunk column
     array unset ::ends
@@ -652,8 +665,26 @@ proc core_half {bottom} {
     set x2 [expr {$column + $::lower}]
     set ::cursor $bottom
 
+    # lower tails in their own supply well
+    set w1 [expr {$column - $::upper}]
+    set w2 [expr {$column + $::upper}]
+    set well $::cursor
+    next_tap n VDD $w1 $w2 0.5 $::plate_via
+    tail_rows $w1 $w2 {DABABABABABD DBABABABABAD - DABABABABABD DBABABABABAD}
+    next_tap n VDD $w1 $w2 0.8 $::plate_via
+    rect nwell [expr {$w1 - 1.3}] $well [expr {$w2 + 1.3}] [expr {$::cursor + 0.5}]
+
+    # VSS, EN and ENB step out on metal 4 to lanes beyond DB, clear of the plate over these tails
+    set y [expr {$::cursor + 1.1}]
+    foreach net {VSS EN ENB} {
+        set ::jog($net) [grid $y]
+        reach $net $::jog($net)
+        set y [expr {$y + 0.8}]
+    }
+    set ::cursor [expr {$y - 0.3}]
+
     # replica diode and substrate
-    next_tap p VSS $x1 $x2 0
+    next_tap p VSS $x1 $x2 1.0
     set row [next_row MRD 1 AAAA $trunk(RP) 1.0 {A RP GA RP S VSS}]
     reach RP [strap_to $row RP $trunk(RP)]
     reach VSS [strap_to $row VSS $trunk(VSS)]
@@ -677,7 +708,6 @@ proc core_half {bottom} {
     foreach net {TP TN NS} {reach $net [strap_to $row $net $trunk($net)]}
     foreach net {TP TN} {reach $net [bar_to $row $net $trunk($net)]}
     next_tap p VSS $x1 $x2 1.0
-    set ::nmos_top $::cursor
 
     # PMOS cross pair on the tail node, in its own well
     set well [expr {$::cursor + 1.0}]
@@ -691,8 +721,8 @@ proc core_half {bottom} {
 }
 
 # =========================== tail ========================================================
-# Tail switches and tails of one core in the supply well, above the PMOS cross pair's well.
-# The tails are common centroid: rows alternate which device starts, so both centroids sit
+# Tail switches and the upper half of the tails in the supply well, above the PMOS cross pair's
+# well. Each half is common centroid: rows alternate which device starts, so both centroids sit
 # mid-block. The replica's PMOS takes the two ends of the last row.
 proc tail {x1 x2} {
     global trunk column
@@ -708,37 +738,79 @@ proc tail {x1 x2} {
     foreach net {TL DF DB VDD} {reach $net [strap_to $row $net $trunk($net)]}
     reach ENB [bar_to $row ENB $trunk(ENB)]
     next_tap n VDD $x1 $x2 1.0
+    set ::plate_bottom [expr {$::cursor + 0.3}]
 
-    # well taps every two rows, for the 15 um latch-up reach
-    set rows {DABABABABABD DBABABABABAD - DABABABABABD DBABABABABAD - \
-              DABABABABABD DBABABABABAD - DABABABABABD CBABABABABAC}
+    tail_rows $x1 $x2 {DABABABABABD DBABABABABAD - DABABABABABD CBABABABABAC}
+    set ::rail [next_tap n VDD [expr {$x1 - 1}] [expr {$x2 + 1}] 1.0 $::plate_via]
+    rect nwell [expr {$x1 - 1.3}] $well [expr {$x2 + 1.3}] [expr {$::cursor + 0.5}]
+}
+
+# Rows of fixed (A) and feedback (B) tail units, with the replica's PMOS (C) at the ends of a
+# row; a well tap wherever the list holds "-", for the 15 um latch-up reach
+proc tail_rows {x1 x2 rows} {
+    global trunk column
     foreach pattern $rows {
         if {$pattern eq "-"} {
-            next_tap n VDD $x1 $x2 0.8
+            next_tap n VDD $x1 $x2 0.8 $::plate_via
             continue
         }
         set row [next_row MTF 2 $pattern $column 1.0 {A DF B DB C RP GA PBCF GB PGF GC PBCF S VDD}]
-        foreach net {VDD DF DB} {reach $net [strap_to $row $net $trunk($net)]}
+        strap_to $row VDD $::plate_via
+        foreach net {DF DB} {reach $net [strap_to $row $net $trunk($net)]}
         if {[string first C $pattern] >= 0} {
             reach RP [strap_to $row RP $trunk(RP)]
         }
         foreach net {PBCF PGF} {reach $net [bar_to $row $net $trunk($net)]}
     }
-    set ::rail [next_tap n VDD [expr {$x1 - 1}] [expr {$x2 + 1}] 1.0]
-    rect nwell [expr {$x1 - 1.3}] $well [expr {$x2 + 1.3}] [expr {$::cursor + 0.5}]
+}
+
+# =========================== tail plates ===================================================
+# A plate of metal 3 on VDD over half the tails of both cores, from the centre line to just short
+# of the PBCF trunk, carrying half of a filter MIM on each side. The tails' sources and well taps
+# reach it by via 2 at plate_via, beside the MIM. The generator puts the bottom plate's own
+# metal 4 strip on each unit's outer edge, so the top plate leaves the array below its lower
+# unit and runs on metal 4 to the trunk of net. The array is centred on ymid, kept between low
+# and high.
+proc tail_plate {cap net y1 y2 ymid low high} {
+    set edge [expr {$::plate_via + 0.2}]
+    rect m3 0 $y1 $edge $y2
+    set cover $::contact_cover
+    set ::contact_cover 100
+    lassign $::mim($cap) side columns rows
+    set half [expr {$side / sqrt(2)}]
+    lassign [mim_size $half 1 2] width height
+    set y [grid [expr {max($low, min($ymid - $height / 2.0, $high - $height))}]]
+    set array [mim_array $half 1 2 [grid [expr {$edge - $width}]] $y]
+    lassign [dict get $array outline] a1 a2 a3 a4
+    lassign [lindex [dict get $array plates] 0] p1 p2 p3 p4
+    set cx [expr {($p1 + $p3) / 2.0}]
+    set cy [expr {$a2 - 1.0}]
+    wire m4 0.6 $cx [expr {$p2 + 1.0}] $cx $cy
+    wire m4 0.6 $cx $cy $::trunk($net) $cy
+    via3 $::trunk($net) $cy
+    set ::contact_cover $cover
+    return [dict get $array capm]
 }
 
 # =========================== varactor column =============================================
 # Outline of a MIM array's metal 3, as mim_array draws it
-proc mim_size {side columns rows} {
-    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
-    if {$columns * $rows == 1} {set unit $side}
-    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
+proc mim_size {side columns rows {unit {}}} {
+    lassign [mim_unit_size $side $columns $rows $unit] w l
+    lassign [generate cap_mim_m3_1 w $w l $l nx 1 ny 1 ccov $::contact_cover] name shapes
     lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
     lassign [bbox [dict get $shapes mimcap]] c1x c1y c2x c2y
     set pitchx [grid [expr {$m2x - $m1x + 0.4}]]
     set pitchy [grid [expr {$c2y - $c1y + 1.6}]]
     return [list [expr {($columns - 1) * $pitchx + $m2x - $m1x}] [expr {($rows - 1) * $pitchy + $m2y - $m1y}]]
+}
+
+# x range of the top plates of an array's first column, from the left edge of its metal 3
+proc mim_plate_span {side columns rows {unit {}}} {
+    lassign [mim_unit_size $side $columns $rows $unit] w l
+    lassign [generate cap_mim_m3_1 w $w l $l nx 1 ny 1 ccov $::contact_cover] name shapes
+    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
+    lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
+    return [list [expr {$t1x - $m1x}] [expr {$t2x - $m1x}]]
 }
 
 proc mim_width {side columns rows} {
@@ -757,20 +829,25 @@ proc mim_centre {side} {
     return [expr {($t1x + $t2x) / 2.0 - $m1x}]
 }
 
-# Rows of one varactor slice inside the outline of its coupling MIM, from the bottom up. The
-# gates reach the bottom plate through a tongue of metal 3 on the inner side; sources, drains
-# and wells go to the VDD trunk at xvdd beyond it. Only the supply bars and the strips lie
-# under the plate, so that the gate net sees little metal of VDD.
-proc varactor_rows {device count outline xvdd} {
+# Rows of one varactor slice inside the outline of its coupling MIM, from the bottom up, or
+# from the top down when dir is -1, so that the rows sit on the side toward the bus. The gates
+# reach the bottom plate through a tongue of metal 3 on the inner side; sources, drains and
+# wells go to the VDD trunk at xvdd beyond it. Only the supply bars and the strips lie under the
+# plate, so that the gate net sees little metal of VDD. Returns the outline of the rows' well.
+proc varactor_rows {device count outline xvdd {dir 1}} {
     lassign $outline ax1 ay1 ax2 ay2
     lassign $::size($device) model w l nf
     set fw [grid [expr {double($w) / $nf}]]
     lassign [row_extent $model $fw $l $nf A] below above
     set width [row_width $model $fw $l $nf A]
-    set y [expr {$ay1 + 0.8}]
+    set y [expr {$dir > 0 ? $ay1 + 0.8 : $ay2 - 0.8}]
     set wells {}
     for {set i 0} {$i < $count} {incr i} {
-        set y [grid [expr {$y + 1.2 + $below}]]
+        if {$dir > 0} {
+            set y [grid [expr {$y + 1.2 + $below}]]
+        } else {
+            set y [grid [expr {$y - 1.2 - $above}]]
+        }
         set unit [mos $model $fw $l $nf t [expr {$ax1 + 1.0 + $width / 2.0}] $y]
         set strips [dict get $unit strips]
         lassign [dict get $unit span] s1 s2
@@ -789,48 +866,82 @@ proc varactor_rows {device count outline xvdd} {
         via1h $xvdd [expr {$s1 - 0.3}]
         via2 $xvdd [expr {$s1 - 0.3}]
         lappend wells [list [expr {$first - 1.0}] [expr {$s1 - 1.5}] [expr {$last + 1.0}] [expr {$py + 0.6}]]
-        set y [expr {$y + $above}]
+        set y [expr {$dir > 0 ? $y + $above : $y - $below}]
     }
     rect nwell {*}[bbox $wells]
     rect m3 [expr {$ax1 - 1.6}] $ay1 $ax1 $ay2
+    return [bbox $wells]
 }
 
-# Gate resistor beside its MIM on the outer side: gate end onto the plate, bias end out to its
-# trunk. A resistor in a well gets a tap on the far end, tied to the outer VDD trunk.
-proc gate_resistor {res outline xbias stripes dir {xwell {}}} {
-    lassign $outline ox1 oy1 ox2 oy2
-    lassign $::resistor($res) w l
+# Gate resistors of one tank node, dir 1 above the bus and -1 below. The large slice's resistor
+# lies under its own array, beyond the varactor rows on the inner side, and reaches the plate
+# through the tongue. The small slice's resistor stands in its own well beside the small MIM,
+# reaching down over the large array's far corner, so that nothing runs past the small MIM's far
+# edge; its well tap is on the near end. Both bias ends run out on metal 2 to their trunks.
+# Returns the heights at which the trunks xvb1, xvb2 and xout are reached.
+proc gate_resistors {large small rows dir xvb1 xvb2 xout} {
+    lassign $large a b c d
+    lassign $small e f g h
+    lassign $rows w1 w2 w3 w4
+
+    # large slice: terminals toward the rows
+    lassign $::resistor(RG1) w l
+    set x [expr {$a + 1.0}]
     if {$dir > 0} {
-        set chain [resistor_chain $w $l $stripes [expr {$ox2 + 1.2}] [expr {$oy1 + 1.5}]]
+        set chain [resistor_chain $w $l 20 $x [expr {$w4 + 1.0}]]
     } else {
-        set chain [resistor_chain $w $l $stripes [expr {$ox2 + 1.2}] [expr {$oy2 - 1.5}] top top]
+        set chain [resistor_chain $w $l 20 $x [expr {$w2 - 1.3}] top top]
     }
     lassign [dict get $chain first] gx gy
     lassign [dict get $chain last] bx by
     via1 $gx $gy
-    via2 $gx $gy
-    rect m3 [expr {$ox2 - 0.5}] [expr {$gy - 0.4}] [expr {$gx + 0.25}] [expr {$gy + 0.4}]
+    wire m2 0.4 $gx $gy [expr {$a - 0.8}] $gy
+    via2 [expr {$a - 0.8}] $gy
     via1 $bx $by
-    wire m2 0.4 $bx $by $xbias $by
-    via2 $xbias $by
-    set ends [list $by]
-    if {$xwell ne ""} {
-        lassign [dict get $chain outline] r1 r2 r3 r4
-        set ytap [expr {$dir > 0 ? $r4 + 1.5 : $r2 - 1.5}]
-        tap n [expr {$r1 - 0.3}] [expr {$r3 + 0.3}] $ytap
-        via1h [expr {$r3 - 0.2}] $ytap
-        wire m2 0.4 [expr {$r3 - 0.2}] $ytap $xwell $ytap
-        via2 $xwell $ytap
-        rect nwell [expr {$r1 - 1.0}] [expr {min($r2, $ytap) - 1.0}] [expr {$r3 + 1.0}] [expr {max($r4, $ytap) + 1.0}]
-        lappend ends $ytap
+    wire m2 0.4 $bx $by $xvb1 $by
+    via2 $xvb1 $by
+    lassign [dict get $chain outline] r1 r2 r3 r4
+    if {$dir > 0 ? $r4 > $d - 0.3 : $r2 < $b + 0.3} {
+        error "RG1 runs past its array"
     }
-    return $ends
+
+    # small slice: well tap on the near end, terminals on the far end beside the small MIM
+    lassign $::resistor(RG2) w l
+    set room [expr {$c - 2.0 - $g - 1.2}]
+    set stripes [expr {2 * int((($room - 0.38) / 0.82 + 1) / 2)}]
+    set x [expr {$g + 1.2}]
+    set ytap [expr {$by + 1.3 * $dir}]
+    if {$dir > 0} {
+        set chain [resistor_chain $w $l $stripes $x [expr {$ytap + 1.6}] bottom top]
+    } else {
+        set chain [resistor_chain $w $l $stripes $x [expr {$ytap - 2.2}] top bottom]
+    }
+    lassign [dict get $chain first] gx gy
+    lassign [dict get $chain last] bx by2
+    if {$gy < $f + 0.5 || $gy > $h - 0.5} {
+        error "RG2 ends beside no small MIM"
+    }
+    via1 $gx $gy
+    via2 $gx $gy
+    rect m3 [expr {$g - 0.5}] [expr {$gy - 0.4}] [expr {$gx + 0.25}] [expr {$gy + 0.4}]
+    via1 $bx $by2
+    wire m2 0.4 $bx $by2 $xvb2 $by2
+    via2 $xvb2 $by2
+    lassign [dict get $chain outline] r1 r2 r3 r4
+    tap n [expr {$r1 - 0.3}] [expr {$r3 + 0.3}] $ytap
+    via1h [expr {$r3 - 0.2}] $ytap
+    wire m2 0.4 [expr {$r3 - 0.2}] $ytap $xout $ytap
+    via2 $xout $ytap
+    rect nwell [expr {$r1 - 1.0}] [expr {min($r2, $ytap) - 1.0}] [expr {$r3 + 1.0}] [expr {max($r4, $ytap) + 1.0}]
+    if {$dir > 0 ? $r4 + 1.0 > $h + 0.5 : $r2 - 1.0 < $f - 0.5} {
+        error "RG2's well runs past the small MIM"
+    }
+    return [list $by $by2 $ytap]
 }
 
 # One tank node: the large slice under its coupling array next to the bus, the small slice under
-# its MIM beyond, over the array's inner column, each gate resistor beside its MIM on the outer
-# side. dir is 1 above the bus and -1 below. Returns the top plate that meets the bus, the far
-# edge and the heights the trunks must reach.
+# its MIM beyond, over the array's inner column. dir is 1 above the bus and -1 below. Returns the
+# top plate that meets the bus, the far edge and the heights the trunks must reach.
 proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
     lassign $::mim(CC1) side1 c1 r1
     lassign $::mim(CC2) side2 c2 r2
@@ -859,19 +970,12 @@ proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
         rect m4 [expr {$cx - 1}] [expr {$q4 - 1}] [expr {$cx + 1}] [expr {$n2 + 1}]
     }
 
-    varactor_rows MV1 2 [dict get $large outline] $xvdd
-    varactor_rows MV2 1 [dict get $small outline] $xvdd
-    # the small slice's resistor stays within the large array's width, and runs on past the
-    # small MIM's far edge
+    set rows [varactor_rows MV1 2 [dict get $large outline] $xvdd $dir]
+    varactor_rows MV2 1 [dict get $small outline] $xvdd $dir
+    lassign [gate_resistors [dict get $large outline] [dict get $small outline] $rows $dir $xvb1 $xvb2 $xout] vb1 vb2 ytap
     lassign [dict get $large outline] a b c d
     lassign [dict get $small outline] e f g h
-    lassign $::resistor(RG1) w l
-    set vb1 [lindex [gate_resistor RG1 [list $a $b $c $d] $xvb1 [even_stripes $l [expr {$d - $b - 3.0}]] 1] 0]
-    lassign $::resistor(RG2) w l
-    set room [expr {$c - 2.0 - $g - 1.2}]
-    set stripes [expr {2 * int((($room - 0.38) / 0.82 + 1) / 2)}]
-    lassign [gate_resistor RG2 [list $e $f $g $h] $xvb2 $stripes $dir $xout] vb2 ytap
-    set far [expr {$dir > 0 ? max($h, $ytap) + 1.0 : min($f, $ytap) - 1.0}]
+    set far [expr {$dir > 0 ? $h + 1.0 : $f - 1.0}]
     return [dict create busplate [lindex $plates [expr {$dir > 0 ? 0 : $r1 - 1}]] far $far \
                         vb1 $vb1 vb2 $vb2 gate1 [list $a $b] gate2 [list $e $f]]
 }
@@ -917,14 +1021,14 @@ proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
 proc core {bottom} {
     global trunk column
     core_half $bottom
-    set ymid [expr {$::nmos_top + 3.0}]
+    # The varactor column is centred on the core column. The buses then cross the cross pairs,
+    # whose trunks run past them anyway.
+    set ymid [grid [expr {($bottom + $::rail) / 2.0}]]
     set xo [expr {$column + $::upper + 5.0}]
     lassign $::mim(CC1) side columns rows
     set w1 [mim_width $side $columns $rows]
-    set h1 [mim_height $side $columns $rows]
-    lassign $::resistor(RG1) w l
     set xvdd [expr {$xo - 3.2}]
-    set xvb1 [expr {$xo + $w1 + 1.2 + [even_stripes $l [expr {$h1 - 3.0}]] * 0.82 + 1.5}]
+    set xvb1 [expr {$xo + $w1 + 1.5}]
     set xvb2 [expr {$xvb1 + 1.2}]
     set xout [expr {$xvb2 + 1.2}]
     set info [varactor_column $xo $ymid $xvdd $xvb1 $xvb2 $xout]
@@ -1011,16 +1115,43 @@ proc channel_routes {ytp ytn} {
 }
 
 # =========================== band ========================================================
-# Lines of metal 2 under both cores, from the top: the nets the cores take, then the bias
-# block's own
-set band_nets {VB1 VB2 VDD VSS EN ENB PBCF PGF VC VREF VCF PG PX GS GC SD PBC FS FSB END ENDB FSM NBF}
+# Lines of metal 2 under both cores. The first group carries the nets that reach the band on
+# metal 3 from above: the cores' trunks and the bias MIMs' plates. The MIMs cover everything
+# below it, the bias block's own lines with its transistors and resistors, which therefore
+# connect on metal 1 and 2 alone.
+set core_nets  {VB1 VB2 VDD VSS EN ENB PBCF PGF VCF END}
+set own_nets   {VC VREF PG PX GS GC SD PBC FS FSB ENDB FSM NBF}
 
-proc band_line {net} {
-    return [expr {$::band_top - 0.3 - [lsearch $::band_nets $net] * 1.3}]
+# Width of a line: 0.4 um in the first group, 0.3 um below it. END's line is wide, because the
+# bypass timer counts on its capacitance (see its shield at the top level).
+proc line_width {net} {
+    if {$net eq "END"} {
+        return 0.9
+    }
+    return [expr {[lsearch $::core_nets $net] >= 0 ? 0.4 : 0.3}]
 }
 
-# Columns of metal 3, 4 and 5 that reach the band. A new one must clear all of its metal and
-# the metal 3 pads of the others at the lines.
+# Lines stand 0.4 um apart in the first group, 0.3 um below it, 0.65 um between the groups
+proc band_line {net} {
+    set edge [expr {$::band_top - 0.2}]
+    set gap 0
+    foreach other [concat $::core_nets $::own_nets] {
+        set core [expr {[lsearch $::core_nets $other] >= 0}]
+        if {$gap > 0} {
+            set edge [expr {$edge - ($core ? 0.4 : ($other eq [lindex $::own_nets 0] ? 0.65 : 0.3))}]
+        }
+        set centre [expr {$edge - [line_width $other] / 2.0}]
+        if {$other eq $net} {
+            return $centre
+        }
+        set edge [expr {$centre - [line_width $other] / 2.0}]
+        set gap 1
+    }
+    error "no band line for $net"
+}
+
+# Columns of metal 3, 4 and 5 that reach the first group of lines. A new one must clear all of
+# its metal and the metal 3 pads of the others at the lines.
 set columns {}
 array set risers {m4 {} m5 {}}
 
@@ -1058,46 +1189,42 @@ proc free {x metal {low -1e9} {high 1e9} {claim 1}} {
     return {}
 }
 
-# x range of the top plates of an array's first column, from the left edge of its metal 3
-proc mim_plate_span {side columns rows} {
-    set unit [grid [expr {double($side) / sqrt($columns * $rows)}]]
-    if {$columns * $rows == 1} {set unit $side}
-    lassign [generate cap_mim_m3_1 w $unit l $unit nx 1 ny 1 ccov $::contact_cover] name shapes
-    lassign [bbox [dict get $shapes metal3]] m1x m1y m2x m2y
-    lassign [bbox [dict get $shapes mimcapcontact]] t1x t1y t2x t2y
-    return [list [expr {$t1x - $m1x}] [expr {$t2x - $m1x}]]
-}
-
-# Drop of metal 3 at x from y up to the band line of net
-proc rise {net x y} {
-    wire m3 0.5 $x $y $x [band_line $net]
-    via2 $x [band_line $net]
-}
-
 # Metal 4 from y up to the band line of net, onto the line through a metal 3 pad
 proc rise4 {net x y} {
     set line [band_line $net]
+    lappend ::pads($net) $x
     wire m4 0.6 $x $y $x $line
     via3 $x $line
     via2 $x $line
     rect m3 [expr {$x - 0.3}] [expr {$line - 0.3}] [expr {$x + 0.3}] [expr {$line + 0.3}]
 }
 
-# Metal 5 from a via 4 at y up to the band line of net
-proc rise5 {net x y} {
+# =========================== bias risers =================================================
+# Risers of metal 1 from the bias block's transistors and resistors up to their lines, under
+# the MIMs. Each keeps 0.7 um from the others and clear of the transistors it passes.
+set risers1 {}
+
+proc clear1 {x} {
+    foreach c $::risers1 {
+        if {abs($c - $x) < 0.7} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc rise1 {net x y} {
     set line [band_line $net]
-    via4 $x $y
-    wire m5 1.6 $x $y $x $line
-    via4 $x $line
-    via3 $x $line
-    via2 $x $line
-    rect m3 [expr {$x - 0.3}] [expr {$line - 0.3}] [expr {$x + 0.3}] [expr {$line + 0.3}]
+    wire m1 0.3 $x $y $x $line
+    via1 $x $line
+    lappend ::risers1 $x
 }
 
 # =========================== bias devices ================================================
-# One transistor of the bias row, diffusion centred on row_y, drop columns to its right. A
-# narrow one (finger under 1.5 um) has no room for two straps: its source runs left on metal 2
-# to a column of its own and its drain right. Returns the outline and the right end.
+# One transistor of the bias row, diffusion centred on row_y, risers to its right, gate first.
+# A narrow one (finger under 1.5 um) has no room for two straps: its source runs left on metal 2
+# to a riser of its own and its drain right. The transistor slides right until neither its
+# risers nor its body meet a riser already drawn. Returns the outline and the right end.
 proc bias_device {device nets x} {
     lassign $::size($device) model w l nf
     set fw [grid [expr {double($w) / $nf}]]
@@ -1106,76 +1233,98 @@ proc bias_device {device nets x} {
     lassign $nets drain gate source
     while 1 {
         set cols [dict create]
-        set xr [expr {$x + ($narrow ? 0.8 : 0) + $width + 0.8}]
+        set body [expr {$x + ($narrow ? 0.8 : 0)}]
         if {$narrow} {
             dict set cols $source $x
         }
-        foreach net [list $source $drain $gate] {
+        set xr [expr {$body + $width + 0.8}]
+        foreach net [list $gate $drain $source] {
             if {![dict exists $cols $net]} {
                 dict set cols $net $xr
-                set xr [expr {$xr + 1.0}]
+                set xr [expr {$xr + 0.7}]
             }
         }
         set free 1
         dict for {net xc} $cols {
-            if {![clear $xc]} {set free 0}
+            if {![clear1 $xc]} {set free 0}
+        }
+        foreach c $::risers1 {
+            if {$c > $body - 0.6 && $c < $body + $width + 0.6} {set free 0}
         }
         if {$free} break
-        set x [expr {$x + 0.5}]
-    }
-    dict for {net xc} $cols {
-        lappend ::columns $xc
+        set x [expr {$x + 0.35}]
     }
 
     if {$narrow} {
-        set unit [mos $model $fw $l $nf t [expr {$x + 0.8 + $width / 2.0}] $::row_y]
+        set unit [mos $model $fw $l $nf t [expr {$body + $width / 2.0}] $::row_y]
         lassign [dict get $unit strips] s d
         lassign [dict get $unit span] s1 s2
         set mid [expr {($s1 + $s2) / 2.0}]
         via1v $s $mid
         via1v $d $mid
-        rect m2 [expr {[dict get $cols $source] - 0.2}] [expr {$mid - 0.13}] [expr {$s + 0.13}] [expr {$mid + 0.13}]
-        rect m2 [expr {$d - 0.13}] [expr {$mid - 0.13}] [expr {[dict get $cols $drain] + 0.2}] [expr {$mid + 0.13}]
-        via2 [dict get $cols $source] $mid
-        via2 [dict get $cols $drain] $mid
+        rect m2 [expr {[dict get $cols $source] - 0.18}] [expr {$mid - 0.13}] [expr {$s + 0.13}] [expr {$mid + 0.13}]
+        rect m2 [expr {$d - 0.13}] [expr {$mid - 0.13}] [expr {[dict get $cols $drain] + 0.18}] [expr {$mid + 0.13}]
+        via1 [dict get $cols $source] $mid
+        via1 [dict get $cols $drain] $mid
         set low [dict create $source $mid $drain $mid]
         lassign [lindex [dict get $unit pads] 0] a py
         set bars [list [list $py [expr {$a - 0.2}]]]
         set outline [dict get $unit outline]
     } else {
-        set row [unit_row $model $fw $l $nf A $x $::row_y [list A $drain GA $gate S $source]]
+        set row [unit_row $model $fw $l $nf A $body $::row_y [list A $drain GA $gate S $source]]
         set low [dict create]
         foreach net [list $source $drain] {
-            dict set low $net [strap_to $row $net [dict get $cols $net]]
+            lassign [dict get [dict get $row straps] $net] y a b
+            set xc [dict get $cols $net]
+            rect m2 $a [expr {$y - 0.2}] [expr {max($b, $xc + 0.2)}] [expr {$y + 0.2}]
+            via1 $xc $y
+            dict set low $net $y
         }
         set bars [lmap bar [dict get $row bars] {lrange $bar 1 2}]
         set outline [dict get $row outline]
     }
 
-    # gate bars out to their column
+    # gate bars out to their riser
     set xg [dict get $cols $gate]
     foreach bar $bars {
         lassign $bar py a
-        rect m1 $a [expr {$py - 0.115}] [expr {$xg + 0.3}] [expr {$py + 0.115}]
-        via1h $xg $py
-        via2 $xg $py
+        rect m1 $a [expr {$py - 0.115}] [expr {$xg + 0.15}] [expr {$py + 0.115}]
         if {![dict exists $low $gate] || [dict get $low $gate] > $py} {
             dict set low $gate $py
         }
     }
     dict for {net y} $low {
-        rise $net [dict get $cols $net] $y
+        rise1 $net [dict get $cols $net] $y
     }
     foreach net {VDD VSS} {
         if {[dict exists $cols $net]} {
             lappend ::supply($net) [dict get $cols $net]
         }
     }
-    return [list $outline [expr {$xr - 0.5}]]
+    return [list $outline $xr]
 }
 
-# A group of devices of one polarity with one tap strip above them, tied to every supply
-# column that crosses it. Returns the right end of the group.
+# Substrate or well tap of local interconnect, tied to metal 1 only where a supply riser
+# crosses it, so that the other risers pass over it
+proc tap_li {kind x1 x2 y xs} {
+    if {$kind eq "p"} {
+        set contact psc
+        set diffusion psd
+    } else {
+        set contact nsc
+        set diffusion nsd
+    }
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.5}]} {
+        rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    foreach x $xs {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# A group of transistors of one polarity with a tap strip above them. Returns the right end.
 proc bias_group {kind devices x} {
     array set ::supply {VDD {} VSS {}}
     set outlines {}
@@ -1183,21 +1332,28 @@ proc bias_group {kind devices x} {
     foreach {device nets} $devices {
         lassign [bias_device $device $nets $x] outline right
         lappend outlines $outline
-        set x [expr {$right + 1.0}]
+        set x [expr {$right + 0.35}]
     }
     lassign [bbox $outlines] x1 y1 x2 y2
-    set ytap [expr {$y2 + 0.7}]
     set tapnet [expr {$kind eq "n" ? "VDD" : "VSS"}]
-    tap $kind [expr {$x0 - 0.3}] $x $ytap
-    foreach xc $::supply($tapnet) {
-        via1h $xc $ytap
-        via2 $xc $ytap
-    }
+    tap_li $kind [expr {$x0 - 0.3}] $x $::tap_y $::supply($tapnet)
     if {$kind eq "n"} {
-        rect nwell [expr {$x0 - 0.8}] [expr {$y1 - 0.5}] [expr {$x + 0.6}] [expr {$ytap + 0.6}]
+        rect nwell [expr {$x0 - 0.8}] [expr {$y1 - 0.5}] [expr {$x + 0.6}] [expr {$::tap_y + 0.6}]
     }
-    set ::row_bottom [expr {min($::row_bottom, $y1)}]
     return $x
+}
+
+# Height above and below the diffusion centre of the tallest bias transistor
+proc bias_extent {devices} {
+    set below 0
+    set above 0
+    foreach {device nets} $devices {
+        lassign $::size($device) model total l nf
+        lassign [row_extent $model [grid [expr {double($total) / $nf}]] $l $nf A] b a
+        set below [expr {max($below, $b)}]
+        set above [expr {max($above, $a)}]
+    }
+    return [list $below $above]
 }
 
 # =========================== bias resistors ==============================================
@@ -1211,46 +1367,77 @@ proc chain_pads {w length stripes} {
     return [list [expr {[lindex $xs 0] - $a}] [expr {[lindex $xs end] - $a}]]
 }
 
-# Chains hanging from pads level with the device taps, both ends on top
-proc bias_resistors {resistors x y} {
+# Shortest stripe that lets every chain fit side by side in width. The kit's generator sets
+# stripes 0.83 um apart, and a chain's contacts stand 1.27 um wider than its pitches.
+proc field_length {resistors width} {
+    for {set length 20} {$length < 300} {incr length} {
+        set total 0.0
+        foreach {res first last} $resistors {
+            lassign $::resistor($res) w l
+            set total [expr {$total + ([even_stripes $l $length] - 1) * 0.83 + 1.27 + 1.5}]
+        }
+        if {$total <= $width} {
+            return $length
+        }
+    }
+    error "no stripe length fits the resistors into $width um"
+}
+
+# Chains hanging from their top pads at y, both ends on top, each rising on metal 1 to its
+# lines. Returns the right end and the lowest edge.
+proc bias_resistors {resistors x y length} {
+    set bottom $y
     foreach {res first last} $resistors {
         lassign $::resistor($res) w l
-        set stripes [even_stripes $l $::stripe_length]
+        set stripes [even_stripes $l $length]
         lassign [chain_pads $w $l $stripes] da db
-        while {![clear [expr {$x + $da}]] || ![clear [expr {$x + $db}]]} {
-            set x [expr {$x + 0.5}]
+        while {![clear1 [expr {$x + $da}]] || ![clear1 [expr {$x + $db}]]} {
+            set x [expr {$x + 0.35}]
         }
         set chain [resistor_chain $w $l $stripes $x $y top top]
         foreach end {first last} net [list $first $last] {
             lassign [dict get $chain $end] px py
-            via1 $px $py
-            via2 $px $py
-            rise $net $px $py
-            lappend ::columns $px
+            rise1 $net $px $py
         }
-        set x [expr {[lindex [dict get $chain outline] 2] + 1.5}]
+        lassign [dict get $chain outline] r1 r2 r3 r4
+        set bottom [expr {min($bottom, $r2)}]
+        set x [expr {$r3 + 1.5}]
     }
-    return $x
+    return [list $x $bottom]
 }
 
 # =========================== bias MIMs ===================================================
-# A row of MIMs with their tops at top. Each plate rises to the band from just above its array:
-# the top plate on metal 4 from over its first unit, the bottom plate from a tongue. A row under
-# another rises on metal 5, over the row above.
-proc bias_mims {mims x top metal} {
-    set bottom $top
+# Unit of a bias MIM whose array is height tall: columns, width and length. Two rows make a
+# unit as long as the kit allows; a single unit stands no longer than twice its side.
+proc mim_unit {cap height} {
+    lassign $::mim($cap) side columns rows
+    set area [expr {double($side) * $side}]
+    set length [expr {min(30.0, ($height + 1.2) / $rows - 1.6)}]
+    if {$columns * $rows == 1} {
+        set length [expr {min($length, 2.0 * $side)}]
+    }
+    set columns [expr {max($columns, int(ceil($area / ($rows * $length * 30.0))))}]
+    set width [expr {$area / ($columns * $rows * $length)}]
+    return [list $columns [grid $width] [grid $length]]
+}
+
+# A row of MIMs hanging from top over the bias block, each as tall as height. Each plate rises
+# on metal 4 to its line from just above its array: the top plate from over its first unit, the
+# bottom plate from a tongue. Returns the right end.
+proc bias_mims {mims x top height} {
     foreach {cap topnet bottomnet} $mims {
         lassign $::mim($cap) side columns rows
-        set height [mim_height $side $columns $rows]
-        set width [mim_width $side $columns $rows]
+        lassign [mim_unit $cap $height] columns w l
+        set unit [list $w $l]
+        lassign [mim_size $side $columns $rows $unit] width ah
 
         # slide the array right until both of its risers find room
         set tries 0
-        lassign [mim_plate_span $side $columns $rows] r1 r2
+        lassign [mim_plate_span $side $columns $rows $unit] r1 r2
         while 1 {
-            set xt [free [expr {$x + ($r1 + $r2) / 2.0}] $metal [expr {$x + $r1 + 0.8}] [expr {$x + $r2 - 0.8}] 0]
-            set xb [free [expr {$x + 1.0}] $metal [expr {$x + 0.8}] [expr {$x + $width - 0.8}] 0]
-            if {$xt ne "" && $xb ne "" && abs($xt - $xb) >= ($metal eq "m5" ? 3.3 : 1.4)} {
+            set xt [free [expr {$x + $r1 + 0.8}] m4 [expr {$x + $r1 + 0.8}] [expr {$x + $r2 - 0.8}] 0]
+            set xb [free [expr {$x + $width - 0.8}] m4 [expr {$x + 0.8}] [expr {$x + $width - 0.8}] 0]
+            if {$xt ne "" && $xb ne "" && abs($xt - $xb) >= 1.4} {
                 break
             }
             set x [expr {$x + 0.5}]
@@ -1258,45 +1445,31 @@ proc bias_mims {mims x top metal} {
                 error "no room for the risers of $cap"
             }
         }
-        set array [mim_array $side $columns $rows $x [expr {$top - $height}]]
+        set array [mim_array $side $columns $rows $x [expr {$top - $ah}] $unit]
         lassign [dict get $array outline] a1 a2 a3 a4
         lassign [lindex [dict get $array plates] [expr {$rows - 1}]] p1 p2 p3 p4
         set above [expr {$a4 + 1.0}]
 
-        set xt [free [expr {($p1 + $p3) / 2.0}] $metal [expr {$p1 + 0.8}] [expr {$p3 - 0.8}]]
-        if {$metal eq "m4"} {
-            rise4 $topnet $xt [expr {($p2 + $p4) / 2.0}]
-        } else {
-            rect m4 [expr {$xt - 0.6}] [expr {($p2 + $p4) / 2.0}] [expr {$xt + 0.6}] [expr {$above + 0.6}]
-            rise5 $topnet $xt $above
-        }
+        set xt [free [expr {$p1 + 0.8}] m4 [expr {$p1 + 0.8}] [expr {$p3 - 0.8}]]
+        rise4 $topnet $xt [expr {($p2 + $p4) / 2.0}]
 
-        set xb [free [expr {$a1 + 1.0}] $metal [expr {$a1 + 0.8}] [expr {$a3 - 0.8}]]
-        rect m3 [expr {$xb - 0.5}] [expr {$a4 - 0.5}] [expr {$xb + 0.5}] [expr {$a4 + 1.5}]
+        set xb [free [expr {$a3 - 0.8}] m4 [expr {$a1 + 0.8}] [expr {$a3 - 0.8}]]
+        rect m3 [expr {$xb - 0.5}] [expr {$a4 - 0.5}] [expr {$xb + 0.5}] [expr {$a4 + 1.25}]
         via3 $xb $above
-        if {$metal eq "m4"} {
-            rise4 $bottomnet $xb $above
-        } else {
-            rise5 $bottomnet $xb $above
-        }
-        set x [expr {$a3 + 3.0}]
-        set bottom [expr {min($bottom, $a2)}]
+        rise4 $bottomnet $xb $above
+        set x [expr {$a3 + 1.5}]
     }
-    return $bottom
+    return $x
 }
 
 # =========================== bias ========================================================
-# Under the band: enable, timer, bypass switches and feedback source in one row of PMOS and
-# one of NMOS, the long resistors beside them, and their MIMs under the row. Drains, gates and
-# sources are given in that order.
-proc bias {left} {
+# Under the band, from left to right between left and right: the transistors in one row of PMOS
+# and one of NMOS with a tap above each, the resistors in a field under them, and the MIMs over
+# all of it. Drains, gates and sources are given in that order. Returns the lowest edge.
+proc bias {left right} {
     set ::mirror 1
     # full contacts on the bias MIMs, whose risers start over their top plates
     set ::contact_cover 100
-    set ::row_y [expr {[band_line NBF] - 9.0}]
-    set ::row_bottom 1e9
-    set ::bias_bottom 1e9
-
     set pmos {
         MENP  {EN   ENB  VDD}
         MT1P  {ENDB END  VDD}
@@ -1324,10 +1497,7 @@ proc bias {left} {
         MCL   {GC   NBF  VSS}
         MFU   {PG   NBF  VSS}
     }
-    set x [bias_group n $pmos [expr {$left + 1.0}]]
-    set x [bias_group p $nmos [expr {$x + 2.5}]]
-
-    # resistors: ends in the order first, last
+    # ends in the order first, last
     set resistors {
         RGM   GS   GC
         RTD   EN   END
@@ -1339,24 +1509,40 @@ proc bias {left} {
         RFP   PBC  PBCF
         RFB   PG   PGF
     }
-    set right [bias_resistors $resistors [expr {$x + 2.0}] [expr {$::row_y + 6.0}]]
-
-    # MIMs in two rows: top plate, bottom plate
-    set first {
+    # top plate, bottom plate
+    set mims {
         CB1   VB1  VDD
         CB2   VB2  VDD
         CLP   VCF  VSS
-    }
-    set second {
-        CFP   PBCF VDD
-        CFB   PGF  VDD
-        CKP   EN   PBCF
-        CKB   EN   PGF
         CTD   END  VSS
+        CKB   EN   PGF
+        CKP   EN   PBCF
     }
-    set bottom [bias_mims $first [expr {$left + 1.0}] [expr {$::row_bottom - 2.5}] m4]
-    bias_mims $second [expr {$left + 1.0}] [expr {$bottom - 3.0}] m5
-    return $right
+
+    # transistor row under the lines, its taps between them
+    set ::tap_y [expr {[band_line [lindex $::own_nets end]] - 0.6}]
+    lassign [bias_extent [concat $pmos $nmos]] below above
+    set ::row_y [grid [expr {$::tap_y - 0.7 - $above}]]
+
+    # resistors first, so that the transistors can stand clear of their risers
+    set pads [grid [expr {$::row_y - $below - 2.0}]]
+    set length [field_length $resistors [expr {$right - $left - 12.0}]]
+    lassign [bias_resistors $resistors [expr {$left + 1.0}] $pads $length] x bottom
+    set x [bias_group n $pmos [expr {$left + 1.0}]]
+    set x [bias_group p $nmos [expr {$x + 1.5}]]
+    if {$x > $right} {
+        error "the bias transistors run to $x, past $right"
+    }
+
+    # MIMs over all of it, clear of the pads of the first group of lines
+    set last [lindex $::core_nets end]
+    set top [expr {[band_line $last] - [line_width $last] / 2.0 - 1.7}]
+    set bottom [expr {$bottom - 0.5}]
+    set x [bias_mims $mims [expr {$left + 0.5}] $top [expr {$top - $bottom}]]
+    if {$x > $right + 1.5} {
+        error "the bias MIMs run to $x, past $right"
+    }
+    return $bottom
 }
 
 # =========================== top level ===================================================
@@ -1368,13 +1554,35 @@ foreach side {-1 1} {
     set top [expr {max($::rail, [dict get $info($side) top]) + 2.0}]
     set edge [expr {[dict get $info($side) xout] + 1.5}]
 
-    foreach net {VSS EN ENB PBCF PGF} {
+    foreach net {PBCF PGF} {
         set y [band_line $net]
         trunk $net $y
         via2 $trunk($net) $y
         lappend columns [X $trunk($net)]
     }
+    foreach net {VSS EN ENB} {
+        set y [band_line $net]
+        trunk $net
+        via3 $trunk($net) $jog($net)
+        wire m4 0.5 $trunk($net) $jog($net) $lane($net) $jog($net)
+        via3 $lane($net) $jog($net)
+        wire m3 0.5 $lane($net) $y $lane($net) $jog($net)
+        via2 $lane($net) $y
+        lappend columns [X $lane($net)]
+    }
     trunk VDD [expr {$top + 1}]
+
+    # filter MIMs over the tails: CFP over the upper half, CFB over the lower
+    # Each MIM keeps 1.34 um from the trunks that end at its edges (ENB and TL under the upper
+    # one, VSS, EN and ENB at their jogs over the lower one) and from their vias.
+    tail_plate CFP PBCF $plate_bottom $top [expr {($plate_bottom + $rail) / 2.0}] \
+        [expr {$plate_bottom + 1.8}] [expr {$top - 0.5}]
+    set low [expr {$band_top + 1.0}]
+    set high [expr {$jog(VSS) - 0.75}]
+    tail_plate CFB PGF $low $high [expr {($low + $high) / 2.0}] [expr {$low + 1.8}] [expr {$jog(VSS) - 1.9}]
+    wire m3 0.5 $trunk(VDD) [band_line VDD] $trunk(VDD) [expr {$low + 0.5}]
+    via2 $trunk(VDD) [band_line VDD]
+    lappend columns [X $trunk(VDD)]
     foreach net {NS TP TN GKP GKN RP TL DF DB} {
         trunk $net
     }
@@ -1407,19 +1615,35 @@ foreach side {-1 1} prefix {XCI XCQ} {
 set mirror 1
 channel_routes [dict get $info(1) tp] [dict get $info(1) tn]
 
-# bias block, then the rail and the band across the whole width
-set right [expr {max($edge, [bias -$edge] + 1.0)}]
+# bias block under the cores, then the rail and the band across the whole width
+bias -$edge $edge
 rect m3 -$edge $top $edge [expr {$top + 2}]
-foreach net $band_nets {
+foreach net [concat $core_nets $own_nets] {
     set y [band_line $net]
-    rect m2 -$edge [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    set half [expr {[line_width $net] / 2.0}]
+    rect m2 -$edge [expr {$y - $half}] $edge [expr {$y + $half}]
+}
+
+# The bypass timer counts on END's wiring as well as on its MIM. A shield of metal 3 on VSS over
+# its line, open only where END's own riser lands, keeps that wiring near the 70 fF it had
+# before the bias block went under the MIMs.
+set y [band_line END]
+set x1 -$edge
+foreach x [concat [lsort -real $pads(END)] [expr {$edge + 0.6}]] {
+    set x2 [expr {$x - 0.6}]
+    rect m3 $x1 [expr {$y - 0.45}] $x2 [expr {$y + 0.45}]
+    set tie [free [expr {($x1 + $x2) / 2.0}] m3 [expr {$x1 + 1.0}] [expr {$x2 - 1.0}]]
+    wire m3 0.4 $tie [band_line VSS] $tie $y
+    via2 $tie [band_line VSS]
+    set x1 [expr {$x + 0.6}]
 }
 
 # =========================== ports =======================================================
 label_at VDD metal3 -2 $top 2 [expr {$top + 2}]
 foreach net {VSS ENB VC PBC NBF VB1 VB2 PBCF PGF FS} {
     set y [band_line $net]
-    label_at $net metal2 -$edge [expr {$y - 0.3}] [expr {-$edge + 2}] [expr {$y + 0.3}]
+    set half [expr {[line_width $net] / 2.0}]
+    label_at $net metal2 -$edge [expr {$y - $half}] [expr {-$edge + 2}] [expr {$y + $half}]
 }
 foreach side {-1 1} tp {TIP TQP} tn {TIN TQN} {
     set x [expr {$side * ($channel + 3)}]
