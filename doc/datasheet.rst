@@ -30,7 +30,7 @@ two limit words. The two 3 nH coils (Q = 12 at 2.4 GHz) lie outside the macro.
               └─ NBD ─► cadiq_div2 (live, on I)         cadiq_div2 (dummy, on Q)
                              └─► cadiq_c2c ─► cadiq_tspc8 ─► CLK16 ─► cadiq_counter
 
-The core cell is drawn and measures 92,037 um2. Every figure in this datasheet names the run that
+The core cell is drawn and measures 58,683 um2. Every figure in this datasheet names the run that
 made it. Unless a figure says otherwise, the core is simulated as the extraction of its layout
 (capacitance only) and the other blocks as schematics with estimated wire loads.
 

@@ -424,3 +424,57 @@ below ground and above the tail node, where the cores take current from the comm
 every common mode on the grid. The swing itself (2.01 Vpp) lay between the second and third
 amplitudes. The describing function now climbs the amplitude grid only as far as the balance
 holds, needs two balanced amplitudes, and still fails if the swing is not reached on them.
+
+6 Drawn core
+============
+
+Figures in this section come from ``signoff run signoff/cadiq_core.toml --only drawn``
+(``cadiq_core.area_um2``) and from the extraction that ``make layout`` writes.
+
+6.1 Core area over its goal: the core region
+---------------------------------------------
+
+The drawn core covered 100,430 um2 against the 60,000 um2 goal (commit 55c4bd7). The varactor
+column stood 43 um lower than the column of transistors, which left empty corners above it and
+under the cross pairs, and the bias block underneath took 126 um of height for a band of 23 lines
+at 1.3 um pitch, a row of transistors, resistors of 120 um stripes and two rows of MIMs with little
+under them. The first attempt reworked the core region. The tails were split about the cross
+pairs, each half common centroid, and the varactor column was centred on the transistor column.
+CFP and CFB moved onto plates of metal 3 on VDD over the two halves of the tails, for which VSS, EN
+and ENB step out to lanes beyond the plate. The gate resistors moved under and beside their
+coupling MIMs, so that they no longer stand past the varactor column. The cell then measured
+88,004 um2 with the bias block unchanged, and ``signoff sim signoff/cadiq.toml tune --corner tt``
+gave 2.2231 and 2.7026 GHz (2.2238 and 2.7025 GHz before).
+
+6.2 Core area over its goal: the bias block under its MIMs
+-----------------------------------------------------------
+
+The second attempt folded the bias block under its MIMs. The lines that the cores and the MIMs
+reach on metal 3 from above stay clear, at 0.8 um pitch; the block's own lines, at 0.6 um pitch,
+its transistor row and its resistor field lie under the MIMs, which are cut into units of three
+rows sized to the block's height. Everything under them rises on metal 1 to lines of metal 2, and
+the resistor stripes are the shortest that let every chain fit across the width (45 um). The
+cell measured 58,574 um2, which meets the goal.
+
+6.3 Bypass timer node lost its wiring
+-------------------------------------
+
+The timer's delay is set by 220 kohm against CTD and END's wiring. After note 6.2, END carried
+53.4 fF of wiring against 73.5 fF before, since its MIM now rises a few um to its line instead of
+crossing the old band on metal 5, so the bypass would have let go about 11 % earlier. END's line
+is now 0.9 um wide under a shield of metal 3 on VSS, which gives 73.4 fF. The cell measures
+58,683 um2.
+
+The rework moved the other nets little. The tank nodes carry 123.5 and 128.0 fF of wiring
+(124.7 and 127.2 fF before), I and Q alike within 0.1 fF, the large varactor gates 191 fF (189 fF)
+and the tail node TL 127.3 fF (127.2 fF). The tail drains DF and DB now run from the lower half of
+the tails to the switches and carry 220 fF each (193 fF), which lies behind the switches on TL.
+
+On the rearranged cell ``signoff sim signoff/cadiq.toml tune --corner tt`` gives 2.2231 and
+2.7025 GHz (2.2238 and 2.7025 GHz before), ``signoff sim signoff/cadiq_core.toml tune --corner
+ss_cold`` gives a top edge of 2.7002 GHz (2.7002 GHz before), and ``signoff sim signoff/cadiq.toml
+quad --corner tt`` gives a mean and 3 sigma of -2.36 to 2.22 degrees at Vc = 0.2 V (sigma 0.76,
+0.92 before) and -6.43 to 5.59 degrees at Vc = 1.6 V (sigma 2.00). The row already missed at
+Vc = 1.6 V before the rework, at -5.84 to 6.04 degrees (sigma 1.98) on commit 55c4bd7, so its
+cause lies outside the layout. The error without mismatch is -0.06 and -0.28 degrees (-0.07 and
+-0.29 before).

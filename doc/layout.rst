@@ -13,18 +13,39 @@ so the tank MIM's side is one line there; the cell is clean in DRC with that sid
 1 Floor plan
 ============
 
-The I and Q cores are mirror images about the coupling channel. Each core has a column of
-transistors (replica, holds, footer, coupling pair, NMOS and PMOS cross pairs, then the tail
-switches and the common-centroid tails with the replica's PMOS) and, on its outer side, a
-varactor column. The tank buses run on metal 4 from the channel to the varactor column at two
-levels, with the tank MIM between them. Q is coupled from the inverted I tank, so its routes
-cross in the channel; the routes into I get a dummy crossover of the same overlap.
+The cell measures 227 by 258 um, 58,683 um2 (``cadiq_core.area_um2`` of ``signoff run
+signoff/cadiq_core.toml --only drawn``). The I and Q cores are mirror images about the coupling
+channel. Each core has a column of transistors and, on its outer side, a varactor column. The
+column holds, from the bottom, half of the tails, the replica and holds, the footer, the coupling
+pair, the NMOS and PMOS cross pairs, the tail switches and the other half of the tails, with the
+replica's PMOS at the ends of the top row. Each half of the tails is common centroid on its own.
+The tails are split about the pairs so that the transistor column spans the same height as the
+varactor column, which is centred on it. The tank buses run on metal 4 from the channel to the
+varactor column at two levels across the cross pairs, with the tank MIM between them. Q is
+coupled from the inverted I tank, so its routes cross in the channel; the routes into I get a
+dummy crossover of the same overlap.
 
-Each tank node has its large varactor slice under its 2 x 2 coupling array next to the bus, and
-its small slice under the single coupling MIM beyond it. The gate resistors stand beside their
-MIMs on the outer side, the small slice's one in an n-well on VDD. The bias lines run under both
-cores on metal 2. Under them are the bias transistors, the long resistors and, in two rows over
-the resistors, the bias MIMs.
+Each half of the tails lies under a plate of metal 3 on VDD that spans both cores and carries a
+filter MIM, CFP over the upper halves and CFB over the lower ones, half of each MIM on each side.
+The tails' sources and well taps reach the plate by via 2 beside the MIM, and the trunks of PBCF,
+PGF, RP, DF and DB stay outside it. Below the replica, VSS, EN and ENB step out on metal 4 to lanes
+beyond DB, so that they pass the lower plate.
+
+Each tank node has its large varactor slice under its 2 x 2 coupling array, the rows on the side
+toward the bus, and its small slice under the single coupling MIM beyond it. The large slice's
+gate resistor lies under its own array beyond the rows and reaches the plate through the tongue
+of metal 3 that the gates use. The small slice's gate resistor stands in an n-well on VDD beside
+the small MIM and reaches down over the large array's far corner, so that nothing runs past the
+small MIM's far edge.
+
+The bias block lies under both cores. Its first group of metal 2 lines carries the nets that
+the cores' trunks and the bias MIMs reach from above. The bias MIMs, in units sized to the
+block's height, cover everything below that group: the block's own lines, one row of
+transistors with taps of local interconnect, and the resistor field, whose stripes are the
+shortest that let every chain fit across the width. Under the MIMs everything connects by risers
+of metal 1 to lines of metal 2. The bypass timer depends on the wiring of END as well as on its
+MIM, so END's line is 0.9 um wide under a shield of metal 3 on VSS, which holds its wiring at
+73 fF, as before the block went under the MIMs.
 
 2 Parasitics
 ============
@@ -40,15 +61,15 @@ following table (Q nets equal their I twins within 0.1 fF).
 ========== ========= ===========================================================================
 Net        Wiring    Largest parts
 ========== ========= ===========================================================================
-TIP, TIN   124, 127  own gate net 37, NS 23, VSS 17 to 19, TL 15, other tank node 14
-VG1P, N    190       VDD 116, own tank node 37, VSS 34
+TIP, TIN   124, 128  own gate net 37 to 38, NS 24, VSS 18 to 19, TL 14 to 15, other tank node 14
+VG1P, N    191, 192  VDD 122, own tank node 37 to 38, VSS 23, VB1 6 to 7
 VG2P, N    54        VDD 33, VSS 11, own tank node 9
 ========== ========= ===========================================================================
 
-Two parts are not wiring in the usual sense. Of each large gate's 116 fF to VDD, 63 fF is the
+Two parts are not wiring in the usual sense. Of each large gate's 122 fF to VDD, 63 fF is the
 generator's own fringe from the gate fingers to the contact strips, which a lone varactor cell
 shows too. The 37 fF from a tank node to its gate is metal 4 over the coupling MIM's bottom
-plate and only adds to that 4.5 pF MIM. The netlist that the benches simulate holds 7,538 fF of
+plate and only adds to that 4.5 pF MIM. The netlist that the benches simulate holds 7,740 fF of
 wiring in all (the sign-off's ``cadiq_core.wiring_fF``).
 
 3 Extraction for simulation
@@ -68,7 +89,7 @@ the extraction must simulate as Magic drew it. The inner nets that the benches p
 varactor gates, the tail nodes, the taps, the filtered tail gates and the bypass line) carry
 labels in the layout, so they keep the schematic's names in the extraction. The cell's ``extracted`` key in
 ``signoff/cadiq_core.toml`` points the benches at the result, ``build/layout/cadiq_core.spice``.
-It holds 66 transistors, 21 resistors and the MIMs, and the 162 fF of the stripe links is
+It holds 69 transistors, 21 resistors and the MIMs, and the 355 fF of the stripe links is
 dropped.
 
 4 Tuning on the extraction
@@ -110,6 +131,11 @@ The bottom edge keeps 2.4 % against 2.36 GHz (ss_hot) and the top edge 1.9 % aga
 (ff_hot). On the schematic the same MIM puts ss_hot's bottom edge at 2.374 GHz, above
 2.36 GHz (the same bench with ``--schematic``), so the schematic is no longer held to the tuning
 rows: the extraction is the view that is signed off.
+
+The core and the bias block were later rearranged to meet the area goal (design notes, section
+6). On the rearranged cell ``signoff sim signoff/cadiq.toml tune --corner tt`` gives 2.2231 and
+2.7025 GHz against 2.2238 and 2.7025 GHz before, and ``signoff sim signoff/cadiq_core.toml tune
+--corner ss_cold`` gives a top edge of 2.7002 GHz, as before.
 
 5 Design notes
 ==============
@@ -154,11 +180,6 @@ cell first, as the sign-off does, and the body is VDD.
 
 6 Open items
 ============
-
-The cell measures 92,037 um2 against the 60,000 um2 goal. The MIMs alone cover 28,600 um2, of
-which the bias MIMs take 16,900 um2, and only the resistor field lies under them. Meeting the
-goal needs the bias MIMs over the tails, which means routing the tails' trunks on metal 1 and
-2 under a metal 3 plate on VDD.
 
 Each cross pair's units are single fingers, so a tank node carries 17.5 um2 of NMOS drain where
 the schematic's shared strips give 8.7 um2. Units of two fingers with a shared drain would halve

@@ -72,8 +72,9 @@ The project adds rows of its own, from the design reviews, judged in the same ru
 | gate_settled | at most 5 mV | 37.9 mV (Vc = 1.25 V) | 84.0 mV, ss_cold, Vc = 1.25 V | open |
 
 The four planted faults (two circuit slips, one layout slip, one logic slip) were each caught in
-that run. The drawn core covers 92,037 um2 against its 60,000 um2 budget (open), and its DRC, LVS
-and extraction pass. The whole run took 73 minutes 45 seconds, well over the 30-minute aim: the
+that run. The drawn core then covered 92,037 um2 against its 60,000 um2 budget; it has since been
+rearranged to 58,683 um2 (`signoff run signoff/cadiq_core.toml --only drawn`, design notes 6), and
+its DRC, LVS and extraction pass. The whole run took 73 minutes 45 seconds, well over the 30-minute aim: the
 main configuration's spec check took 3,523 s, set by the leeson bench at ff_cold (about 41
 minutes alone, its operating points converging only by gmin stepping), the fm bench and the
 quadrature Monte Carlo; the faults took 723 s.
