@@ -226,8 +226,11 @@ The first shape took the feedback current away by Vc = 1.1 V. At ff_hot the midd
 then ran on the fixed tails alone (Leeson -117.2 dBc/Hz at Vc = 0.9 V against -118.3 at 0.2 V),
 and the model's swing error at the top passed 10 %, because the core's voltage limit binds less
 with the smaller current and the describing function overestimates the swing there most. The
-second shape clamps the transconductor at half a unit, so a floor of K_I = 0.22 is kept across
-the upper half of the band. It is the circuit as built.
+first shape also left the top of the band on the fixed tails alone, where the quadrature error
+at tt reached -5.84 to 6.04 degrees at Vc = 1.6 V (``signoff sim signoff/cadiq.toml quad
+--corner tt`` on the circuit of commit 55c4bd7), outside the 5 degree limit. The second shape
+clamps the transconductor at half a unit, so a floor of K_I = 0.22 is kept across the upper half
+of the band, and the same run gives -3.87 to 3.96 degrees there. It is the circuit as built.
 
 2 Bias
 ======
