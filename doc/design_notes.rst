@@ -230,7 +230,7 @@ first shape also left the top of the band on the fixed tails alone, where the qu
 at tt reached -5.84 to 6.04 degrees at Vc = 1.6 V (``signoff sim signoff/cadiq.toml quad
 --corner tt`` on the circuit of commit 55c4bd7), outside the 5 degree limit. The second shape
 clamps the transconductor at half a unit, so a floor of K_I = 0.22 is kept across the upper half
-of the band, and the same run gives -3.87 to 3.96 degrees there. It is the circuit as built.
+of the band, and the same bench on the circuit of commit affba1f gives -3.87 to 3.96 degrees there. It is the circuit as built.
 
 2 Bias
 ======
