@@ -4,11 +4,13 @@ Cadiq characterisation
 
 The sweeps below run outside CI as make targets, at the corners that each names. Each target
 writes what ``signoff sim`` printed to ``doc/results/``, where the file's first line names the
-target. The figures here were copied from those files. Sections 2, 7 and 9 to 11 were run on
-the current circuit, with the drawn core extracted, and section 8 on the schematic before the last
-changes. Sections 1 and 3 to 6 were run on the first
-circuit, on the schematic with estimated wire loads, and have not been run again since the bias
-network, the tail filters and the coupling ratio changed.
+target. The figures here were copied from those files. Sections 4, 7, 9 to 11 and 14 were run on
+the circuit with the turned feedback source (commit affba1f, the core extracted from its layout
+before the area rework), section 2 on the reworked layout, and section 13 comes from the
+clean-clone run that it names. Section 8 was run on the schematic before the last changes.
+Sections 1, 3, 5 and 6 were run on the first circuit, on the schematic with estimated wire loads,
+and have not been run again since the bias network, the tail filters, the coupling ratio and the
+feedback source changed.
 
 1 Tank resistance and K_I
 =========================
@@ -54,7 +56,7 @@ because the gate swing reaches into higher capacitance.
 ``make tuning-curve`` runs the quad bench without mismatch in 0.1 V steps at every corner, on the
 extraction of the drawn core, and checks that the frequency rises with Vc and that no 0.1 V step
 is steeper than 0.6 GHz/V. The table gives the frequencies in GHz at five of the fifteen steps
-(commit 928058b).
+(reworked layout, commit 02463c3).
 
 .. list-table::
    :header-rows: 1
@@ -67,45 +69,47 @@ is steeper than 0.6 GHz/V. The table gives the frequencies in GHz at five of the
      - 1.6 V
      - Steepest step
    * - tt
-     - 2.225
-     - 2.307
-     - 2.475
+     - 2.223
+     - 2.308
+     - 2.476
      - 2.605
-     - 2.687
+     - 2.689
      - 0.46 GHz/V
    * - ss_cold
-     - 2.191
-     - 2.335
-     - 2.525
-     - 2.629
-     - 2.675
-     - 0.50 GHz/V
+     - 2.192
+     - 2.333
+     - 2.520
+     - 2.627
+     - 2.676
+     - 0.48 GHz/V
    * - ss_hot
-     - 2.304
-     - 2.392
-     - 2.550
+     - 2.303
+     - 2.394
+     - 2.551
      - 2.666
-     - 2.738
-     - 0.43 GHz/V
+     - 2.739
+     - 0.42 GHz/V
    * - ff_cold
-     - 2.276
-     - 2.346
-     - 2.522
+     - 2.275
+     - 2.350
+     - 2.526
      - 2.670
-     - 2.761
-     - 0.53 GHz/V
+     - 2.764
+     - 0.52 GHz/V
    * - ff_hot
-     - 2.158
-     - 2.205
+     - 2.154
+     - 2.204
      - 2.329
      - 2.457
-     - 2.567
+     - 2.568
      - 0.43 GHz/V
 
 The curve is monotonic at every corner, so the fold-back of the first circuit at ss_cold (design
 notes 1.8) is gone. The same sweep prints the quadrature error without mismatch: within 0.33
-degree at both Vc ends at every corner, and up to 0.71 degree at ss_cold, Vc = 1.1 V, where the
-slope is steep and the small I/Q asymmetry of the drawn coupling routes shows most.
+degree at both Vc ends at every corner, and up to 0.51 degree at ss_cold, Vc = 0.9 V, where the
+slope is steep and the small I/Q asymmetry of the drawn coupling routes shows most. The target
+exits non-zero because the quad_nominal row, which judges only the Vc ends, is applied to every
+step of the sweep.
 
 3 Start-up seed
 ===============
