@@ -90,21 +90,27 @@ def tune(folder, options, figures):
     figures.add("f_high_ghz", max(f_lo, f_hi))
 
 
+def stress(folder, record, top):
+    devices = waveform.kit_devices(waveform.read_netlist(folder), top)
+    worst = waveform.device_stress(record, devices)
+    note = (f"stress_v set by {worst.device.path} ({worst.device.model}) "
+            f"{worst.pair[0]}-{worst.pair[1]} at {worst.time * 1e9:.3f} ns, "
+            f"{len(devices)} devices checked")
+    return worst.value, note
+
+
 def osc(folder, options, figures):
     record = load(folder, "osc.dat")
     swing_i = swing_vpp(record, TANK_I)
     swing_q = swing_vpp(record, TANK_Q)
-    devices = waveform.kit_devices(waveform.read_netlist(folder), options.top)
-    stress = waveform.device_stress(record, devices)
+    stress_v, stress_note = stress(folder, record, options.top)
     frequency = frequency_ghz(record, TANK_I)
 
     figures.add("swing_i_vpp", swing_i)
     figures.add("swing_q_vpp", swing_q)
     figures.add("swing_vpp", min(swing_i, swing_q))
-    figures.add("stress_v", stress.value)
-    figures.note(f"stress_v set by {stress.device.path} ({stress.device.model}) "
-                 f"{stress.pair[0]}-{stress.pair[1]} at {stress.time * 1e9:.3f} ns, "
-                 f"{len(devices)} devices checked")
+    figures.add("stress_v", stress_v)
+    figures.note(stress_note)
     figures.add("f_ghz", frequency)
     figures.add("drift_mhz", drift_mhz(record, TANK_I))
 
@@ -169,8 +175,23 @@ def count(folder, options, figures):
     figures.add("error_counts", value - expected)
     figures.add("f_ghz", 1e-9 * frequency)
 
+    # Over the whole record, enable edge included, on the devices under --stress-top only
+    if options.stress_top:
+        stress_v, stress_note = stress(folder, record, options.stress_top)
+        figures.add("stress_v", stress_v)
+        figures.note(stress_note)
 
-BENCHES = {"tune": tune, "osc": osc, "quad": quad, "startup": startup, "lo": lo, "count": count}
+
+def device_stress(folder, options, figures):
+    if not options.record or not options.stress_top:
+        raise MeasureError("stress needs --record FILE and --stress-top PREFIX")
+    stress_v, stress_note = stress(folder, load(folder, options.record), options.stress_top)
+    figures.add("stress_v", stress_v)
+    figures.note(stress_note)
+
+
+BENCHES = {"tune": tune, "osc": osc, "quad": quad, "startup": startup, "lo": lo, "count": count,
+           "stress": device_stress}
 
 
 # ---------------------------------------------------------------------------
@@ -192,6 +213,8 @@ def main(argv=None):
     parser.add_argument("--top", default="xdut", help="instance path prefix of the macro")
     parser.add_argument("--enable-ns", type=float, help="enable edge, startup only")
     parser.add_argument("--window-ns", type=window, help="START,LENGTH of the count window")
+    parser.add_argument("--stress-top", help="instance path prefix of the devices that stress_v covers")
+    parser.add_argument("--record", help="wrdata file, stress only")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")

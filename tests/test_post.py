@@ -221,10 +221,12 @@ def test_startup_needs_the_enable_edge_and_both_tanks(tmp_path, capsys):
 # count
 # ---------------------------------------------------------------------------
 
-def count_record(path, value, done=1.8, frequency=F0):
+def count_record(path, value, done=1.8, frequency=F0, nets=None):
     time = sampled(160e-9)
     columns = {"vdd": 1.8}
     columns.update(differential("tip", "tin", tone(time, 0.6, frequency)))
+    if nets is not None:
+        columns.update(nets(time))
     columns["win"] = np.where((time > 20e-9) & (time < 148e-9), 1.8, 0.0)
     columns["done"] = np.where(time > 150e-9, done, 0.0)
     for k in range(20):
@@ -241,6 +243,49 @@ def test_count_figures(tmp_path, capsys, value, frequency):
     assert values["expected"] == pytest.approx(expected, abs=1e-3)
     assert values["error_counts"] == pytest.approx(value - expected, abs=1e-3)
     assert values["f_ghz"] == pytest.approx(frequency / 1e9, rel=1e-5)
+
+
+def macro_nets(time, drop=None):
+    nets = {name: value for name, value in stress_nets(time).items() if "(TI" not in name}
+    nets.pop(drop, None)
+    return nets
+
+
+def test_count_stress_on_the_named_devices_only(stress_case, capsys):
+    count_record(stress_case / "count.dat", 19, nets=macro_nets)
+    values, text = measured(capsys, stress_case, "count", "--window-ns", "20,128")
+    assert "stress_v" not in values
+
+    values, text = measured(capsys, stress_case, "count", "--window-ns", "20,128", "--stress-top", "xdut")
+    assert values["count"] == 19
+    assert values["stress_v"] == pytest.approx(2.1, abs=1e-3)
+    assert "# stress_v set by xdut.xhalf.xm2 (sky130_fd_pr__nfet_01v8_lvt) d-b" in text
+
+    values, text = measured(capsys, stress_case, "count", "--window-ns", "20,128", "--stress-top", "xload")
+    assert values["stress_v"] == pytest.approx(3.0)
+
+
+def test_count_stress_refuses_an_unsaved_net_or_an_empty_prefix(stress_case, capsys):
+    count_record(stress_case / "count.dat", 19, nets=lambda time: macro_nets(time, drop="xdut.xhalf.tail"))
+    refused(capsys, stress_case, "count", "--window-ns", "20,128", "--stress-top", "xdut",
+            message="net xdut.xhalf.tail (terminal s of xdut.xhalf.xm2)")
+
+    count_record(stress_case / "count.dat", 19, nets=macro_nets)
+    refused(capsys, stress_case, "count", "--window-ns", "20,128", "--stress-top", "xdut.xtspc",
+            message="no kit device under xdut.xtspc")
+
+
+def test_stress_alone_reads_the_named_record(stress_case, capsys):
+    time = sampled(10e-9)
+    write_wrdata(stress_case / "chain.dat", time, {"v(tip)": 0.9, "v(tin)": 0.9, **macro_nets(time)})
+    values, text = measured(capsys, stress_case, "stress", "--record", "chain.dat", "--stress-top", "xdut")
+    assert values == {"stress_v": pytest.approx(2.1, abs=1e-3)}
+    assert "xdut.xhalf.xm2" in text
+
+    refused(capsys, stress_case, "stress", "--stress-top", "xdut", message="stress needs --record")
+    refused(capsys, stress_case, "stress", "--record", "chain.dat", message="stress needs --record")
+    refused(capsys, stress_case, "stress", "--record", "none.dat", "--stress-top", "xdut",
+            message="none.dat: cannot read")
 
 
 def test_count_refuses_bad_runs(tmp_path, capsys):
