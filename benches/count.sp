@@ -28,10 +28,21 @@ set wr_vecnames
 option method=gear
 save vdd xdut.tip xdut.tin win done cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
 + cnt10 cnt11 cnt12 cnt13 cnt14 cnt15 cnt16 cnt17 cnt18 cnt19
+
+* Every net of the divide-by-8, for the stress figure
+* post.py refuses the record if a terminal's net is missing here.
+save clk16 xdut.ck8
++ xdut.xtspc.p1 xdut.xtspc.a1 xdut.xtspc.x1 xdut.xtspc.b1 xdut.xtspc.e1 xdut.xtspc.an1 xdut.xtspc.f1 xdut.xtspc.qb1 xdut.xtspc.q1
++ xdut.xtspc.p2 xdut.xtspc.a2 xdut.xtspc.x2 xdut.xtspc.b2 xdut.xtspc.e2 xdut.xtspc.an2 xdut.xtspc.f2 xdut.xtspc.qb2 xdut.xtspc.q2
++ xdut.xtspc.p3 xdut.xtspc.a3 xdut.xtspc.x3 xdut.xtspc.b3 xdut.xtspc.e3 xdut.xtspc.an3 xdut.xtspc.f3 xdut.xtspc.qb3
+
 tran 2p 200n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 wrdata count.dat vdd tip tin win done cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
-+ cnt10 cnt11 cnt12 cnt13 cnt14 cnt15 cnt16 cnt17 cnt18 cnt19
++ cnt10 cnt11 cnt12 cnt13 cnt14 cnt15 cnt16 cnt17 cnt18 cnt19 clk16 xdut.ck8
++ xdut.xtspc.p1 xdut.xtspc.a1 xdut.xtspc.x1 xdut.xtspc.b1 xdut.xtspc.e1 xdut.xtspc.an1 xdut.xtspc.f1 xdut.xtspc.qb1 xdut.xtspc.q1
++ xdut.xtspc.p2 xdut.xtspc.a2 xdut.xtspc.x2 xdut.xtspc.b2 xdut.xtspc.e2 xdut.xtspc.an2 xdut.xtspc.f2 xdut.xtspc.qb2 xdut.xtspc.q2
++ xdut.xtspc.p3 xdut.xtspc.a3 xdut.xtspc.x3 xdut.xtspc.b3 xdut.xtspc.e3 xdut.xtspc.an3 xdut.xtspc.f3 xdut.xtspc.qb3
 .endc
 .end
