@@ -70,9 +70,21 @@ CPIN  CLK16 0 2f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(loip) v(loin) v(clk16) i(vbuf) i(vdiv) i(vc2c) i(vtspc)
-+ v(xtspc.a1) v(xtspc.b1) v(xtspc.p1)
+
+* Every net of the divide-by-8, for post.py's stress figure
+save vdd_tspc ck8
++ xtspc.p1 xtspc.a1 xtspc.x1 xtspc.b1 xtspc.e1 xtspc.an1 xtspc.f1 xtspc.qb1 xtspc.q1
++ xtspc.p2 xtspc.a2 xtspc.x2 xtspc.b2 xtspc.e2 xtspc.an2 xtspc.f2 xtspc.qb2 xtspc.q2
++ xtspc.p3 xtspc.a3 xtspc.x3 xtspc.b3 xtspc.e3 xtspc.an3 xtspc.f3 xtspc.qb3
+
 tran 2p $&t_stop 0 5p
+wrdata divider_chain.dat vdd_tspc ck8 clk16
++ xtspc.p1 xtspc.a1 xtspc.x1 xtspc.b1 xtspc.e1 xtspc.an1 xtspc.f1 xtspc.qb1 xtspc.q1
++ xtspc.p2 xtspc.a2 xtspc.x2 xtspc.b2 xtspc.e2 xtspc.an2 xtspc.f2 xtspc.qb2 xtspc.q2
++ xtspc.p3 xtspc.a3 xtspc.x3 xtspc.b3 xtspc.e3 xtspc.an3 xtspc.f3 xtspc.qb3
 
 * CLK16 period over three cycles
 meas tran t1 when v(clk16)=$&vmid rise=1 td=5n
@@ -97,19 +109,6 @@ let idd_c2c_ma = -i_c2c * 1e3
 let idd_tspc8_ma = -i_tspc * 1e3
 let idd_ma = idd_buf_ma + idd_div2_ma + idd_c2c_ma + idd_tspc8_ma
 
-* Stress on the first TSPC stage
-* Its dynamic nodes are kicked past the rails by the clock edges: B1 and P1 above
-* VDD while A1 floats below VSS. XM105 (B1 to A1) and XM102 (P1 to A1) were the
-* worst pairs of a scan over every device of the chain.
-let stress_105 = v(xtspc.b1) - v(xtspc.a1)
-let stress_102 = v(xtspc.p1) - v(xtspc.a1)
-meas tran tspc_105_v max stress_105 from=$&t1 to=$&t4
-meas tran tspc_102_v max stress_102 from=$&t1 to=$&t4
-let tspc_stress_v = tspc_105_v
-if tspc_102_v > tspc_stress_v
-  let tspc_stress_v = tspc_102_v
-end
-
 echo "f_clk16_mhz = $&f_clk16_mhz"
 echo "clk16_ratio = $&clk16_ratio"
 echo "buf_swing_vpp = $&buf_swing_vpp"
@@ -118,7 +117,6 @@ echo "idd_div2_ma = $&idd_div2_ma"
 echo "idd_c2c_ma = $&idd_c2c_ma"
 echo "idd_tspc8_ma = $&idd_tspc8_ma"
 echo "idd_ma = $&idd_ma"
-echo "tspc_stress_v = $&tspc_stress_v"
 .endc
 
 .end

@@ -38,8 +38,17 @@ CCK   CLK16 0 10f
 
 .control
 set num_threads=1
-save v(ck8) v(clk16) i(vtspc)
+set wr_singlescale
+set wr_vecnames
+save v(ck8) v(clk16) i(vtspc) vdd_tspc
++ xtspc.p1 xtspc.a1 xtspc.x1 xtspc.b1 xtspc.e1 xtspc.an1 xtspc.f1 xtspc.qb1 xtspc.q1
++ xtspc.p2 xtspc.a2 xtspc.x2 xtspc.b2 xtspc.e2 xtspc.an2 xtspc.f2 xtspc.qb2 xtspc.q2
++ xtspc.p3 xtspc.a3 xtspc.x3 xtspc.b3 xtspc.e3 xtspc.an3 xtspc.f3 xtspc.qb3
 tran 2p $&t_run 0 5p
+wrdata tspc8.dat vdd_tspc ck8 clk16
++ xtspc.p1 xtspc.a1 xtspc.x1 xtspc.b1 xtspc.e1 xtspc.an1 xtspc.f1 xtspc.qb1 xtspc.q1
++ xtspc.p2 xtspc.a2 xtspc.x2 xtspc.b2 xtspc.e2 xtspc.an2 xtspc.f2 xtspc.qb2 xtspc.q2
++ xtspc.p3 xtspc.a3 xtspc.x3 xtspc.b3 xtspc.e3 xtspc.an3 xtspc.f3 xtspc.qb3
 
 * Output period over three cycles after 3 ns
 meas tran t1 when v(clk16)=$&vmid rise=1 td=3n
