@@ -337,6 +337,64 @@ When the steady-state windows moved to 60 ns, the supply bench kept its average 
 prints no figure unless current flows, so a failed measure is an error. The row reads 9.98 mA at
 Vc = 1.6 V (``signoff sim signoff/cadiq.toml supply --corner tt``).
 
+3.10 TSPC nodes kicked beyond the rails in test mode
+----------------------------------------------------
+
+In the first divide-by-8 every dynamic node floated at the rail it was last driven to, and the
+device that had driven it pushed it further out as it turned off. The precharge PMOS lifted B
+above VDD at the rising clock edge, the clocked PMOS lifted A and P, the fall of QB and of the
+clock pushed A and E below VSS, and QB left both rails at the falling edge. In the
+divider_chain deck at ff_cold and 2.9 GHz, A1 swung from -0.29 to 2.10 V, B1 reached 2.10 V,
+P1 2.16 V and E1 -0.24 V (hand run with every net of the divider saved). The worst device was
+XM105 (B against A, gate to drain) at 2.26 V (``signoff sim signoff/cadiq.toml divider_chain
+--corner ff_cold --at fin_ghz=2.9`` on commit 55c4bd7). The stress_test_mode row, added to the
+first circuit, read 2.246 V at ff_cold (``signoff sim signoff/cadiq.toml count --corner
+ff_cold``, before commit 5c99085).
+
+Three changes within the plain stage did not close it. The figures below are hand runs of the
+tspc8 and divider_chain decks that signoff wrote, with every net of the divider saved and the
+stress taken by post.py's device stress, at ff_cold and 2.9 GHz.
+
+- Smaller devices (halved, or every device at 0.42 um) gave 2.23 and 2.21 V, since the kicks
+  follow the ratio of a switch to its node, which scaling keeps.
+- A local clock buffer in each stage for slower edges gave 2.21 V. With node capacitors added,
+  the buffer's own first output overshot to 2.02 V, because a lightly loaded inverter is kicked
+  by its input edge.
+- 20 fF on each dynamic node gave 2.00 V, limited by A1 against the clock's overshoot, but the
+  divider then failed at 4.5 GHz at ss, 85 C.
+
+The stage now holds each node that would float at the rail it rests on. While the clock is high,
+A is held low through B and the clock whenever B is still high, and this hold ends once B falls.
+A PMOS gated by A keeps B at VDD while A is low, an inverter of A ties E to VSS through an NMOS
+while A is low, and QB has a keeper to each rail. MOS capacitors load A, P, E and QB, with more
+on stages 2 and 3, which run at half and a quarter of the clock. The sizes were found by a
+search on the divider_chain deck at ff_cold and ff_hot, with the toggle at 2.9 GHz in that deck
+and at 3.5 GHz in the tspc8 deck required at ss_hot and ss_cold.
+
+The table below gives the row with the new circuit, one ``signoff sim signoff/cadiq.toml count``
+run per corner on the content of commit c3aaf91, worst of Vc = 0.2 and 1.6 V.
+
+======== ================= =================================================
+Corner   stress_v (V)      Set by
+======== ================= =================================================
+tt       1.855             XM114 gate to drain, QB1 against CK
+ss_cold  1.778             XM114 gate to drain
+ss_hot   1.772             XM114 gate to drain
+ff_cold  1.958             XM102 bulk to drain at 7.2 ns, during start-up
+ff_hot   1.952             XM116 gate to drain, the output inverter of stage 1
+======== ================= =================================================
+
+At ff_cold the same records read 1.946 V after 15 ns. The count row held at every corner in
+these runs. The price is speed and current. Stage 1 now toggles at 3.7 GHz of LO at ss, 85 C
+(failing at 3.8 GHz) and at 3.5 GHz at ss, -40 C (failing at 3.7 GHz), against 2.9 GHz
+required, where the first circuit still toggled at 9 and 8 GHz, the highest tried
+(``signoff sim signoff/cadiq.toml tspc8 --corner ss_hot --at fin_ghz=3.7`` and likewise). The
+divider draws 0.22 to 0.32 mA at 2.9 GHz (``make crossing-tspc8``), up from 0.07 to 0.09 mA,
+and the supply row at tt rose from 10.17 to 10.32 mA at Vc = 0.2 V (``signoff sim
+signoff/cadiq.toml supply --corner tt``, both circuits).
+The clock input loads the converter more, which adds about 10 ps to its delay at ss, 85 C
+(``signoff sim signoff/cadiq.toml c2c --corner ss_hot``).
+
 4 Counter flow
 ==============
 
