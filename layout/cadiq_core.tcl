@@ -171,8 +171,9 @@ proc stack {x y top} {
     }
 }
 
-# Substrate or well tap: a horizontal strip with contacts every 0.5 um, on metal 1
-proc tap {kind x1 x2 y} {
+# Tap strip on local interconnect with contacts every 0.5 um, each also tied to metal 1 by a
+# mcon where asked
+proc tap_strip {kind x1 x2 y mcon} {
     if {$kind eq "p"} {
         set contact psc
         set diffusion psd
@@ -182,11 +183,18 @@ proc tap {kind x1 x2 y} {
     }
     rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect m1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.5}]} {
         rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        if {$mcon} {
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
     }
+}
+
+# Substrate or well tap: a horizontal strip with contacts every 0.5 um, on metal 1
+proc tap {kind x1 x2 y} {
+    tap_strip $kind $x1 $x2 $y 1
+    rect m1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
 }
 
 # =========================== generated cells =============================================
@@ -1307,18 +1315,7 @@ proc bias_device {device nets x} {
 # Substrate or well tap of local interconnect, tied to metal 1 only where a supply riser
 # crosses it, so that the other risers pass over it
 proc tap_li {kind x1 x2 y xs} {
-    if {$kind eq "p"} {
-        set contact psc
-        set diffusion psd
-    } else {
-        set contact nsc
-        set diffusion nsd
-    }
-    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.5}]} {
-        rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    }
+    tap_strip $kind $x1 $x2 $y 0
     foreach x $xs {
         rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
