@@ -540,7 +540,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Leeson estimate of the Cadiq QVCO with its FM term.")
     parser.add_argument("--vc", type=float, nargs="*", default=list(VC_POINTS), help="tuning voltages")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in $SIGNOFF_DIR")
-    parser.add_argument("--jobs", type=int, default=len(VC_POINTS),
+    # A forced-phase run holds about 1 GB, and the sign-off runs the five corners at once
+    parser.add_argument("--jobs", type=int, default=2,
                         help="Vc points simulated at once, one ngspice thread each")
     options = parser.parse_args(argv)
     if options.jobs < 1:
