@@ -9,9 +9,9 @@ Cadiq is a 2.4 GHz LC quadrature VCO hard macro on SKY130, built from 1.8 V devi
 radio of a wireless microcontroller. Two complementary cross-coupled cores are locked in
 quadrature by NMOS coupling pairs (k = 1.0), and I leads Q by 90 degrees. Each core runs from a
 split PMOS tail. A fixed mirror sets 1.0 mA, and a feedback source, driven by the tuning voltage
-through an on-chip RC low-pass and a degenerated transconductor, adds up to 0.4 of it toward the
-top of the band, where the tank's parallel resistance is lowest. The cores stay current-limited
-there, so the phase noise at 1 MHz stays close to uniform across tuning.
+through an on-chip RC low-pass and a degenerated transconductor, adds 0.4 of it at the bottom of
+the band, where the tank's parallel resistance is lowest, and falls to 0.22 of it from Vc = 1 V
+up. The Leeson estimate of the phase noise at 1 MHz then stays within 1 dB across tuning.
 
 Each tank node carries two varactor slices (inversion-mode pfet_01v8, n-well on VDD) on two taps
 that I and Q share. CML buffers drive the LO outputs into a passive mixer's switch quad. In test

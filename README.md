@@ -4,8 +4,8 @@ Cadiq is a 2.4 GHz LC quadrature VCO hard macro on SKY130, built from 1.8 V devi
 radio of a wireless microcontroller. Two complementary cross-coupled cores are locked in
 quadrature by NMOS coupling pairs (k = 1.0), and each core runs from a split PMOS tail: a fixed
 mirror sets 1.0 mA, and a feedback source driven by the tuning voltage through an on-chip RC
-low-pass adds up to 0.4 of it at the top of the band, where the tank's parallel resistance is
-lowest. Each tank node carries two varactor slices on two taps that I and Q share, which keeps
+low-pass adds 0.4 of it at the bottom of the band, where the tank's parallel resistance is
+lowest, falling to 0.22 from Vc = 1 V up. Each tank node carries two varactor slices on two taps that I and Q share, which keeps
 the tuning slope under 0.6 GHz/V at every corner. The tail gates and the reference line are
 filtered well below 1 MHz, so the bias network adds little FM. CML buffers drive the LO outputs.
 In test mode a divider chain makes f/16, and a SystemVerilog counter counts it over a window
