@@ -30,31 +30,29 @@ extraction.
 ## 2 Results
 
 Every figure in the first two tables comes from one run of `.ci/run` on a clean clone of commit
-744702d (both configurations, all five corners, 74 minutes on this machine's 8 cores). The core
-is simulated as its extraction and the other blocks as schematics with estimated wire loads,
-since only the core is drawn yet; the sign-off therefore words each row as met on the schematic.
-The phase-noise rows come from the model (the leeson bench), the slack rows from the stock
-OpenROAD flow. That run ended SIGNOFF FAIL for `signoff/cadiq.toml` on one item alone: a pending
-row for the stretch row pn_spread, which signoff gates nowhere and so refuses to see listed. The
-next commit lists it under a key of its own, and was not run whole again. `signoff/cadiq_core.toml`
-ended SIGNOFF OPEN. The datasheet (`doc/datasheet.rst`) gives the least, typical and largest
-figure of every row.
+ecff9d9 (both configurations, all five corners, on this machine's 8 cores). The core is simulated
+as its extraction and the other blocks as schematics with estimated wire loads, since only the
+core is drawn yet; the sign-off therefore words each row as met on the schematic. The
+phase-noise rows come from the model (the leeson bench), the slack rows from the stock OpenROAD
+flow. The main configuration's spec check ended OPEN, with gate_settled its only failed item, which
+`signoff/pending` lists. The datasheet (`doc/datasheet.rst`) gives the least, typical and largest
+figure of every row of the earlier run of commit 744702d.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| tune_bottom | at most 2.36 GHz | 2.225 GHz | 2.304 GHz, ss_hot | extracted core |
-| tune_top | at least 2.52 GHz | 2.688 GHz | 2.568 GHz, ff_hot | extracted core |
-| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -3.64 (Vc = 0.2 V) | tt only | extracted core |
-| startup | at most 50 ns | 24.0 ns (Vc = 0.2 V) | 46.0 ns, ff_hot, Vc = 0.2 V | extracted core |
-| swing | at least 0.6 Vpp | 1.03 Vpp (Vc = 0.2 V) | 0.73 Vpp, ff_hot, Vc = 0.2 V | extracted core |
-| stress | at most 1.98 V | 1.808 V | 1.935 V, ff_cold, Vc = 1.6 V | extracted core |
-| supply, test mode | at most 20 mA | 9.98 mA (Vc = 1.6 V) | tt only | extracted core |
-| count, minus f T / 16 | -1 to 1 counts | -0.80 (Vc = 0.2 V) | -0.80, tt | cosimulation |
-| function_tt, LO quadrature error | -5 to 5 degrees | -0.196 | tt only | extracted core |
-| function | -5 to 5 degrees | -0.196 | -0.625, ss_cold | extracted core |
-| phase_noise, Leeson estimate at 1 MHz | at most -104 dBc/Hz | -117.4 | -114.5, ff_hot | model |
-| pn_spread (stretch) | at most 1 dB | 2.86 | 4.36, ff_hot (missed) | model |
-| agreement, model swing against transient | at most 10 % | 8.6 | 9.26, ff_hot | model |
+| tune_bottom | at most 2.36 GHz | 2.223 GHz | 2.303 GHz, ss_hot | extracted core |
+| tune_top | at least 2.52 GHz | 2.690 GHz | 2.568 GHz, ff_hot | extracted core |
+| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -4.04 to 3.49 (Vc = 1.6 V) | tt only | extracted core |
+| startup | at most 50 ns | 14.3 ns (Vc = 0.2 V) | 23.1 ns, ff_hot, Vc = 0.2 V | extracted core |
+| swing | at least 0.6 Vpp | 1.53 Vpp (Vc = 0.2 V) | 1.22 Vpp, ff_hot, Vc = 0.2 V | extracted core |
+| stress | at most 1.98 V | 1.808 V | 1.908 V, ff_cold, Vc = 1.6 V | extracted core |
+| supply, test mode | at most 20 mA | 10.39 mA (Vc = 0.2 V) | tt only | extracted core |
+| count, minus f T / 16 | -1 to 1 counts | -0.51 (Vc = 1.6 V) | -0.92, ss_hot | cosimulation |
+| function_tt, LO quadrature error | -5 to 5 degrees | -0.092 | tt only | extracted core |
+| function | -5 to 5 degrees | -0.092 | -0.528, ss_cold | extracted core |
+| phase_noise, Leeson estimate at 1 MHz | at most -104 dBc/Hz | -120.3 | -118.3, ff_hot | model |
+| pn_spread (stretch) | at most 1 dB | 0.31 | 0.83, ss_cold | model |
+| agreement, model swing against transient | at most 10 % | 8.6 | 9.77, ff_hot | model |
 | logic_bench | 0 failed checks | 0 | no corner | RTL in Icarus |
 | setup_slack | at least 0 ns | 0.137 ns (slow library) | no corner | OpenROAD flow |
 | hold_slack | at least 0 ns | 0.115 ns (fast library) | no corner | OpenROAD flow |
@@ -64,20 +62,21 @@ The project adds rows of its own, from the design reviews, judged in the same ru
 
 | Row | Limit | tt | Worst of the corners | Status |
 |---|---|---|---|---|
-| pn_total, Leeson with the FM part | at most -104 dBc/Hz | -113.8 dBc/Hz | -112.8 dBc/Hz, ss_hot | met |
-| pn_fm, FM part alone | at most -110 dBc/Hz | -114.9 dBc/Hz (Vc = 1.0 V) | -114.0 dBc/Hz, ss_hot, Vc = 1.0 V | met |
-| stress_rails | at most 1.98 V | 1.809 V (Vc = 1.7 V) | 1.933 V, ff_cold, Vc = 1.7 V | met |
-| quad_nominal | -0.5 to 0.5 degrees | -0.172 (Vc = 1.6 V) | -0.317, ss_cold, Vc = 1.6 V | met |
-| sequence_recovery | -45 to 45 degrees | 0.051 | -0.702, ss_cold | met |
-| gate_settled | at most 5 mV | 37.9 mV (Vc = 1.25 V) | 84.0 mV, ss_cold, Vc = 1.25 V | open |
+| pn_total, Leeson with the FM part | at most -104 dBc/Hz | -114.2 dBc/Hz | -113.4 dBc/Hz, ss_hot | met |
+| pn_fm, FM part alone | at most -110 dBc/Hz | -115.2 dBc/Hz (Vc = 1.2 V) | -114.3 dBc/Hz, ff_cold, Vc = 1.2 V | met |
+| stress_rails | at most 1.98 V | 1.808 V (Vc = 1.7 V) | 1.909 V, ff_cold, Vc = 1.7 V | met |
+| stress_test_mode, TSPC divider | at most 1.98 V | 1.854 V (Vc = 1.6 V) | 1.957 V, ff_cold, Vc = 1.6 V | met |
+| quad_nominal | -0.5 to 0.5 degrees | -0.194 (Vc = 1.6 V) | -0.332, ss_cold, Vc = 1.6 V | met |
+| sequence_recovery | -45 to 45 degrees | 0.22 | 2.72, ff_cold | met |
+| gate_settled | at most 5 mV | 39.9 mV (Vc = 1.6 V) | 82.2 mV, ss_cold, Vc = 1.6 V | open |
 
-The four planted faults (two circuit slips, one layout slip, one logic slip) were each caught in
-that run. The drawn core then covered 92,037 um2 against its 60,000 um2 budget; it has since been
-rearranged to 58,683 um2 (`signoff run signoff/cadiq_core.toml --only drawn`, design notes 6), and
-its DRC, LVS and extraction pass. The whole run took 73 minutes 45 seconds, well over the 30-minute aim: the
-main configuration's spec check took 3,523 s, set by the leeson bench at ff_cold (about 41
-minutes alone, its operating points converging only by gmin stepping), the fm bench and the
-quadrature Monte Carlo; the faults took 723 s.
+Four of the five planted faults (two circuit slips, one layout slip, one logic slip) were caught in
+that run. The fifth, the PBC diode drawn at six units, is no longer caught by the swing row,
+since the feedback tails keep their current, and stays in as a listed miss. The drawn core covers
+58,683 um2 against its 60,000 um2 budget, and its DRC, LVS and extraction pass. The whole run took
+72 minutes 27 seconds, well over the 30-minute aim: the main configuration's spec check took 3,210 s, with the leeson
+bench (about 19 minutes for all five corners, two Vc points at once per corner, since five at
+once ran out of memory) and the fm bench the longest, and the faults 942 s.
 
 Everything still open is listed in `signoff/pending` with its figure and reason. The longer
 sweeps (tuning curve, swing across tuning, supply pushing, start-up envelope, quadrature at the
