@@ -90,27 +90,25 @@ def tune(folder, options, figures):
     figures.add("f_high_ghz", max(f_lo, f_hi))
 
 
-def stress(folder, record, top):
+def stress(folder, record, top, figures):
     devices = waveform.kit_devices(waveform.read_netlist(folder), top)
     worst = waveform.device_stress(record, devices)
-    note = (f"stress_v set by {worst.device.path} ({worst.device.model}) "
-            f"{worst.pair[0]}-{worst.pair[1]} at {worst.time * 1e9:.3f} ns, "
-            f"{len(devices)} devices checked")
-    return worst.value, note
+    figures.add("stress_v", worst.value)
+    figures.note(f"stress_v set by {worst.device.path} ({worst.device.model}) "
+                 f"{worst.pair[0]}-{worst.pair[1]} at {worst.time * 1e9:.3f} ns, "
+                 f"{len(devices)} devices checked")
 
 
 def osc(folder, options, figures):
     record = load(folder, "osc.dat")
     swing_i = swing_vpp(record, TANK_I)
     swing_q = swing_vpp(record, TANK_Q)
-    stress_v, stress_note = stress(folder, record, options.top)
     frequency = frequency_ghz(record, TANK_I)
 
     figures.add("swing_i_vpp", swing_i)
     figures.add("swing_q_vpp", swing_q)
     figures.add("swing_vpp", min(swing_i, swing_q))
-    figures.add("stress_v", stress_v)
-    figures.note(stress_note)
+    stress(folder, record, options.top, figures)
     figures.add("f_ghz", frequency)
     figures.add("drift_mhz", drift_mhz(record, TANK_I))
 
@@ -177,17 +175,13 @@ def count(folder, options, figures):
 
     # Over the whole record, enable edge included, on the devices under --stress-top only
     if options.stress_top:
-        stress_v, stress_note = stress(folder, record, options.stress_top)
-        figures.add("stress_v", stress_v)
-        figures.note(stress_note)
+        stress(folder, record, options.stress_top, figures)
 
 
 def device_stress(folder, options, figures):
     if not options.record or not options.stress_top:
         raise MeasureError("stress needs --record FILE and --stress-top PREFIX")
-    stress_v, stress_note = stress(folder, load(folder, options.record), options.stress_top)
-    figures.add("stress_v", stress_v)
-    figures.note(stress_note)
+    stress(folder, load(folder, options.record), options.stress_top, figures)
 
 
 BENCHES = {"tune": tune, "osc": osc, "quad": quad, "startup": startup, "lo": lo, "count": count,
