@@ -13,19 +13,22 @@ XMENN  EN   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.
 * Two taps, shared by I and Q, spread the varactors' C-V step over the Vc range. VB1 feeds the
 * large slice and sits between VC and VREF, a PMOS diode below VDD that follows the varactor's
 * own threshold over corners. VB2 feeds the small slice and sits between VC and VDD. Both keep a
-* positive floor at Vc = 0 V. VC carries under 1 uA. The filter MIMs go to VDD, the varactors'
-* well, so supply noise above the tap corner leaves V_SG alone.
+* positive floor at Vc = 0 V. VC carries under 1 uA.
+* Each tap is compensated like a probe attenuator, R1 C1 = R2 (C2 + gates), so its ratio holds
+* from DC to beyond 1 MHz and VC reaches the gates without a pole. C2 is the gates themselves,
+* matched at the Vc where their slice is steepest. The capacitors also shunt the megaohm
+* resistors' noise at 1 MHz.
 XMRF   VREF VREF VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
 * One fifth of a bias unit, 10 uA
 XMRS0  VREF NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.8  l=0.5  nf=1  ad=0.232 as=0.232 pd=2.18 ps=2.18
 * VB1 = 0.49 Vc + 0.51 VREF
 XRC1   VC   VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XRR1   VB1  VREF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1032
-XCB1   VB1  VDD       sky130_fd_pr__cap_mim_m3_1   w=77.5 l=77.5
+XCC1   VC   VB1       sky130_fd_pr__cap_mim_m3_1   w=115  l=115
 * VB2 = 0.78 Vc + 0.22 VDD
 XRC2   VC   VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XRD2   VB2  VDD  VSS  sky130_fd_pr__res_high_po    w=0.35 l=3817
-XCB2   VB2  VDD       sky130_fd_pr__cap_mim_m3_1   w=54.8 l=54.8
+XCC2   VC   VB2       sky130_fd_pr__cap_mim_m3_1   w=106.5 l=106.5
 
 * =========================== feedback source ===============================================
 * One low-pass, transconductor and diode drive both feedback tails, so that a mismatch here
@@ -69,12 +72,11 @@ XMBBP  PG   FSB  PGF  VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.
 XCKP   EN   PBCF      sky130_fd_pr__cap_mim_m3_1   w=15.8 l=15.8
 XCKB   EN   PGF       sky130_fd_pr__cap_mim_m3_1   w=11.2 l=11.2
 
-* Bypass timer: FS is high from the enable edge until EN, delayed by 220 kohm against the
-* 100 fF MIM and about as much again of drawn wiring, crosses the inverter's threshold. The
-* drawn core releases near 40 ns at tt and 50 ns at ss_cold and ff_hot; this schematic alone
-* releases sooner, having none of that wiring.
-XRTD   EN   END  VSS  sky130_fd_pr__res_high_po    w=0.35 l=220
-XCTD   END  VSS       sky130_fd_pr__cap_mim_m3_1   w=7.1  l=7.1
+* Bypass timer: FS is high from the enable edge until EN, delayed by 38 kohm against its own
+* 1 pF MIM, crosses the inverter's threshold, near 40 ns at tt. The MIM is ten times the drawn
+* wiring on END, so the schematic and the drawn core release together.
+XRTD   EN   END  VSS  sky130_fd_pr__res_high_po    w=0.35 l=38
+XCTD   END  VSS       sky130_fd_pr__cap_mim_m3_1   w=22.4 l=22.4
 XMT1P  ENDB END  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1N  ENDB END  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT2P1 FSB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,26 +96,27 @@ XMT3N  FS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.
 XCT_I     TIP       TIN       sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * Varactors: inversion-mode PMOS, S/D/well on VDD, each slice AC-coupled through a MIM 1.3 times
-* its Cmax, so the gate sees most of the node swing
+* its Cmax, so the gate sees most of the node swing. Fingers of 4 um, contacted at both ends,
+* keep the poly gate's Q above 100 at 2.5 GHz.
 * Slice 1, 880 um in two halves, since the kit's bins stop at W = 1010
 XCC1P_I   TIP       XCI_VG1P  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
 XCC1N_I   TIN       XCI_VG1N  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
-XMV1P1_I  VDD       XCI_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
-XMV1P2_I  VDD       XCI_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
-XMV1N1_I  VDD       XCI_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
-XMV1N2_I  VDD       XCI_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1P1_I  VDD       XCI_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.5
+XMV1P2_I  VDD       XCI_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.5
+XMV1N1_I  VDD       XCI_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.5
+XMV1N2_I  VDD       XCI_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.5
 * Slice 2, 240 um
 XCC2P_I   TIP       XCI_VG2P  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCC2N_I   TIN       XCI_VG2N  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-XMV2P_I   VDD       XCI_VG2P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
-XMV2N_I   VDD       XCI_VG2N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
+XMV2P_I   VDD       XCI_VG2P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=266.0
+XMV2N_I   VDD       XCI_VG2N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=266.0
 * Gate bias from the taps; each pair meets at its tap, a virtual ground at the fundamental. The
-* resistors sit far above 1/(2 pi 1 MHz C_gate), so their noise at 1 MHz is filtered by the gate.
-XRG1P_I   XCI_VG1P  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
-XRG1N_I   XCI_VG1N  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
+* resistors are small, so each gate's pole lies above 10 MHz and their noise stays near 6 nV/rtHz.
+XRG1P_I   XCI_VG1P  VB1       VSS       sky130_fd_pr__res_high_po w=1.41 l=7.5
+XRG1N_I   XCI_VG1N  VB1       VSS       sky130_fd_pr__res_high_po w=1.41 l=7.5
 * The small slice's gates ride near VDD at the top of Vc, so their resistors sit in an n-well on VDD
-XRG2P_I   XCI_VG2P  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
-XRG2N_I   XCI_VG2N  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
+XRG2P_I   XCI_VG2P  VB2       VDD       sky130_fd_pr__res_high_po w=0.69 l=12
+XRG2N_I   XCI_VG2N  VB2       VDD       sky130_fd_pr__res_high_po w=0.69 l=12
 
 * =========================== NMOS cross pair and coupling ==================================
 XMNP_I    TIP       TIN       XCI_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
@@ -163,18 +166,18 @@ XCT_Q     TQP       TQN       sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 XCC1P_Q   TQP       XCQ_VG1P  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
 XCC1N_Q   TQN       XCQ_VG1N  sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
-XMV1P1_Q  VDD       XCQ_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
-XMV1P2_Q  VDD       XCQ_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
-XMV1N1_Q  VDD       XCQ_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
-XMV1N2_Q  VDD       XCQ_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.6 ps=473.2
+XMV1P1_Q  VDD       XCQ_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.5
+XMV1P2_Q  VDD       XCQ_VG1P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.5
+XMV1N1_Q  VDD       XCQ_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.5
+XMV1N2_Q  VDD       XCQ_VG1N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.5
 XCC2P_Q   TQP       XCQ_VG2P  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCC2N_Q   TQN       XCQ_VG2N  sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-XMV2P_Q   VDD       XCQ_VG2P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
-XMV2N_Q   VDD       XCQ_VG2N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.6 ps=267.2
-XRG1P_Q   XCQ_VG1P  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
-XRG1N_Q   XCQ_VG1N  VB1       VSS       sky130_fd_pr__res_high_po w=0.35 l=323
-XRG2P_Q   XCQ_VG2P  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
-XRG2N_Q   XCQ_VG2N  VB2       VDD       sky130_fd_pr__res_high_po w=0.35 l=645
+XMV2P_Q   VDD       XCQ_VG2P  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=266.0
+XMV2N_Q   VDD       XCQ_VG2N  VDD       VDD       sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=266.0
+XRG1P_Q   XCQ_VG1P  VB1       VSS       sky130_fd_pr__res_high_po w=1.41 l=7.5
+XRG1N_Q   XCQ_VG1N  VB1       VSS       sky130_fd_pr__res_high_po w=1.41 l=7.5
+XRG2P_Q   XCQ_VG2P  VB2       VDD       sky130_fd_pr__res_high_po w=0.69 l=12
+XRG2N_Q   XCQ_VG2N  VB2       VDD       sky130_fd_pr__res_high_po w=0.69 l=12
 
 * =========================== NMOS cross pair and coupling ==================================
 XMNP_Q    TQP       TQN       XCQ_NS    VSS       sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
