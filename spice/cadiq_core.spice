@@ -24,11 +24,11 @@ XMRS0  VREF NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.8  l=0.5  nf=1  ad=0.
 * VB1 = 0.49 Vc + 0.51 VREF
 XRC1   VC   VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XRR1   VB1  VREF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1032
-XCC1   VC   VB1       sky130_fd_pr__cap_mim_m3_1   w=115  l=115
+XCV1   VC   VB1       sky130_fd_pr__cap_mim_m3_1   w=115  l=115
 * VB2 = 0.78 Vc + 0.22 VDD
 XRC2   VC   VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XRD2   VB2  VDD  VSS  sky130_fd_pr__res_high_po    w=0.35 l=3817
-XCC2   VC   VB2       sky130_fd_pr__cap_mim_m3_1   w=106.5 l=106.5
+XCV2   VC   VB2       sky130_fd_pr__cap_mim_m3_1   w=106.5 l=106.5
 
 * =========================== feedback source ===============================================
 * One low-pass, transconductor and diode drive both feedback tails, so that a mismatch here
