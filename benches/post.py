@@ -7,6 +7,8 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 # benches/waveform.py, ahead of the standard module of the same name
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -50,15 +52,48 @@ def frequency_ghz(record, pair):
     return 1e-9 * waveform.frequency(time, differential(record, pair), start, name=" - ".join(pair))
 
 
-def drift_mhz(record, pair):
-    """Frequency over the second half of the record less that over the first half"""
+def whole_cycle_mean(time, signal, begin, end):
+    """Mean of a piecewise-linear signal from begin to end"""
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.concatenate(([np.interp(begin, time, signal)], signal[inside],
+                             [np.interp(end, time, signal)]))
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (end - begin))
+
+
+def read_bias(path):
+    """NET = VOLTS lines written by the deck at its operating point"""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    bias = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        parts = line.split("=")
+        try:
+            if len(parts) != 2 or not parts[0].strip():
+                raise ValueError
+            bias[parts[0].strip().lower()] = float(parts[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a 'net = volts' line: '{line.strip()[:60]}'") from None
+    if not bias:
+        raise MeasureError(f"{path}: no bias values")
+    return bias
+
+
+def gate_offset(record, bias, pair):
+    """Largest offset of a net's mean over the whole tank cycles of the record from its bias.
+    Whole cycles, because a gate swings by half a volt and a part cycle would move its mean."""
     time = record.time
-    middle = waveform.fraction_time(time, 0.5)
-    signal = differential(record, pair)
-    name = " - ".join(pair)
-    first = waveform.frequency(time, signal, time[0], middle, name=name)
-    second = waveform.frequency(time, signal, middle, name=name)
-    return 1e-6 * (second - first)
+    crossings = waveform.cycles(time, differential(record, pair), time[0], name=" - ".join(pair))
+    begin, end = crossings[0], crossings[-1]
+    offsets = {net: whole_cycle_mean(time, record.column(net), begin, end) - volts
+               for net, volts in bias.items()}
+    worst = max(offsets, key=lambda net: abs(offsets[net]))
+    return abs(offsets[worst]), worst
 
 
 def swing_vpp(record, pair):
@@ -110,7 +145,11 @@ def osc(folder, options, figures):
     figures.add("swing_vpp", min(swing_i, swing_q))
     stress(folder, record, options.top, figures)
     figures.add("f_ghz", frequency)
-    figures.add("drift_mhz", drift_mhz(record, TANK_I))
+    if options.gate_bias:
+        bias = read_bias(os.path.join(folder, options.gate_bias))
+        offset, net = gate_offset(record, bias, TANK_I)
+        figures.add("gate_offset_mv", 1000 * offset, places=3)
+        figures.note(f"gate_offset_mv set by {net}")
 
 
 def quad(folder, options, figures):
@@ -209,6 +248,7 @@ def main(argv=None):
     parser.add_argument("--window-ns", type=window, help="START,LENGTH of the count window")
     parser.add_argument("--stress-top", help="instance path prefix of the devices that stress_v covers")
     parser.add_argument("--record", help="wrdata file, stress only")
+    parser.add_argument("--gate-bias", help="file of the gates' operating-point bias, osc only")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")

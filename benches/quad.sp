@@ -2,6 +2,7 @@
 .param vcx={vc} ten=1n test=0
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
+.include settle.inc
 
 * Q is kicked a quarter period before I, so Q leads I at the start
 Iseedq xdut.tqp xdut.tqn pulse(0 {seed} {ten} 5p 5p 15p)

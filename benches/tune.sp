@@ -2,6 +2,7 @@
 .param vcx=0.2 ten=1n test=0
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
+.include settle.inc
 
 * 1 mV charge step across the I tank at the enable edge
 Iseed  xdut.tip xdut.tin pulse(0 {seed} {ten} 5p 5p 15p)

@@ -106,21 +106,54 @@ def test_osc_swing_both_orders_and_stress(stress_case, capsys, i_amplitude, q_am
     assert "# stress_v set by xdut.xhalf.xm2 (sky130_fd_pr__nfet_01v8_lvt) d-b" in text
 
 
-def test_osc_drift_sees_a_frequency_step(stress_case, capsys):
+def gate_record(folder, offsets, bias=(0.8, 1.1)):
+    """Two gates swinging 0.25 V about their bias plus an offset, and their bias file"""
     time = sampled(10e-9)
     nets = {name: value for name, value in stress_nets(time).items() if "(TI" not in name}
-    middle = 5e-9
-    phase = 2 * np.pi * (F0 * time + np.where(time > middle, 2e6 * (time - middle), 0.0))
-    signal = 0.5 * np.sin(phase)
-    write_wrdata(stress_case / "osc.dat", time, {**tanks(time, signal, -np.cos(phase) * 0.5), **nets})
-    values, _ = measured(capsys, stress_case, "osc")
-    assert values["drift_mhz"] == pytest.approx(2.0, abs=0.2)
+    gates = {f"v(xdut.xcore.g{k})": tone(time, 0.25, degrees=30.0, offset=volts + offset)
+             for k, (volts, offset) in enumerate(zip(bias, offsets))}
+    oscillation(folder / "osc.dat", time, 0.5, 0.5, **nets, **gates)
+    lines = ["* operating point"] + [f"xdut.xcore.g{k} = {volts}" for k, volts in enumerate(bias)]
+    (folder / "gate_bias.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_osc_steady_tone_has_no_drift(stress_case, capsys):
+@pytest.mark.parametrize("offsets, net", [((3e-3, -2e-3), "g0"), ((-2e-3, 3e-3), "g1")])
+def test_osc_gate_offset_both_orders(stress_case, capsys, offsets, net):
+    gate_record(stress_case, offsets)
+    values, text = measured(capsys, stress_case, "osc", "--gate-bias", "gate_bias.txt")
+    assert values["gate_offset_mv"] == pytest.approx(3.0, abs=0.05)
+    assert f"# gate_offset_mv set by xdut.xcore.{net}" in text
+
+
+def test_osc_gate_offset_ignores_a_part_cycle(stress_case, capsys):
+    gate_record(stress_case, (0.0, 0.0))
+    values, _ = measured(capsys, stress_case, "osc", "--gate-bias", "gate_bias.txt")
+    assert values["gate_offset_mv"] < 0.05
+
+
+def test_osc_gate_offset_in_volts_would_read_1000_times_low(stress_case, capsys):
+    gate_record(stress_case, (2e-3, 0.0))
+    values, _ = measured(capsys, stress_case, "osc", "--gate-bias", "gate_bias.txt")
+    assert values["gate_offset_mv"] > 1.0
+
+
+def test_osc_gate_offset_needs_its_bias_file(stress_case, capsys):
     osc_record(stress_case, 0.5, 0.5)
-    values, _ = measured(capsys, stress_case, "osc")
-    assert abs(values["drift_mhz"]) < 0.05
+    refused(capsys, stress_case, "osc", "--gate-bias", "gate_bias.txt", message="gate_bias.txt: cannot read")
+
+
+def test_osc_garbled_bias_line_fails(stress_case, capsys):
+    gate_record(stress_case, (0.0, 0.0))
+    with open(stress_case / "gate_bias.txt", "a") as handle:
+        handle.write("xdut.xcore.g2 = 0.8x\n")
+    refused(capsys, stress_case, "osc", "--gate-bias", "gate_bias.txt", message="not a 'net = volts' line")
+
+
+def test_osc_bias_of_an_unsaved_gate_fails(stress_case, capsys):
+    gate_record(stress_case, (0.0, 0.0))
+    with open(stress_case / "gate_bias.txt", "a") as handle:
+        handle.write("xdut.xcore.g9 = 0.8\n")
+    refused(capsys, stress_case, "osc", "--gate-bias", "gate_bias.txt", message="no column for xdut.xcore.g9")
 
 
 def test_osc_unsaved_net_fails(stress_case, capsys):
