@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all signoff test sim flow clean characterise electrical tank-ac tuning-curve seed-halving iref-step \
         quad-k wrong-sequence tail-margins fm-tone layout layout-png quad-corners swing-tuning \
-        startup-envelope pushing plots split-tail
+        startup-envelope pushing plots split-tail varactor-q varactor-cv
 all: cosim layout
 
 include rtl/cosim.mk
@@ -82,13 +82,26 @@ SWEEP_JOBS    ?= 2
 SWING_ARGS     = osc --corner $(CORNERS) --at vc=$(VC_ROWS) -j $(SWEEP_JOBS)
 STARTUP_ARGS   = startup --corner tt --at vc=0.2,1.6 -j 2
 PUSHING_ARGS   = push --corner tt --at vc=0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6 -j $(SWEEP_JOBS)
+VARACTOR_Q_ARGS  = varactor_q --schematic --corner tt,ss_cold,ff_hot -j 2
+VARACTOR_CV_ARGS = varactor_cv --corner tt,ss_cold,ff_hot -j 2
 
 characterise: all
 	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone quad-corners \
-	  swing-tuning startup-envelope pushing
+	  swing-tuning startup-envelope pushing varactor-q varactor-cv
 
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))
+
+# Slice Q across Vc at three corners. signoff sim shortens its line, so each run's whole
+# post.log is appended.
+varactor-q: all
+	$(call record,$(VARACTOR_Q_ARGS))
+	for log in build/signoff/cadiq.sim.varactor_q/spec/varactor_q/*/post.log; do \
+	  echo "$$(basename $$(dirname $$log)): $$(tr '\n' ' ' < $$log)"; \
+	done >> $(RESULTS)/$@.txt
+
+varactor-cv: all
+	$(call record,$(VARACTOR_CV_ARGS))
 
 # The curve is checked even when a row of the sweep missed; either fails the target
 tuning-curve: all
