@@ -7,10 +7,10 @@ writes what ``signoff sim`` printed to ``doc/results/``, where the file's first 
 target. The figures here were copied from those files. Sections 4, 7, 9 to 11 and 14 were run on
 the circuit with the turned feedback source (commit affba1f, the core extracted from its layout
 before the area rework), section 2 on the reworked layout, and section 13 comes from the
-clean-clone run that it names. Section 8 was run on the schematic before the last changes.
-Sections 1, 3, 5 and 6 were run on the first circuit, on the schematic with estimated wire loads,
-and have not been run again since the bias network, the tail filters, the coupling ratio and the
-feedback source changed.
+clean-clone run that it names. Section 8 was run on the schematic before the last changes, and
+section 15 on the schematic of the commits that it names. Sections 1, 3, 5 and 6 were run on the
+first circuit, on the schematic with estimated wire loads, and have not been run again since the
+bias network, the tail filters, the coupling ratio and the feedback source changed.
 
 1 Tank resistance and K_I
 =========================
@@ -817,3 +817,178 @@ factor up from 5.4 to 6.3. Toward the top the feedback current falls to its floo
 the tank, already at 1.5 to 1.6 Vpp with the fixed tails alone, nears the core's voltage limit,
 so the gain falls to 0.40 dB at 1.6 V. The estimate as drawn stays within 0.30 dB across tuning,
 against 2.29 dB with the feedback tails held off.
+
+15 Varactor loss
+================
+
+The kit's MOS models carry no gate or channel resistance, so the simulated varactors are
+lossless. ``make varactor-q`` runs the varactor_q bench on the schematic at tt, ss_cold and
+ff_hot (commit a538548, 20 s). At each Vc it reads, at the enabled operating point, each slice's
+gate capacitance, its smooth overdrive V_ov (BSIM4's vgsteff) and the slope s = dV_ov/dV_GS from
+20 mV of Vc either side, and it takes the held tank's small-signal resonance f0 as the frequency
+of every Q. The poly Q follows from 48.2 ohm/sq and fingers of 4 um contacted at both ends. The
+channel Q is 12 mu V_ov / (w L^2) for a fully inverted channel. Near threshold only the share s of
+the oxide capacitance is inversion charge, at an overdrive of V_ov / s, so that branch's Q is
+referred to the whole gate capacitance, and the loss vanishes in depletion. The mobility is U0 of
+the bin in use (L of 0.5 to 1 um and 3 to 5 um a finger, as ngspice bins under ngbehavior=hsa),
+taken to temperature by UTE: 134, 123 and 143 cm2/Vs at tt, ss_cold and ff_hot. ngspice exposes
+no ueff. Each slice's series resistance against its gate and coupling MIM gives the slice Q, and
+the last column is the differential parallel resistance of all slices across one tank.
+
+.. list-table:: Slice Q and the varactors' parallel resistance (make varactor-q, commit a538548)
+   :header-rows: 1
+
+   * - Corner
+     - Vc (V)
+     - f0 (GHz)
+     - Q poly, slice 1 / 2
+     - Q channel, slice 1 / 2
+     - Q slice, 1 / 2
+     - R_p varactors (ohm)
+   * - tt
+     - 0.2
+     - 2.307
+     - 149 / 153
+     - 14.3 / 11.1
+     - 22.2 / 17.4
+     - 1223
+   * - tt
+     - 0.55
+     - 2.374
+     - 158 / 200
+     - 7.41 / 5.43
+     - 11.6 / 7.94
+     - 660
+   * - tt
+     - 0.9
+     - 2.552
+     - 185 / 379
+     - 5.01 / 53.8
+     - 7.35 / 58.7
+     - 598
+   * - tt
+     - 1.25
+     - 2.806
+     - 261 / 451
+     - 15.4 / > 10000
+     - 19.4 / 528
+     - 1951
+   * - tt
+     - 1.6
+     - 3.010
+     - 367 / 354
+     - 133 / > 10000
+     - 119 / 433
+     - 14428
+   * - ss_cold
+     - 0.2
+     - 2.262
+     - 153 / 175
+     - 8.87 / 4.27
+     - 13.6 / 6.41
+     - 648
+   * - ss_cold
+     - 0.55
+     - 2.409
+     - 167 / 369
+     - 3.92 / 44.3
+     - 5.87 / 49.0
+     - 443
+   * - ss_cold
+     - 0.9
+     - 2.677
+     - 236 / 507
+     - 11.0 / > 10000
+     - 14.1 / 572
+     - 1302
+   * - ss_cold
+     - 1.25
+     - 2.973
+     - 379 / 392
+     - 124 / > 10000
+     - 111 / 463
+     - 13756
+   * - ss_cold
+     - 1.6
+     - 3.016
+     - 450 / 271
+     - 9189 / > 10000
+     - 496 / 341
+     - 47000
+   * - ff_hot
+     - 0.2
+     - 2.231
+     - 153 / 153
+     - 20.8 / 21.1
+     - 29.8 / 30.1
+     - 1711
+   * - ff_hot
+     - 0.55
+     - 2.268
+     - 160 / 170
+     - 12.6 / 9.06
+     - 18.5 / 13.3
+     - 1013
+   * - ff_hot
+     - 0.9
+     - 2.370
+     - 176 / 245
+     - 6.82 / 8.61
+     - 9.95 / 11.4
+     - 657
+   * - ff_hot
+     - 1.25
+     - 2.561
+     - 215 / 404
+     - 7.11 / 136
+     - 9.56 / 123
+     - 833
+   * - ff_hot
+     - 1.6
+     - 2.777
+     - 294 / 427
+     - 22.7 / > 10000
+     - 26.6 / 500
+     - 2852
+
+The poly gate keeps a Q of 149 or more everywhere, so the channel sets the loss. Slice 1's
+channel Q falls to 3.9 at ss_cold, Vc = 0.55 V, where its gates cross threshold, and the slices'
+least R_p over the band is 443 ohm there (434 ohm at Vc = 0.6 V in a 0.1 V sweep of the same bench).
+That point sizes the loss resistor of the top level, 430 ohm across each tank.
+
+U0 is the low-field mobility. The bench also prints the mobility that slice 1's own channel
+conductance at V_DS = 0 implies at its strongest inversion: 102, 128 and 88 cm2/Vs at tt, ss_cold
+and ff_hot. With those values and the effective length, the same records give a least R_p of 402,
+393 and 383 ohm, so the estimate on U0 is optimistic by up to 40 % in channel Q at ff_hot.
+
+15.1 Tank resistance with the loss resistor
+-------------------------------------------
+
+``make tank-ac`` was run at both Vc ends on the schematic at tt
+(``TANK_AC_ARGS="tank_ac osc --corner tt --at vc=0.2,1.6 --schematic -j 2"``), on commit d52444a
+without the resistor (recorded as ``tank-ac-lossless.txt``) and on commit 96cc838 with it
+(``tank-ac.txt``). The table gives R_p of the held I tank and the osc bench's swing.
+
+.. list-table:: Tank R_p and swing at tt with and without the loss resistor
+   :header-rows: 1
+
+   * - Vc (V)
+     - Resonance (GHz)
+     - R_p without / with (ohm)
+     - Swing without / with (Vpp)
+   * - 0.2
+     - 2.307
+     - 441.4 / 217.8
+     - 1.500 / 0.006
+   * - 1.6
+     - 3.010
+     - 437.6 / 216.9
+     - 1.266 / none
+
+With 430 ohm across each tank R_p halves, and the cores no longer oscillate at tt: the 1 mV seed
+has grown to 6 mV by the end of the osc window at Vc = 0.2 V, and at 1.6 V no steady oscillation
+forms. The resistor holds the least Q at every Vc, which is pessimistic away from the worst point.
+Two runs on copies of commit 96cc838 with the resistor set to the local estimate at tt
+(``signoff sim signoff/cadiq.toml osc --corner tt --schematic``) give 0.960 Vpp at Vc = 0.2 V with
+1220 ohm and 0.498 Vpp at Vc = 0.9 V with 600 ohm, below the 0.6 Vpp limit, so the middle of the
+band misses the swing row even at tt once the channel's loss is counted (design notes 1.14).

@@ -232,6 +232,59 @@ at tt reached -5.84 to 6.04 degrees at Vc = 1.6 V (``signoff sim signoff/cadiq.t
 clamps the transconductor at half a unit, so a floor of K_I = 0.22 is kept across the upper half
 of the band, and the same bench on the circuit of commit affba1f gives -3.87 to 3.96 degrees there. It is the circuit as built.
 
+1.14 The simulated varactors were lossless
+------------------------------------------
+
+The kit's MOS wrappers set rgatemod, acnqsmod and trnqsmod to 0, and the extraction holds
+capacitance only, so neither the varactors' poly gates nor their channels put any loss across the
+tanks. Every figure that rests on R_p (swing, start-up, the Leeson estimate and the shape of K_I)
+was therefore taken on a tank better than silicon. The first varactors' 10 um fingers, contacted
+at one end, alone gave a poly Q near 9 at Cmax.
+
+The fingers are now 4 um wide and contacted at both ends, which gives a poly Q of 149 or more over
+the band at tt, ss_cold and ff_hot. The varactor_q bench estimates the channel's Q from
+12 mu V_ov / (w L^2), counting only the inverted share of the gate capacitance near threshold
+(characterisation, section 15). The channel dominates: slice 1's channel Q falls to 3.9 at
+ss_cold, Vc = 0.55 V, where its gates cross threshold, and all slices together then put 443 ohm
+across a tank that reads about 440 ohm without them (tank_ac at tt). The top level now carries that loss as an
+ideal 430 ohm resistor across each tank, RVLOSS_I and RVLOSS_Q, outside the drawn core.
+
+With it, R_p at tt halves to 218 ohm at both Vc ends, and the cores no longer start within the osc
+window (``make tank-ac`` at tt, commit 96cc838). The resistor holds the least Q at every Vc, but
+even the local estimate misses: 600 ohm at Vc = 0.9 V, tt, leaves 0.498 Vpp against the 0.6 Vpp
+limit. The tail current, the loop gain and the feedback source's K_I(Vc) were sized on the
+lossless tank and must be sized again on this one, or the channel's loss must come down.
+
+A shorter varactor is the direct lever, since the channel's Q grows as 1/L^2 at a given overdrive:
+2.0 times at L = 0.35 um and 4.0 times at 0.25 um. The varactor_cv bench (``make varactor-cv``,
+ten 4 um fingers at each length, commit a538548) confirms it and shows the price in capacitance
+ratio, because the overlap and fringe capacitance, fixed per width, grow against a shorter gate.
+The table gives its figures, the channel Q at V_SG = 1.3 V and 2.5 GHz from the model's own channel
+conductance, and the ratio of largest to smallest gate capacitance over V_SG from 0 to VDD.
+
+.. list-table:: Channel Q and capacitance ratio against varactor length (make varactor-cv)
+   :header-rows: 1
+
+   * - L (um)
+     - Channel Q, tt / ss_cold / ff_hot
+     - Capacitance ratio, tt / ss_cold / ff_hot
+   * - 0.5
+     - 9.6 / 7.0 / 11.5
+     - 3.91 / 4.17 / 3.70
+   * - 0.35
+     - 19.6 / 14.2 / 23.6
+     - 3.35 / 3.59 / 3.16
+   * - 0.25
+     - 39.6 / 29.2 / 48.0
+     - 2.93 / 3.12 / 2.78
+
+At L = 0.25 um the varactor's swing 1 - C_min/C_max falls from 0.74 to 0.66, so the slices need
+about 13 % more C_max for the same tuning range, which raises the MIM share at the top of the band.
+The shorter device's lower threshold moves the C-V step by about 70 mV (V_ov 0.32 against 0.39 V
+at V_SG = 1.3 V, tt), which the taps would have to follow. Since the slice's parallel resistance
+scales about as its channel Q, L = 0.25 um would lift the least varactor R_p from about 440 ohm
+to the order of 1.7 kohm. The circuit is left at L = 0.5 um here.
+
 2 Bias
 ======
 
