@@ -16,12 +16,6 @@ CWTIP  TIP  VSS  150f
 CWTIN  TIN  VSS  150f
 CWTQP  TQP  VSS  150f
 CWTQN  TQN  VSS  150f
-* Varactor loss that the kit's models leave out (gate poly and channel), at the least Q over
-* the band: ss_cold, Vc = 0.55 V, slice 1 Q = 5.87 (channel 3.9, poly 167) and slice 2 Q = 49,
-* R_p = R_s (1 + Q^2) per side, both sides in series, slices in parallel: 443 ohm (varactor_q
-* bench; 434 ohm at 0.6 V), taken as 430 ohm. Ideal, since it stands for loss.
-RVLOSS_I  TIP  TIN  430
-RVLOSS_Q  TQP  TQN  430
 
 * =========================== LO buffers ====================================================
 XBUFI  VDD VSS TIP TIN LOIP LOIN NBB                 cadiq_buf
