@@ -954,7 +954,8 @@ the last column is the differential parallel resistance of all slices across one
 The poly gate keeps a Q of 149 or more everywhere, so the channel sets the loss. Slice 1's
 channel Q falls to 3.9 at ss_cold, Vc = 0.55 V, where its gates cross threshold, and the slices'
 least R_p over the band is 443 ohm there (434 ohm at Vc = 0.6 V in a 0.1 V sweep of the same bench).
-That point sizes the loss resistor of the top level, 430 ohm across each tank.
+That point sizes the loss resistor, 430 ohm across each tank, which was tried in the top level
+and then kept out of the benches (section 15.1).
 
 U0 is the low-field mobility. The bench also prints the mobility that slice 1's own channel
 conductance at V_DS = 0 implies at its strongest inversion: 102, 128 and 88 cm2/Vs at tt, ss_cold
@@ -992,3 +993,5 @@ Two runs on copies of commit 96cc838 with the resistor set to the local estimate
 (``signoff sim signoff/cadiq.toml osc --corner tt --schematic``) give 0.960 Vpp at Vc = 0.2 V with
 1220 ohm and 0.498 Vpp at Vc = 0.9 V with 600 ohm, below the 0.6 Vpp limit, so the middle of the
 band misses the swing row even at tt once the channel's loss is counted (design notes 1.14).
+The resistor was therefore taken out of the top level again until the cores are sized for it,
+and every other record of this document is taken without it.

@@ -246,14 +246,16 @@ the band at tt, ss_cold and ff_hot. The varactor_q bench estimates the channel's
 12 mu V_ov / (w L^2), counting only the inverted share of the gate capacitance near threshold
 (characterisation, section 15). The channel dominates: slice 1's channel Q falls to 3.9 at
 ss_cold, Vc = 0.55 V, where its gates cross threshold, and all slices together then put 443 ohm
-across a tank that reads about 440 ohm without them (tank_ac at tt). The top level now carries that loss as an
-ideal 430 ohm resistor across each tank, RVLOSS_I and RVLOSS_Q, outside the drawn core.
+across a tank that reads about 440 ohm without them (tank_ac at tt). That loss, as an ideal 430 ohm
+resistor across each tank in the top level (outside the drawn core), was tried in commit 96cc838.
 
 With it, R_p at tt halves to 218 ohm at both Vc ends, and the cores no longer start within the osc
 window (``make tank-ac`` at tt, commit 96cc838). The resistor holds the least Q at every Vc, but
 even the local estimate misses: 600 ohm at Vc = 0.9 V, tt, leaves 0.498 Vpp against the 0.6 Vpp
 limit. The tail current, the loop gain and the feedback source's K_I(Vc) were sized on the
-lossless tank and must be sized again on this one, or the channel's loss must come down.
+lossless tank and must be sized again on this one, or the channel's loss must come down. Until
+then the resistor is kept out of the benches, so that every other row keeps a working circuit to
+judge, and the estimate stands as an open item in the pending list with these figures.
 
 A shorter varactor is the direct lever, since the channel's Q grows as 1/L^2 at a given overdrive:
 2.0 times at L = 0.35 um and 4.0 times at 0.25 um. The varactor_cv bench (``make varactor-cv``,
