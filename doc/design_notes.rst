@@ -341,8 +341,9 @@ to 67.3 mV at ss_cold (clean-clone run of commit b68d016). Three changes were ru
 replica (2.5 to 21.3 mV on the first circuit, against the tap), slices with larger gate
 resistors (24.5 mV at tt) and the tail filters with the timed bypass (31.6 mV). Lower gate
 resistors would settle faster but fail pn_fm. A timed fast-settle path needs a low-offset buffer
-on each tap over 0.3 to 1.7 V with its own stability check, and is not built, so the row is
-listed as open.
+on each tap over 0.3 to 1.7 V with its own stability check, and is not built, so the row was
+listed as open. The gate resistors have since become small for the tuning port (2.7), and the
+benches start settled (2.8), which closes the row.
 
 2.6 Bypass timer slowed by the drawn wiring
 -------------------------------------------
@@ -351,7 +352,53 @@ On the first extraction the timer node carried about 110 fF of wiring and Miller
 its 100 fF MIM, so the bypass released at 77 ns at tt instead of 40 ns, and later still at the
 slow corners. Every steady-state window from 60 ns then lay inside the bypass, and the fm bench
 refused to run (clean-clone run of commit 928058b). The timer resistor was cut from 430 to
-220 kohm, which brings the release on the extraction back to about 40 ns at tt.
+220 kohm, which brings the release on the extraction back to about 40 ns at tt. The timer now
+has its own 1 pF MIM, ten times its wiring, against 38 kohm, so the schematic and the drawn core
+release together.
+
+2.7 Tuning port closed to a few kilohertz
+-----------------------------------------
+
+VC reached the varactors only through taps of about 0.5 Mohm against 12 pF filter MIMs and the
+gates, and through gate resistors of 300 and 600 kohm, so the path from VC to a slice-1 gate was
+30 dB down at 100 kHz on the drawn core and no PLL faster than a few kHz could close around the
+macro. No bench moved VC during a run, so no row saw it. The taps are now compensated like a
+probe attenuator: a MIM across each upper tap resistor (CV1 and CV2, from VC to VB1 and VB2) with
+R1 C1 = R2 (C2 + C_g), where the gates themselves are C2, and the tap filter MIMs to VDD are gone.
+The gate resistors fell to 2 kohm (slice 1) and 6 kohm (slice 2), which puts each gate's pole
+above 10 MHz and keeps their noise near 6 and 10 nV/rtHz. The gates' small-signal capacitance
+changes by about 30 % over Vc, so each compensation MIM is matched where its own slice is
+steepest, and the ratio error elsewhere is weighted by a small slope. On the schematic at tt the
+path from VC to the mean slice-1 gate stays within 0.8 dB and 3.4 degrees from 1 kHz to 1 MHz at
+every Vc, slice 2 within 0.7 dB and 3.4 degrees (AC at the enabled operating point, a scratch
+deck of the tuning_port bench's form on commit 015c57c). The tuning_port rows judge the weighted
+sum at every corner.
+
+2.8 Settled figures read off a part cycle
+-----------------------------------------
+
+Once the benches held the taps and gates at their bias until 55 ns, gate_settled still read 4 mV
+at tt. The deck took each gate's mean over the 8 ns window, about 20.2 cycles, and the gates swing
+by half a volt, so the part cycle alone moved the mean by a few mV. The offset is now taken in
+post.py over whole tank cycles, from the first to the last rising crossing in the window, which
+reads the same gates 0.2 mV from their tap.
+
+Two further offsets came from nodes that were not held: VC, which the enable edge kicks by 1 to
+2 mV through the new compensation MIMs and which the fixture's loop filter recovers in
+microseconds, and the filtered tail gate lines, which the bypass lets go near 40 ns and which then
+move the tank common mode, and through the coupling MIMs every gate. Both are held with the taps
+now, with stiff holds, since they are RF grounds.
+
+What remains is a simulator effect. A pfet_01v8 varactor driven through a MIM at 2.27 GHz with a
+0.4 V gate swing and biased through 2 kohm sits 4.9 mV below its bias in steady state, so about
+2.4 uA of DC flows through its gate. A capacitor-only device cannot carry that. The same deck
+with a plain BSIM4 card reads the same offset with capmod = 2, none with capmod = 0, and half of
+it at a quarter of the time step, so it is the integration of the capmod 2 charges and not a
+leakage (gate tunnelling is off in the kit's cards). In the benches it puts the gates up to
+about 1 mV off their tap and makes the taps drift by a few tens of mV per microsecond after the
+holds let go, so gate_settled reads 0.3 to 3.3 mV on the schematic (osc at tt and ss_cold at
+Vc = 0.2 V, and ss_hot, ff_cold at 0.9 and 1.6 V, commit 1c0e9ed). The real macro has no such
+current, and the figure judges the benches' settling, not this artefact.
 
 3 Test path and counter
 =======================
