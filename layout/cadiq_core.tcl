@@ -38,8 +38,8 @@ array set size {
     MRS    {pfet_01v8                    40     1      4}
     MRD    {nfet_01v8_lvt                24     0.15   4}
     MHP    {nfet_01v8                    0.42   2      1}
-    MV1    {pfet_01v8                    440    0.5    44}
-    MV2    {pfet_01v8                    240    0.5    24}
+    MV1    {pfet_01v8                    440    0.5    110}
+    MV2    {pfet_01v8                    240    0.5    60}
 }
 
 # Resistors (res_high_po): width and total length
@@ -54,8 +54,8 @@ array set resistor {
     RFB    {0.35   1075}
     RTD    {0.35   220}
     RGM    {0.35   2}
-    RG1    {0.35   323}
-    RG2    {0.35   645}
+    RG1    {1.41   7.5}
+    RG2    {0.69   12}
     RK     {1.41   6}
 }
 
@@ -249,11 +249,11 @@ proc place {name x y} {
 }
 
 # =========================== transistors =================================================
-# One unit of a transistor: nf fingers, gate contacts on top (t) or bottom (b). The unit is
-# placed with the centre of its diffusion at (x, y). Returns its source and drain strips
-# {x ...}, their span {y1 y2}, its gate pads {x y} and its outline.
+# One unit of a transistor: nf fingers, gate contacts on top (t), at the bottom (b) or at both
+# ends (tb). The unit is placed with the centre of its diffusion at (x, y). Returns its source
+# and drain strips {x ...}, their span {y1 y2}, its gate pads {x y} and its outline.
 proc mos {model w l nf gate x y} {
-    lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate eq "t"}] botc [expr {$gate eq "b"}]] name shapes
+    lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate in {t tb}}] botc [expr {$gate in {b tb}}]] name shapes
     if {[dict exists $shapes ndiffc]} {
         set contacts [dict get $shapes ndiffc]
         set diffusion [bbox [dict get $shapes ndiff]]
@@ -838,70 +838,128 @@ proc mim_centre {side} {
 }
 
 # Rows of one varactor slice inside the outline of its coupling MIM, from the bottom up, or
-# from the top down when dir is -1, so that the rows sit on the side toward the bus. The gates
-# reach the bottom plate through a tongue of metal 3 on the inner side; sources, drains and
-# wells go to the VDD trunk at xvdd beyond it. Only the supply bars and the strips lie under the
-# plate, so that the gate net sees little metal of VDD. Returns the outline of the rows' well.
-proc varactor_rows {device count outline xvdd {dir 1}} {
+# from the top down when dir is -1, so that the rows sit on the side toward the bus. Each device
+# takes the fewest rows that fit under the plate, and every finger has its gate contacted at both
+# ends. The rows stand close enough for one bar of metal 1 to take the gate contacts of two rows,
+# and a well tap closes the stack at each end. Every gate bar reaches the bottom plate through a
+# tongue of metal 3 on the inner side. A bar of metal 1 across the middle of each row joins its
+# strips, and it runs with the taps to the VDD trunk at xvdd beyond the tongue. The rows leave
+# reserve um of the plate's width free on the outer side. Returns the outline of the rows' well,
+# the last strip and the gate bars {y x1 x2}.
+proc varactor_rows {device count outline xvdd dir {reserve 0}} {
     lassign $outline ax1 ay1 ax2 ay2
     lassign $::size($device) model w l nf
     set fw [grid [expr {double($w) / $nf}]]
-    lassign [row_extent $model $fw $l $nf A] below above
-    set width [row_width $model $fw $l $nf A]
-    set y [expr {$dir > 0 ? $ay1 + 0.8 : $ay2 - 0.8}]
-    set wells {}
-    for {set i 0} {$i < $count} {incr i} {
-        if {$dir > 0} {
-            set y [grid [expr {$y + 1.2 + $below}]]
-        } else {
-            set y [grid [expr {$y - 1.2 - $above}]]
-        }
-        set unit [mos $model $fw $l $nf t [expr {$ax1 + 1.0 + $width / 2.0}] $y]
-        set strips [dict get $unit strips]
-        lassign [dict get $unit span] s1 s2
-        set first [lindex $strips 0]
-        set last [lindex $strips end]
-
-        # gates onto the bottom plate
-        lassign [lindex [dict get $unit pads] 0] px py
-        rect m1 [expr {$ax1 - 1.6}] [expr {$py - 0.115}] [expr {$last + 0.2}] [expr {$py + 0.115}]
-        via1h [expr {$ax1 - 1.2}] $py
-        via2 [expr {$ax1 - 1.2}] $py
-
-        # supply: strips joined below the gates, well tap under them
-        tap n $first $last [expr {$s1 - 0.75}]
-        rect m1 [expr {$xvdd - 0.3}] [expr {$s1 - 0.95}] [expr {$last + 0.115}] [expr {$s1 + 0.3}]
-        via1h $xvdd [expr {$s1 - 0.3}]
-        via2 $xvdd [expr {$s1 - 0.3}]
-        lappend wells [list [expr {$first - 1.0}] [expr {$s1 - 1.5}] [expr {$last + 1.0}] [expr {$py + 0.6}]]
-        set y [expr {$dir > 0 ? $y + $above : $y - $below}]
+    set split 1
+    while {[row_width $model $fw $l [expr {int(ceil(double($nf) / $split))}] A] > $ax2 - $ax1 - 2.0 - $reserve} {
+        incr split
     }
-    rect nwell {*}[bbox $wells]
+    set fingers {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $split} {incr j} {
+            lappend fingers [expr {$nf / $split + ($j < $nf % $split)}]
+        }
+    }
+
+    # rows at a pitch that leaves 0.3 um between the poly of neighbours
+    lassign [generate $model w $fw l $l nf [lindex $fingers 0] guard 0 topc 1 botc 1] name shapes
+    lassign [bbox [dict get $shapes poly]] a b c d
+    set half [expr {($d - $b) / 2.0}]
+    set x0 [expr {$ax1 + 1.0}]
+    set taps [list [expr {$dir > 0 ? $ay1 + 1.0 : $ay2 - 1.0}]]
+    set y [expr {[lindex $taps 0] + $dir * (0.7 + $half)}]
+    set pads {}
+    set first 1e9
+    set last -1e9
+    foreach n $fingers {
+        set width [row_width $model $fw $l $n A]
+        set unit [mos $model $fw $l $n tb [expr {$x0 + $width / 2.0}] [grid $y]]
+        set strips [dict get $unit strips]
+        set first [expr {min($first, [lindex $strips 0])}]
+        set last [expr {max($last, [lindex $strips end])}]
+        foreach pad [dict get $unit pads] {
+            lappend pads [lindex $pad 1]
+        }
+
+        # strips joined across the middle, out to the trunk
+        set yc [grid $y]
+        rect m1 [expr {$xvdd - 0.3}] [expr {$yc - 0.15}] [expr {[lindex $strips end] + 0.115}] [expr {$yc + 0.15}]
+        via1h $xvdd $yc
+        via2 $xvdd $yc
+        set y [expr {$y + $dir * (2 * $half + 0.3)}]
+    }
+    lappend taps [expr {$yc + $dir * (0.7 + $half)}]
+
+    # well taps at both ends of the stack
+    foreach ty $taps {
+        set ty [grid $ty]
+        tap n $first $last $ty
+        rect m1 [expr {$xvdd - 0.3}] [expr {$ty - 0.17}] $first [expr {$ty + 0.17}]
+        via1h $xvdd $ty
+        via2 $xvdd $ty
+    }
+
+    # gate bars, each pair of facing contact rows on one, onto the tongue
+    set bars {}
+    set pads [lsort -real -unique $pads]
+    set low [lindex $pads 0]
+    set high $low
+    foreach py [concat [lrange $pads 1 end] 1e9] {
+        if {$py - $high < 1.0} {
+            set high $py
+            continue
+        }
+        rect m1 [expr {$ax1 - 1.6}] [expr {$low - 0.115}] [expr {$last + 0.2}] [expr {$high + 0.115}]
+        set centre [expr {($low + $high) / 2.0}]
+        via1h [expr {$ax1 - 1.2}] $centre
+        via2 [expr {$ax1 - 1.2}] $centre
+        lappend bars [list $centre [expr {$ax1 - 1.6}] [expr {$last + 0.2}]]
+        set low $py
+        set high $py
+    }
     rect m3 [expr {$ax1 - 1.6}] $ay1 $ax1 $ay2
-    return [bbox $wells]
+
+    set well [list [expr {$first - 1.0}] [expr {[tcl::mathfunc::min {*}$taps] - 0.6}] \
+                   [expr {$last + 1.0}] [expr {[tcl::mathfunc::max {*}$taps] + 0.6}]]
+    rect nwell {*}$well
+    return [dict create well $well last $last bars $bars]
 }
 
-# Gate resistors of one tank node, dir 1 above the bus and -1 below. The large slice's resistor
-# lies under its own array, beyond the varactor rows on the inner side, and reaches the plate
-# through the tongue. The small slice's resistor stands in its own well beside the small MIM,
-# reaching down over the large array's far corner, so that nothing runs past the small MIM's far
-# edge; its well tap is on the near end. Both bias ends run out on metal 2 to their trunks.
-# Returns the heights at which the trunks xvb1, xvb2 and xout are reached.
-proc gate_resistors {large small rows dir xvb1 xvb2 xout} {
+# Distance between the terminal pads of a single stripe
+proc stripe_span {w length} {
+    set code [string map {. p} [format %.2f $w]]
+    lassign [generate res_high_po_$code w $w l $length nx 1 guard 0] name shapes
+    set ys [lmap r [dict get $shapes viali] {expr {([lindex $r 1] + [lindex $r 3]) / 2.0}}]
+    return [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+}
+
+# Gate resistors of one tank node, dir 1 above the bus and -1 below, each a single stripe. The
+# large slice's resistor lies on the substrate under its own array, beyond the varactor rows on
+# the outer side, so that its bias end is short; its gate end runs under the plate to the
+# tongue. The small slice's resistor stands beside its rows in their well on VDD, its gate end
+# on the farthest gate bar. Both bias ends run out on metal 2 to their trunks. Returns the
+# heights at which the trunks xvb1 and xvb2 are reached.
+proc gate_resistors {large small rows1 rows2 dir xvb1 xvb2} {
     lassign $large a b c d
     lassign $small e f g h
-    lassign $rows w1 w2 w3 w4
 
-    # large slice: terminals toward the rows
+    # large slice, beyond the well of its rows
     lassign $::resistor(RG1) w l
-    set x [expr {$a + 1.0}]
+    lassign [dict get $rows1 well] w1 w2 w3 w4
+    set x [expr {$c - 1.0 - $w}]
     if {$dir > 0} {
-        set chain [resistor_chain $w $l 20 $x [expr {$w4 + 1.0}]]
+        set chain [resistor_chain $w $l 1 $x [expr {$w4 + 1.0}]]
     } else {
-        set chain [resistor_chain $w $l 20 $x [expr {$w2 - 1.3}] top top]
+        # top pad's centre, its contact 1 um clear of the well
+        set chain [resistor_chain $w $l 1 $x [expr {$w2 - 2.1}] top top]
     }
-    lassign [dict get $chain first] gx gy
-    lassign [dict get $chain last] bx by
+    set ends [lsort -real -index 1 [list [dict get $chain first] [dict get $chain last]]]
+    if {$dir < 0} {
+        set ends [lreverse $ends]
+    }
+    lassign $ends gate bias
+    lassign $gate gx gy
+    lassign $bias bx by
     via1 $gx $gy
     wire m2 0.4 $gx $gy [expr {$a - 0.8}] $gy
     via2 [expr {$a - 0.8}] $gy
@@ -913,44 +971,37 @@ proc gate_resistors {large small rows dir xvb1 xvb2 xout} {
         error "RG1 runs past its array"
     }
 
-    # small slice: well tap on the near end, terminals on the far end beside the small MIM
+    # small slice, its gate end on the farthest bar
     lassign $::resistor(RG2) w l
-    set room [expr {$c - 2.0 - $g - 1.2}]
-    set stripes [expr {2 * int((($room - 0.38) / 0.82 + 1) / 2)}]
-    set x [expr {$g + 1.2}]
-    set ytap [expr {$by + 1.3 * $dir}]
+    set bars [lsort -real -index 0 [dict get $rows2 bars]]
+    lassign [lindex $bars [expr {$dir > 0 ? "end" : 0}]] fy bx1 bx2
+    set x [expr {[dict get $rows2 last] + 1.5}]
+    set span [stripe_span $w $l]
+    set chain [resistor_chain $w $l 1 $x [expr {$dir > 0 ? $fy : $fy + $span}] top top]
+    set ends [lsort -real -index 1 [list [dict get $chain first] [dict get $chain last]]]
     if {$dir > 0} {
-        set chain [resistor_chain $w $l $stripes $x [expr {$ytap + 1.6}] bottom top]
-    } else {
-        set chain [resistor_chain $w $l $stripes $x [expr {$ytap - 2.2}] top bottom]
+        set ends [lreverse $ends]
     }
-    lassign [dict get $chain first] gx gy
-    lassign [dict get $chain last] bx by2
-    if {$gy < $f + 0.5 || $gy > $h - 0.5} {
-        error "RG2 ends beside no small MIM"
-    }
-    via1 $gx $gy
-    via2 $gx $gy
-    rect m3 [expr {$g - 0.5}] [expr {$gy - 0.4}] [expr {$gx + 0.25}] [expr {$gy + 0.4}]
+    lassign $ends gate bias
+    lassign $gate gx gy
+    lassign $bias bx by2
+    rect m1 [expr {$bx2 - 0.2}] [expr {$fy - 0.115}] $gx [expr {$fy + 0.115}]
     via1 $bx $by2
     wire m2 0.4 $bx $by2 $xvb2 $by2
     via2 $xvb2 $by2
     lassign [dict get $chain outline] r1 r2 r3 r4
-    tap n [expr {$r1 - 0.3}] [expr {$r3 + 0.3}] $ytap
-    via1h [expr {$r3 - 0.2}] $ytap
-    wire m2 0.4 [expr {$r3 - 0.2}] $ytap $xout $ytap
-    via2 $xout $ytap
-    rect nwell [expr {$r1 - 1.0}] [expr {min($r2, $ytap) - 1.0}] [expr {$r3 + 1.0}] [expr {max($r4, $ytap) + 1.0}]
-    if {$dir > 0 ? $r4 + 1.0 > $h + 0.5 : $r2 - 1.0 < $f - 0.5} {
-        error "RG2's well runs past the small MIM"
+    lassign [dict get $rows2 well] w1 w2 w3 w4
+    rect nwell [expr {$w3 - 0.5}] [expr {min($r2 - 1.0, $w2)}] [expr {$r3 + 1.0}] [expr {max($r4 + 1.0, $w4)}]
+    if {$r3 + 1.0 > $g || $r2 < $f || $r4 > $h} {
+        error "RG2 runs past the small MIM"
     }
-    return [list $by $by2 $ytap]
+    return [list $by $by2]
 }
 
 # One tank node: the large slice under its coupling array next to the bus, the small slice under
 # its MIM beyond, over the array's inner column. dir is 1 above the bus and -1 below. Returns the
 # top plate that meets the bus, the far edge and the heights the trunks must reach.
-proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
+proc varactor_node {xo ybus dir xvdd xvb1 xvb2} {
     lassign $::mim(CC1) side1 c1 r1
     lassign $::mim(CC2) side2 c2 r2
     set h1 [mim_height $side1 $c1 $r1]
@@ -978,9 +1029,11 @@ proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
         rect m4 [expr {$cx - 1}] [expr {$q4 - 1}] [expr {$cx + 1}] [expr {$n2 + 1}]
     }
 
-    set rows [varactor_rows MV1 2 [dict get $large outline] $xvdd $dir]
-    varactor_rows MV2 1 [dict get $small outline] $xvdd $dir
-    lassign [gate_resistors [dict get $large outline] [dict get $small outline] $rows $dir $xvb1 $xvb2 $xout] vb1 vb2 ytap
+    set rows1 [varactor_rows MV1 2 [dict get $large outline] $xvdd $dir]
+    # the small slice leaves room beside its rows for its gate resistor
+    set reserve [expr {[lindex $::resistor(RG2) 0] + 2.5}]
+    set rows2 [varactor_rows MV2 1 [dict get $small outline] $xvdd $dir $reserve]
+    lassign [gate_resistors [dict get $large outline] [dict get $small outline] $rows1 $rows2 $dir $xvb1 $xvb2] vb1 vb2
     lassign [dict get $large outline] a b c d
     lassign [dict get $small outline] e f g h
     set far [expr {$dir > 0 ? $h + 1.0 : $f - 1.0}]
@@ -989,11 +1042,11 @@ proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
 }
 
 # The column: both tank nodes about the bus levels, the tank MIM between them
-proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
+proc varactor_column {xo ymid xvdd xvb1 xvb2} {
     set ytp [expr {$ymid + 7.4}]
     set ytn [expr {$ymid - 7.4}]
-    set lower [varactor_node $xo $ymid -1 $xvdd $xvb1 $xvb2 $xout]
-    set upper [varactor_node $xo $ymid 1 $xvdd $xvb1 $xvb2 $xout]
+    set lower [varactor_node $xo $ymid -1 $xvdd $xvb1 $xvb2]
+    set upper [varactor_node $xo $ymid 1 $xvdd $xvb1 $xvb2]
 
     # tank MIM, its bottom plate stretched down to the TN bus
     lassign $::mim(CT) side columns rows
@@ -1038,14 +1091,13 @@ proc core {bottom} {
     set xvdd [expr {$xo - 3.2}]
     set xvb1 [expr {$xo + $w1 + 1.5}]
     set xvb2 [expr {$xvb1 + 1.2}]
-    set xout [expr {$xvb2 + 1.2}]
-    set info [varactor_column $xo $ymid $xvdd $xvb1 $xvb2 $xout]
+    set info [varactor_column $xo $ymid $xvdd $xvb1 $xvb2]
     foreach net {TP TN} y [list [dict get $info tp] [dict get $info tn]] {
         via3 $trunk($net) $y
         reach $net $y
     }
     coupling_inputs [dict get $info tn]
-    foreach name {xvdd xvb1 xvb2 xout} {
+    foreach name {xvdd xvb1 xvb2} {
         dict set info $name [set $name]
     }
     return $info
@@ -1549,7 +1601,7 @@ foreach side {-1 1} {
     set info($side) [core $bottom]
     set band_top [expr {min($bottom, [dict get $info($side) bottom]) - 3.0}]
     set top [expr {max($::rail, [dict get $info($side) top]) + 2.0}]
-    set edge [expr {[dict get $info($side) xout] + 1.5}]
+    set edge [expr {[dict get $info($side) xvb2] + 1.5}]
 
     foreach net {PBCF PGF} {
         set y [band_line $net]
@@ -1584,13 +1636,11 @@ foreach side {-1 1} {
         trunk $net
     }
 
-    # varactor supplies up to the rail, gate biases down to the band
-    foreach name {xvdd xout} {
-        set x [dict get $info($side) $name]
-        wire m3 0.5 $x [band_line VDD] $x [expr {$top + 1}]
-        via2 $x [band_line VDD]
-        lappend columns [X $x]
-    }
+    # varactor supply up to the rail, gate biases down to the band
+    set x [dict get $info($side) xvdd]
+    wire m3 0.5 $x [band_line VDD] $x [expr {$top + 1}]
+    via2 $x [band_line VDD]
+    lappend columns [X $x]
     foreach name {xvb1 xvb2} net {VB1 VB2} {
         set x [dict get $info($side) $name]
         wire m3 0.5 $x [band_line $net] $x [dict get $info($side) [string tolower $net]]
