@@ -52,32 +52,37 @@ array set resistor {
     RLP    {0.35   1077}
     RFP    {0.35   1075}
     RFB    {0.35   1075}
-    RTD    {0.35   220}
+    RTD    {0.35   38}
     RGM    {0.35   2}
     RG1    {1.41   7.5}
     RG2    {0.69   12}
     RK     {1.41   6}
 }
 
-# MIM capacitors (cap_mim_m3_1): netlist side, and the units they are split into
+# MIM capacitors (cap_mim_m3_1): netlist side, and the units they are split into. The bias MIMs
+# take more rows and columns where the block's height calls for them.
 #                 side   columns  rows
 array set mim {
     CT     {9.8    1  1}
     CC1    {47.5   2  2}
     CC2    {24.8   1  1}
-    CB1    {77.5   4  3}
-    CB2    {54.8   2  3}
-    CLP    {49.8   2  3}
+    CV1    {115    1  2}
+    CV2    {106.5  1  2}
+    CLP    {49.8   1  3}
     CFP    {50     2  2}
     CFB    {50     2  2}
     CKP    {15.8   1  1}
     CKB    {11.2   1  1}
-    CTD    {7.1    1  1}
+    CTD    {22.4   1  2}
 }
 
 # Top plate contact of the MIMs, in percent of the plate's width. A narrow contact leaves less
 # metal 4 over the plate, which Magic would take for wiring to the bottom plate.
 set contact_cover    10
+
+# Top plate contact of the bias MIMs that carry a tap or END, in um; the others are covered
+# whole. Magic takes the metal 4 over the bottom plate for wiring on those nets.
+array set bias_contact {CV1 3  CV2 3  CTD 3}
 
 # =========================== set-up =======================================================
 set out [pwd]
@@ -1179,15 +1184,12 @@ proc channel_routes {ytp ytn} {
 # metal 3 from above: the cores' trunks and the bias MIMs' plates. The MIMs cover everything
 # below it, the bias block's own lines with its transistors and resistors, which therefore
 # connect on metal 1 and 2 alone.
-set core_nets  {VB1 VB2 VDD VSS EN ENB PBCF PGF VCF END}
-set own_nets   {VC VREF PG PX GS GC SD PBC FS FSB ENDB FSM NBF}
+# VC runs between the two taps' lines, so that what they couple to it adds to their upper arms.
+set core_nets  {VB1 VC VB2 VDD VSS EN ENB PBCF PGF VCF END}
+set own_nets   {VREF PG PX GS GC SD PBC FS FSB ENDB FSM NBF}
 
-# Width of a line: 0.4 um in the first group, 0.3 um below it. END's line is wide, because the
-# bypass timer counts on its capacitance (see its shield at the top level).
+# Width of a line: 0.4 um in the first group, 0.3 um below it
 proc line_width {net} {
-    if {$net eq "END"} {
-        return 0.9
-    }
     return [expr {[lsearch $::core_nets $net] >= 0 ? 0.4 : 0.3}]
 }
 
@@ -1278,6 +1280,7 @@ proc rise1 {net x y} {
     wire m1 0.3 $x $y $x $line
     via1 $x $line
     lappend ::risers1 $x
+    lappend ::pads($net) $x
 }
 
 # =========================== bias devices ================================================
@@ -1456,57 +1459,131 @@ proc bias_resistors {resistors x y length} {
 }
 
 # =========================== bias MIMs ===================================================
-# Unit of a bias MIM whose array is height tall: columns, width and length. Two rows make a
-# unit as long as the kit allows; a single unit stands no longer than twice its side.
+# Units of a bias MIM whose array is at most height tall: columns, rows, width and length. A
+# single unit stands no longer than twice its side. Other MIMs take as many rows as fill the
+# height with units no longer than the kit allows, but no more than keep the units 8 um wide.
 proc mim_unit {cap height} {
     lassign $::mim($cap) side columns rows
     set area [expr {double($side) * $side}]
-    set length [expr {min(30.0, ($height + 1.2) / $rows - 1.6)}]
     if {$columns * $rows == 1} {
-        set length [expr {min($length, 2.0 * $side)}]
+        set length [expr {min(30.0, $height, 2.0 * $side)}]
+        return [list 1 1 [grid [expr {$area / $length}]] [grid $length]]
     }
+    set fill [expr {max($rows, int(ceil(($height + 1.2) / 31.6)))}]
+    set length [expr {min(30.0, ($height + 1.2) / $fill - 1.6)}]
+    set rows [expr {max($rows, min($fill, int($area / ($length * 8.0))))}]
+    set length [expr {min(30.0, ($height + 1.2) / $rows - 1.6)}]
     set columns [expr {max($columns, int(ceil($area / ($rows * $length * 30.0))))}]
     set width [expr {$area / ($columns * $rows * $length)}]
-    return [list $columns [grid $width] [grid $length]]
+    return [list $columns $rows [grid $width] [grid $length]]
 }
 
-# A row of MIMs hanging from top over the bias block, each as tall as height. Each plate rises
-# on metal 4 to its line from just above its array: the top plate from over its first unit, the
-# bottom plate from a tongue. Returns the right end.
-proc bias_mims {mims x top height} {
-    foreach {cap topnet bottomnet} $mims {
-        lassign $::mim($cap) side columns rows
-        lassign [mim_unit $cap $height] columns w l
-        set unit [list $w $l]
-        lassign [mim_size $side $columns $rows $unit] width ah
+# Top plate contact of a bias MIM's units, in percent of their width
+proc bias_cover {cap width} {
+    if {[info exists ::bias_contact($cap)]} {
+        return [expr {min(100, int(ceil(100.0 * $::bias_contact($cap) / $width)))}]
+    }
+    return 100
+}
 
-        # slide the array right until both of its risers find room
-        set tries 0
-        lassign [mim_plate_span $side $columns $rows $unit] r1 r2
-        while 1 {
-            set xt [free [expr {$x + $r1 + 0.8}] m4 [expr {$x + $r1 + 0.8}] [expr {$x + $r2 - 0.8}] 0]
-            set xb [free [expr {$x + $width - 0.8}] m4 [expr {$x + 0.8}] [expr {$x + $width - 0.8}] 0]
-            if {$xt ne "" && $xb ne "" && abs($xt - $xb) >= 1.4} {
-                break
-            }
-            set x [expr {$x + 0.5}]
-            if {[incr tries] > 200} {
-                error "no room for the risers of $cap"
-            }
+# Units of a bias MIM, their top plate contact and the size of its array at height
+proc bias_array {cap height} {
+    lassign $::mim($cap) side
+    lassign [mim_unit $cap $height] columns rows w l
+    set ::contact_cover [bias_cover $cap $w]
+    lassign [mim_size $side $columns $rows [list $w $l]] width tall
+    return [list $side $columns $rows [list $w $l] $width $tall]
+}
+
+# Gap between MIMs hung one under another, room for the two jogs of the lower one's risers
+set stack_gap 3.5
+
+# Width of a row of bias MIM columns at height, with room for their risers to slide, or more
+# than any row when a column does not fit the height
+proc mims_width {stacks height} {
+    set total 0.0
+    foreach stack $stacks {
+        set widest 0.0
+        set tall [expr {-$::stack_gap}]
+        foreach {cap topnet bottomnet} $stack {
+            lassign [bias_array $cap $height] side columns rows unit width ah
+            set widest [expr {max($widest, $width)}]
+            set tall [expr {$tall + $ah + $::stack_gap}]
         }
-        set array [mim_array $side $columns $rows $x [expr {$top - $ah}] $unit]
-        lassign [dict get $array outline] a1 a2 a3 a4
-        lassign [lindex [dict get $array plates] [expr {$rows - 1}]] p1 p2 p3 p4
-        set above [expr {$a4 + 1.0}]
+        if {$tall > $height + 0.1} {
+            return 1e9
+        }
+        set risers [expr {[llength $stack] > 3 ? 3.3 : 0.0}]
+        set total [expr {$total + $widest + $risers + 2.5}]
+    }
+    return $total
+}
 
-        set xt [free [expr {$p1 + 0.8}] m4 [expr {$p1 + 0.8}] [expr {$p3 - 0.8}]]
-        rise4 $topnet $xt [expr {($p2 + $p4) / 2.0}]
+# Columns of MIMs hanging from top over the bias block, at most height tall, each column one
+# MIM or several hung one under another. Each plate rises on metal 4 to its line from just
+# above its array: the top plate from over its first unit, the bottom plate from a tongue. The
+# plates of a lower MIM first jog on metal 4 in the gap above it to risers beyond the column's
+# widest MIM. Returns the right end.
+proc bias_mims {stacks x top height} {
+    foreach stack $stacks {
+        set widest 0.0
+        foreach {cap topnet bottomnet} $stack {
+            set widest [expr {max($widest, [lindex [bias_array $cap $height] 4])}]
+        }
+        set y $top
+        set right $x
+        foreach {cap topnet bottomnet} $stack {
+            lassign [bias_array $cap $height] side columns rows unit width ah
+            if {$y == $top} {
+                # slide the column right until both risers of its first MIM find room
+                set tries 0
+                lassign [mim_plate_span $side $columns $rows $unit] r1 r2
+                while 1 {
+                    set xt [free [expr {$x + $r1 + 0.8}] m4 [expr {$x + $r1 + 0.8}] [expr {$x + $r2 - 0.8}] 0]
+                    set xb [free [expr {$x + $width - 0.8}] m4 [expr {$x + 0.8}] [expr {$x + $width - 0.8}] 0]
+                    if {$xt ne "" && $xb ne "" && abs($xt - $xb) >= 1.4} {
+                        break
+                    }
+                    set x [expr {$x + 0.5}]
+                    if {[incr tries] > 200} {
+                        error "no room for the risers of $cap"
+                    }
+                }
+            }
+            set array [mim_array $side $columns $rows $x [expr {$y - $ah}] $unit]
+            lassign [dict get $array outline] a1 a2 a3 a4
+            lassign [lindex [dict get $array plates] [expr {$rows - 1}]] p1 p2 p3 p4
+            set above [expr {$a4 + 1.0}]
+            set xb [expr {$a3 - 0.8}]
+            if {$y == $top} {
+                set xb [free $xb m4 [expr {$a1 + 0.8}] $xb]
+            }
+            rect m3 [expr {$xb - 0.5}] [expr {$a4 - 0.5}] [expr {$xb + 0.5}] [expr {$a4 + 1.25}]
+            via3 $xb $above
 
-        set xb [free [expr {$a3 - 0.8}] m4 [expr {$a1 + 0.8}] [expr {$a3 - 0.8}]]
-        rect m3 [expr {$xb - 0.5}] [expr {$a4 - 0.5}] [expr {$xb + 0.5}] [expr {$a4 + 1.25}]
-        via3 $xb $above
-        rise4 $bottomnet $xb $above
-        set x [expr {$a3 + 1.5}]
+            if {$y == $top} {
+                set xt [free [expr {$p1 + 0.8}] m4 [expr {$p1 + 0.8}] [expr {$p3 - 0.8}]]
+                rise4 $topnet $xt [expr {($p2 + $p4) / 2.0}]
+                rise4 $bottomnet $xb $above
+            } else {
+                set jog [expr {$a4 + 2.2}]
+                set xt [expr {($p1 + $p3) / 2.0}]
+                set ct [free [expr {$x + $widest + 0.8}] m4 [expr {$x + $widest + 0.8}]]
+                wire m4 0.6 $xt [expr {($p2 + $p4) / 2.0}] $xt $jog
+                wire m4 0.6 $xt $jog $ct $jog
+                rise4 $topnet $ct $jog
+                set cb [free [expr {$ct + 1.4}] m4 [expr {$ct + 1.4}]]
+                wire m4 0.6 $xb $above $cb $above
+                rise4 $bottomnet $cb $above
+                set right [expr {max($right, $cb + 0.3)}]
+            }
+            set right [expr {max($right, $a3)}]
+            set y [expr {$a2 - $::stack_gap}]
+        }
+        if {$y + $::stack_gap < $top - $height - 0.1} {
+            error "the MIMs under [lindex $stack 0] run below the block"
+        }
+        set x [expr {$right + 1.5}]
     }
     return $x
 }
@@ -1517,8 +1594,6 @@ proc bias_mims {mims x top height} {
 # all of it. Drains, gates and sources are given in that order. Returns the lowest edge.
 proc bias {left right} {
     set ::mirror 1
-    # full contacts on the bias MIMs, whose risers start over their top plates
-    set ::contact_cover 100
     set pmos {
         MENP  {EN   ENB  VDD}
         MT1P  {ENDB END  VDD}
@@ -1558,14 +1633,13 @@ proc bias {left right} {
         RFP   PBC  PBCF
         RFB   PG   PGF
     }
-    # top plate, bottom plate
+    # columns of MIMs, each top plate then bottom plate; the timer's MIM first, beside its
+    # resistor and inverter, with the two small ones hung under it
     set mims {
-        CB1   VB1  VDD
-        CB2   VB2  VDD
-        CLP   VCF  VSS
-        CTD   END  VSS
-        CKB   EN   PGF
-        CKP   EN   PBCF
+        {CTD   END  VSS   CKB   EN   PGF   CKP   EN   PBCF}
+        {CV1   VC   VB1}
+        {CV2   VC   VB2}
+        {CLP   VCF  VSS}
     }
 
     # transistor row under the lines, its taps between them
@@ -1583,15 +1657,21 @@ proc bias {left right} {
         error "the bias transistors run to $x, past $right"
     }
 
-    # MIMs over all of it, clear of the pads of the first group of lines
+    # MIMs over all of it, clear of the pads of the first group of lines, the block made as tall
+    # as they need to fit across the width
     set last [lindex $::core_nets end]
     set top [expr {[band_line $last] - [line_width $last] / 2.0 - 1.7}]
-    set bottom [expr {$bottom - 0.5}]
-    set x [bias_mims $mims [expr {$left + 0.5}] $top [expr {$top - $bottom}]]
+    set height [expr {$top - $bottom + 0.5}]
+    while {[mims_width $mims $height] > $right - $left - 0.5} {
+        set height [expr {$height + 0.5}]
+    }
+    set cover $::contact_cover
+    set x [bias_mims $mims [expr {$left + 0.5}] $top $height]
+    set ::contact_cover $cover
     if {$x > $right + 1.5} {
         error "the bias MIMs run to $x, past $right"
     }
-    return $bottom
+    return [expr {$top - $height}]
 }
 
 # =========================== top level ===================================================
@@ -1662,27 +1742,21 @@ foreach side {-1 1} prefix {XCI XCQ} {
 set mirror 1
 channel_routes [dict get $info(1) tp] [dict get $info(1) tn]
 
-# bias block under the cores, then the rail and the band across the whole width
+# bias block under the cores, then the rail and the band across the whole width. END's line
+# runs only between its own risers, because the timer's MIM must stay ten times its wiring.
 bias -$edge $edge
 rect m3 -$edge $top $edge [expr {$top + 2}]
 foreach net [concat $core_nets $own_nets] {
     set y [band_line $net]
     set half [expr {[line_width $net] / 2.0}]
-    rect m2 -$edge [expr {$y - $half}] $edge [expr {$y + $half}]
-}
-
-# The bypass timer counts on END's wiring as well as on its MIM. A shield of metal 3 on VSS over
-# its line, open only where END's own riser lands, keeps that wiring near the 70 fF it had
-# before the bias block went under the MIMs.
-set y [band_line END]
-set x1 -$edge
-foreach x [concat [lsort -real $pads(END)] [expr {$edge + 0.6}]] {
-    set x2 [expr {$x - 0.6}]
-    rect m3 $x1 [expr {$y - 0.45}] $x2 [expr {$y + 0.45}]
-    set tie [free [expr {($x1 + $x2) / 2.0}] m3 [expr {$x1 + 1.0}] [expr {$x2 - 1.0}]]
-    wire m3 0.4 $tie [band_line VSS] $tie $y
-    via2 $tie [band_line VSS]
-    set x1 [expr {$x + 0.6}]
+    if {$net eq "END"} {
+        set x1 [expr {[tcl::mathfunc::min {*}$pads(END)] - 0.5}]
+        set x2 [expr {[tcl::mathfunc::max {*}$pads(END)] + 0.5}]
+        rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        label_at END metal2 $x1 [expr {$y - $half}] [expr {$x1 + 0.5}] [expr {$y + $half}]
+    } else {
+        rect m2 -$edge [expr {$y - $half}] $edge [expr {$y + $half}]
+    }
 }
 
 # =========================== ports =======================================================
