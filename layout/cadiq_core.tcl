@@ -38,8 +38,8 @@ array set size {
     MRS    {pfet_01v8                    40     1      4}
     MRD    {nfet_01v8_lvt                24     0.15   4}
     MHP    {nfet_01v8                    0.42   2      1}
-    MV1    {pfet_01v8                    440    0.5    44}
-    MV2    {pfet_01v8                    240    0.5    24}
+    MV1    {pfet_01v8                    440    0.5    110}
+    MV2    {pfet_01v8                    240    0.5    60}
 }
 
 # Resistors (res_high_po): width and total length
@@ -52,32 +52,37 @@ array set resistor {
     RLP    {0.35   1077}
     RFP    {0.35   1075}
     RFB    {0.35   1075}
-    RTD    {0.35   220}
+    RTD    {0.35   38}
     RGM    {0.35   2}
-    RG1    {0.35   323}
-    RG2    {0.35   645}
+    RG1    {1.41   7.5}
+    RG2    {0.69   12}
     RK     {1.41   6}
 }
 
-# MIM capacitors (cap_mim_m3_1): netlist side, and the units they are split into
+# MIM capacitors (cap_mim_m3_1): netlist side, and the units they are split into. The bias MIMs
+# take more rows and columns where the block's height calls for them.
 #                 side   columns  rows
 array set mim {
     CT     {9.8    1  1}
     CC1    {47.5   2  2}
     CC2    {24.8   1  1}
-    CB1    {77.5   4  3}
-    CB2    {54.8   2  3}
-    CLP    {49.8   2  3}
+    CV1    {115    1  2}
+    CV2    {106.5  1  2}
+    CLP    {49.8   1  3}
     CFP    {50     2  2}
     CFB    {50     2  2}
     CKP    {15.8   1  1}
     CKB    {11.2   1  1}
-    CTD    {7.1    1  1}
+    CTD    {22.4   1  2}
 }
 
 # Top plate contact of the MIMs, in percent of the plate's width. A narrow contact leaves less
 # metal 4 over the plate, which Magic would take for wiring to the bottom plate.
 set contact_cover    10
+
+# Top plate contact of the bias MIMs that carry a tap or END, in um; the others are covered
+# whole. Magic takes the metal 4 over the bottom plate for wiring on those nets.
+array set bias_contact {CV1 3  CV2 3  CTD 3}
 
 # =========================== set-up =======================================================
 set out [pwd]
@@ -249,11 +254,11 @@ proc place {name x y} {
 }
 
 # =========================== transistors =================================================
-# One unit of a transistor: nf fingers, gate contacts on top (t) or bottom (b). The unit is
-# placed with the centre of its diffusion at (x, y). Returns its source and drain strips
-# {x ...}, their span {y1 y2}, its gate pads {x y} and its outline.
+# One unit of a transistor: nf fingers, gate contacts on top (t), at the bottom (b) or at both
+# ends (tb). The unit is placed with the centre of its diffusion at (x, y). Returns its source
+# and drain strips {x ...}, their span {y1 y2}, its gate pads {x y} and its outline.
 proc mos {model w l nf gate x y} {
-    lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate eq "t"}] botc [expr {$gate eq "b"}]] name shapes
+    lassign [generate $model w $w l $l nf $nf guard 0 topc [expr {$gate in {t tb}}] botc [expr {$gate in {b tb}}]] name shapes
     if {[dict exists $shapes ndiffc]} {
         set contacts [dict get $shapes ndiffc]
         set diffusion [bbox [dict get $shapes ndiff]]
@@ -838,70 +843,128 @@ proc mim_centre {side} {
 }
 
 # Rows of one varactor slice inside the outline of its coupling MIM, from the bottom up, or
-# from the top down when dir is -1, so that the rows sit on the side toward the bus. The gates
-# reach the bottom plate through a tongue of metal 3 on the inner side; sources, drains and
-# wells go to the VDD trunk at xvdd beyond it. Only the supply bars and the strips lie under the
-# plate, so that the gate net sees little metal of VDD. Returns the outline of the rows' well.
-proc varactor_rows {device count outline xvdd {dir 1}} {
+# from the top down when dir is -1, so that the rows sit on the side toward the bus. Each device
+# takes the fewest rows that fit under the plate, and every finger has its gate contacted at both
+# ends. The rows stand close enough for one bar of metal 1 to take the gate contacts of two rows,
+# and a well tap closes the stack at each end. Every gate bar reaches the bottom plate through a
+# tongue of metal 3 on the inner side. A bar of metal 1 across the middle of each row joins its
+# strips, and it runs with the taps to the VDD trunk at xvdd beyond the tongue. The rows leave
+# reserve um of the plate's width free on the outer side. Returns the outline of the rows' well,
+# the last strip and the gate bars {y x1 x2}.
+proc varactor_rows {device count outline xvdd dir {reserve 0}} {
     lassign $outline ax1 ay1 ax2 ay2
     lassign $::size($device) model w l nf
     set fw [grid [expr {double($w) / $nf}]]
-    lassign [row_extent $model $fw $l $nf A] below above
-    set width [row_width $model $fw $l $nf A]
-    set y [expr {$dir > 0 ? $ay1 + 0.8 : $ay2 - 0.8}]
-    set wells {}
-    for {set i 0} {$i < $count} {incr i} {
-        if {$dir > 0} {
-            set y [grid [expr {$y + 1.2 + $below}]]
-        } else {
-            set y [grid [expr {$y - 1.2 - $above}]]
-        }
-        set unit [mos $model $fw $l $nf t [expr {$ax1 + 1.0 + $width / 2.0}] $y]
-        set strips [dict get $unit strips]
-        lassign [dict get $unit span] s1 s2
-        set first [lindex $strips 0]
-        set last [lindex $strips end]
-
-        # gates onto the bottom plate
-        lassign [lindex [dict get $unit pads] 0] px py
-        rect m1 [expr {$ax1 - 1.6}] [expr {$py - 0.115}] [expr {$last + 0.2}] [expr {$py + 0.115}]
-        via1h [expr {$ax1 - 1.2}] $py
-        via2 [expr {$ax1 - 1.2}] $py
-
-        # supply: strips joined below the gates, well tap under them
-        tap n $first $last [expr {$s1 - 0.75}]
-        rect m1 [expr {$xvdd - 0.3}] [expr {$s1 - 0.95}] [expr {$last + 0.115}] [expr {$s1 + 0.3}]
-        via1h $xvdd [expr {$s1 - 0.3}]
-        via2 $xvdd [expr {$s1 - 0.3}]
-        lappend wells [list [expr {$first - 1.0}] [expr {$s1 - 1.5}] [expr {$last + 1.0}] [expr {$py + 0.6}]]
-        set y [expr {$dir > 0 ? $y + $above : $y - $below}]
+    set split 1
+    while {[row_width $model $fw $l [expr {int(ceil(double($nf) / $split))}] A] > $ax2 - $ax1 - 2.0 - $reserve} {
+        incr split
     }
-    rect nwell {*}[bbox $wells]
+    set fingers {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $split} {incr j} {
+            lappend fingers [expr {$nf / $split + ($j < $nf % $split)}]
+        }
+    }
+
+    # rows at a pitch that leaves 0.3 um between the poly of neighbours
+    lassign [generate $model w $fw l $l nf [lindex $fingers 0] guard 0 topc 1 botc 1] name shapes
+    lassign [bbox [dict get $shapes poly]] a b c d
+    set half [expr {($d - $b) / 2.0}]
+    set x0 [expr {$ax1 + 1.0}]
+    set taps [list [expr {$dir > 0 ? $ay1 + 1.0 : $ay2 - 1.0}]]
+    set y [expr {[lindex $taps 0] + $dir * (0.7 + $half)}]
+    set pads {}
+    set first 1e9
+    set last -1e9
+    foreach n $fingers {
+        set width [row_width $model $fw $l $n A]
+        set unit [mos $model $fw $l $n tb [expr {$x0 + $width / 2.0}] [grid $y]]
+        set strips [dict get $unit strips]
+        set first [expr {min($first, [lindex $strips 0])}]
+        set last [expr {max($last, [lindex $strips end])}]
+        foreach pad [dict get $unit pads] {
+            lappend pads [lindex $pad 1]
+        }
+
+        # strips joined across the middle, out to the trunk
+        set yc [grid $y]
+        rect m1 [expr {$xvdd - 0.3}] [expr {$yc - 0.15}] [expr {[lindex $strips end] + 0.115}] [expr {$yc + 0.15}]
+        via1h $xvdd $yc
+        via2 $xvdd $yc
+        set y [expr {$y + $dir * (2 * $half + 0.3)}]
+    }
+    lappend taps [expr {$yc + $dir * (0.7 + $half)}]
+
+    # well taps at both ends of the stack
+    foreach ty $taps {
+        set ty [grid $ty]
+        tap n $first $last $ty
+        rect m1 [expr {$xvdd - 0.3}] [expr {$ty - 0.17}] $first [expr {$ty + 0.17}]
+        via1h $xvdd $ty
+        via2 $xvdd $ty
+    }
+
+    # gate bars, each pair of facing contact rows on one, onto the tongue
+    set bars {}
+    set pads [lsort -real -unique $pads]
+    set low [lindex $pads 0]
+    set high $low
+    foreach py [concat [lrange $pads 1 end] 1e9] {
+        if {$py - $high < 1.0} {
+            set high $py
+            continue
+        }
+        rect m1 [expr {$ax1 - 1.6}] [expr {$low - 0.115}] [expr {$last + 0.2}] [expr {$high + 0.115}]
+        set centre [expr {($low + $high) / 2.0}]
+        via1h [expr {$ax1 - 1.2}] $centre
+        via2 [expr {$ax1 - 1.2}] $centre
+        lappend bars [list $centre [expr {$ax1 - 1.6}] [expr {$last + 0.2}]]
+        set low $py
+        set high $py
+    }
     rect m3 [expr {$ax1 - 1.6}] $ay1 $ax1 $ay2
-    return [bbox $wells]
+
+    set well [list [expr {$first - 1.0}] [expr {[tcl::mathfunc::min {*}$taps] - 0.6}] \
+                   [expr {$last + 1.0}] [expr {[tcl::mathfunc::max {*}$taps] + 0.6}]]
+    rect nwell {*}$well
+    return [dict create well $well last $last bars $bars]
 }
 
-# Gate resistors of one tank node, dir 1 above the bus and -1 below. The large slice's resistor
-# lies under its own array, beyond the varactor rows on the inner side, and reaches the plate
-# through the tongue. The small slice's resistor stands in its own well beside the small MIM,
-# reaching down over the large array's far corner, so that nothing runs past the small MIM's far
-# edge; its well tap is on the near end. Both bias ends run out on metal 2 to their trunks.
-# Returns the heights at which the trunks xvb1, xvb2 and xout are reached.
-proc gate_resistors {large small rows dir xvb1 xvb2 xout} {
+# Distance between the terminal pads of a single stripe
+proc stripe_span {w length} {
+    set code [string map {. p} [format %.2f $w]]
+    lassign [generate res_high_po_$code w $w l $length nx 1 guard 0] name shapes
+    set ys [lmap r [dict get $shapes viali] {expr {([lindex $r 1] + [lindex $r 3]) / 2.0}}]
+    return [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+}
+
+# Gate resistors of one tank node, dir 1 above the bus and -1 below, each a single stripe. The
+# large slice's resistor lies on the substrate under its own array, beyond the varactor rows on
+# the outer side, so that its bias end is short; its gate end runs under the plate to the
+# tongue. The small slice's resistor stands beside its rows in their well on VDD, its gate end
+# on the farthest gate bar. Both bias ends run out on metal 2 to their trunks. Returns the
+# heights at which the trunks xvb1 and xvb2 are reached.
+proc gate_resistors {large small rows1 rows2 dir xvb1 xvb2} {
     lassign $large a b c d
     lassign $small e f g h
-    lassign $rows w1 w2 w3 w4
 
-    # large slice: terminals toward the rows
+    # large slice, beyond the well of its rows
     lassign $::resistor(RG1) w l
-    set x [expr {$a + 1.0}]
+    lassign [dict get $rows1 well] w1 w2 w3 w4
+    set x [expr {$c - 1.0 - $w}]
     if {$dir > 0} {
-        set chain [resistor_chain $w $l 20 $x [expr {$w4 + 1.0}]]
+        set chain [resistor_chain $w $l 1 $x [expr {$w4 + 1.0}]]
     } else {
-        set chain [resistor_chain $w $l 20 $x [expr {$w2 - 1.3}] top top]
+        # top pad's centre, its contact 1 um clear of the well
+        set chain [resistor_chain $w $l 1 $x [expr {$w2 - 2.1}] top top]
     }
-    lassign [dict get $chain first] gx gy
-    lassign [dict get $chain last] bx by
+    set ends [lsort -real -index 1 [list [dict get $chain first] [dict get $chain last]]]
+    if {$dir < 0} {
+        set ends [lreverse $ends]
+    }
+    lassign $ends gate bias
+    lassign $gate gx gy
+    lassign $bias bx by
     via1 $gx $gy
     wire m2 0.4 $gx $gy [expr {$a - 0.8}] $gy
     via2 [expr {$a - 0.8}] $gy
@@ -913,44 +976,37 @@ proc gate_resistors {large small rows dir xvb1 xvb2 xout} {
         error "RG1 runs past its array"
     }
 
-    # small slice: well tap on the near end, terminals on the far end beside the small MIM
+    # small slice, its gate end on the farthest bar
     lassign $::resistor(RG2) w l
-    set room [expr {$c - 2.0 - $g - 1.2}]
-    set stripes [expr {2 * int((($room - 0.38) / 0.82 + 1) / 2)}]
-    set x [expr {$g + 1.2}]
-    set ytap [expr {$by + 1.3 * $dir}]
+    set bars [lsort -real -index 0 [dict get $rows2 bars]]
+    lassign [lindex $bars [expr {$dir > 0 ? "end" : 0}]] fy bx1 bx2
+    set x [expr {[dict get $rows2 last] + 1.5}]
+    set span [stripe_span $w $l]
+    set chain [resistor_chain $w $l 1 $x [expr {$dir > 0 ? $fy : $fy + $span}] top top]
+    set ends [lsort -real -index 1 [list [dict get $chain first] [dict get $chain last]]]
     if {$dir > 0} {
-        set chain [resistor_chain $w $l $stripes $x [expr {$ytap + 1.6}] bottom top]
-    } else {
-        set chain [resistor_chain $w $l $stripes $x [expr {$ytap - 2.2}] top bottom]
+        set ends [lreverse $ends]
     }
-    lassign [dict get $chain first] gx gy
-    lassign [dict get $chain last] bx by2
-    if {$gy < $f + 0.5 || $gy > $h - 0.5} {
-        error "RG2 ends beside no small MIM"
-    }
-    via1 $gx $gy
-    via2 $gx $gy
-    rect m3 [expr {$g - 0.5}] [expr {$gy - 0.4}] [expr {$gx + 0.25}] [expr {$gy + 0.4}]
+    lassign $ends gate bias
+    lassign $gate gx gy
+    lassign $bias bx by2
+    rect m1 [expr {$bx2 - 0.2}] [expr {$fy - 0.115}] $gx [expr {$fy + 0.115}]
     via1 $bx $by2
     wire m2 0.4 $bx $by2 $xvb2 $by2
     via2 $xvb2 $by2
     lassign [dict get $chain outline] r1 r2 r3 r4
-    tap n [expr {$r1 - 0.3}] [expr {$r3 + 0.3}] $ytap
-    via1h [expr {$r3 - 0.2}] $ytap
-    wire m2 0.4 [expr {$r3 - 0.2}] $ytap $xout $ytap
-    via2 $xout $ytap
-    rect nwell [expr {$r1 - 1.0}] [expr {min($r2, $ytap) - 1.0}] [expr {$r3 + 1.0}] [expr {max($r4, $ytap) + 1.0}]
-    if {$dir > 0 ? $r4 + 1.0 > $h + 0.5 : $r2 - 1.0 < $f - 0.5} {
-        error "RG2's well runs past the small MIM"
+    lassign [dict get $rows2 well] w1 w2 w3 w4
+    rect nwell [expr {$w3 - 0.5}] [expr {min($r2 - 1.0, $w2)}] [expr {$r3 + 1.0}] [expr {max($r4 + 1.0, $w4)}]
+    if {$r3 + 1.0 > $g || $r2 < $f || $r4 > $h} {
+        error "RG2 runs past the small MIM"
     }
-    return [list $by $by2 $ytap]
+    return [list $by $by2]
 }
 
 # One tank node: the large slice under its coupling array next to the bus, the small slice under
 # its MIM beyond, over the array's inner column. dir is 1 above the bus and -1 below. Returns the
 # top plate that meets the bus, the far edge and the heights the trunks must reach.
-proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
+proc varactor_node {xo ybus dir xvdd xvb1 xvb2} {
     lassign $::mim(CC1) side1 c1 r1
     lassign $::mim(CC2) side2 c2 r2
     set h1 [mim_height $side1 $c1 $r1]
@@ -978,9 +1034,11 @@ proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
         rect m4 [expr {$cx - 1}] [expr {$q4 - 1}] [expr {$cx + 1}] [expr {$n2 + 1}]
     }
 
-    set rows [varactor_rows MV1 2 [dict get $large outline] $xvdd $dir]
-    varactor_rows MV2 1 [dict get $small outline] $xvdd $dir
-    lassign [gate_resistors [dict get $large outline] [dict get $small outline] $rows $dir $xvb1 $xvb2 $xout] vb1 vb2 ytap
+    set rows1 [varactor_rows MV1 2 [dict get $large outline] $xvdd $dir]
+    # the small slice leaves room beside its rows for its gate resistor
+    set reserve [expr {[lindex $::resistor(RG2) 0] + 2.5}]
+    set rows2 [varactor_rows MV2 1 [dict get $small outline] $xvdd $dir $reserve]
+    lassign [gate_resistors [dict get $large outline] [dict get $small outline] $rows1 $rows2 $dir $xvb1 $xvb2] vb1 vb2
     lassign [dict get $large outline] a b c d
     lassign [dict get $small outline] e f g h
     set far [expr {$dir > 0 ? $h + 1.0 : $f - 1.0}]
@@ -989,11 +1047,11 @@ proc varactor_node {xo ybus dir xvdd xvb1 xvb2 xout} {
 }
 
 # The column: both tank nodes about the bus levels, the tank MIM between them
-proc varactor_column {xo ymid xvdd xvb1 xvb2 xout} {
+proc varactor_column {xo ymid xvdd xvb1 xvb2} {
     set ytp [expr {$ymid + 7.4}]
     set ytn [expr {$ymid - 7.4}]
-    set lower [varactor_node $xo $ymid -1 $xvdd $xvb1 $xvb2 $xout]
-    set upper [varactor_node $xo $ymid 1 $xvdd $xvb1 $xvb2 $xout]
+    set lower [varactor_node $xo $ymid -1 $xvdd $xvb1 $xvb2]
+    set upper [varactor_node $xo $ymid 1 $xvdd $xvb1 $xvb2]
 
     # tank MIM, its bottom plate stretched down to the TN bus
     lassign $::mim(CT) side columns rows
@@ -1038,14 +1096,13 @@ proc core {bottom} {
     set xvdd [expr {$xo - 3.2}]
     set xvb1 [expr {$xo + $w1 + 1.5}]
     set xvb2 [expr {$xvb1 + 1.2}]
-    set xout [expr {$xvb2 + 1.2}]
-    set info [varactor_column $xo $ymid $xvdd $xvb1 $xvb2 $xout]
+    set info [varactor_column $xo $ymid $xvdd $xvb1 $xvb2]
     foreach net {TP TN} y [list [dict get $info tp] [dict get $info tn]] {
         via3 $trunk($net) $y
         reach $net $y
     }
     coupling_inputs [dict get $info tn]
-    foreach name {xvdd xvb1 xvb2 xout} {
+    foreach name {xvdd xvb1 xvb2} {
         dict set info $name [set $name]
     }
     return $info
@@ -1127,15 +1184,12 @@ proc channel_routes {ytp ytn} {
 # metal 3 from above: the cores' trunks and the bias MIMs' plates. The MIMs cover everything
 # below it, the bias block's own lines with its transistors and resistors, which therefore
 # connect on metal 1 and 2 alone.
-set core_nets  {VB1 VB2 VDD VSS EN ENB PBCF PGF VCF END}
-set own_nets   {VC VREF PG PX GS GC SD PBC FS FSB ENDB FSM NBF}
+# VC runs between the two taps' lines, so that what they couple to it adds to their upper arms.
+set core_nets  {VB1 VC VB2 VDD VSS EN ENB PBCF PGF VCF END}
+set own_nets   {VREF PG PX GS GC SD PBC FS FSB ENDB FSM NBF}
 
-# Width of a line: 0.4 um in the first group, 0.3 um below it. END's line is wide, because the
-# bypass timer counts on its capacitance (see its shield at the top level).
+# Width of a line: 0.4 um in the first group, 0.3 um below it
 proc line_width {net} {
-    if {$net eq "END"} {
-        return 0.9
-    }
     return [expr {[lsearch $::core_nets $net] >= 0 ? 0.4 : 0.3}]
 }
 
@@ -1226,6 +1280,7 @@ proc rise1 {net x y} {
     wire m1 0.3 $x $y $x $line
     via1 $x $line
     lappend ::risers1 $x
+    lappend ::pads($net) $x
 }
 
 # =========================== bias devices ================================================
@@ -1404,57 +1459,131 @@ proc bias_resistors {resistors x y length} {
 }
 
 # =========================== bias MIMs ===================================================
-# Unit of a bias MIM whose array is height tall: columns, width and length. Two rows make a
-# unit as long as the kit allows; a single unit stands no longer than twice its side.
+# Units of a bias MIM whose array is at most height tall: columns, rows, width and length. A
+# single unit stands no longer than twice its side. Other MIMs take as many rows as fill the
+# height with units no longer than the kit allows, but no more than keep the units 8 um wide.
 proc mim_unit {cap height} {
     lassign $::mim($cap) side columns rows
     set area [expr {double($side) * $side}]
-    set length [expr {min(30.0, ($height + 1.2) / $rows - 1.6)}]
     if {$columns * $rows == 1} {
-        set length [expr {min($length, 2.0 * $side)}]
+        set length [expr {min(30.0, $height, 2.0 * $side)}]
+        return [list 1 1 [grid [expr {$area / $length}]] [grid $length]]
     }
+    set fill [expr {max($rows, int(ceil(($height + 1.2) / 31.6)))}]
+    set length [expr {min(30.0, ($height + 1.2) / $fill - 1.6)}]
+    set rows [expr {max($rows, min($fill, int($area / ($length * 8.0))))}]
+    set length [expr {min(30.0, ($height + 1.2) / $rows - 1.6)}]
     set columns [expr {max($columns, int(ceil($area / ($rows * $length * 30.0))))}]
     set width [expr {$area / ($columns * $rows * $length)}]
-    return [list $columns [grid $width] [grid $length]]
+    return [list $columns $rows [grid $width] [grid $length]]
 }
 
-# A row of MIMs hanging from top over the bias block, each as tall as height. Each plate rises
-# on metal 4 to its line from just above its array: the top plate from over its first unit, the
-# bottom plate from a tongue. Returns the right end.
-proc bias_mims {mims x top height} {
-    foreach {cap topnet bottomnet} $mims {
-        lassign $::mim($cap) side columns rows
-        lassign [mim_unit $cap $height] columns w l
-        set unit [list $w $l]
-        lassign [mim_size $side $columns $rows $unit] width ah
+# Top plate contact of a bias MIM's units, in percent of their width
+proc bias_cover {cap width} {
+    if {[info exists ::bias_contact($cap)]} {
+        return [expr {min(100, int(ceil(100.0 * $::bias_contact($cap) / $width)))}]
+    }
+    return 100
+}
 
-        # slide the array right until both of its risers find room
-        set tries 0
-        lassign [mim_plate_span $side $columns $rows $unit] r1 r2
-        while 1 {
-            set xt [free [expr {$x + $r1 + 0.8}] m4 [expr {$x + $r1 + 0.8}] [expr {$x + $r2 - 0.8}] 0]
-            set xb [free [expr {$x + $width - 0.8}] m4 [expr {$x + 0.8}] [expr {$x + $width - 0.8}] 0]
-            if {$xt ne "" && $xb ne "" && abs($xt - $xb) >= 1.4} {
-                break
-            }
-            set x [expr {$x + 0.5}]
-            if {[incr tries] > 200} {
-                error "no room for the risers of $cap"
-            }
+# Units of a bias MIM, their top plate contact and the size of its array at height
+proc bias_array {cap height} {
+    lassign $::mim($cap) side
+    lassign [mim_unit $cap $height] columns rows w l
+    set ::contact_cover [bias_cover $cap $w]
+    lassign [mim_size $side $columns $rows [list $w $l]] width tall
+    return [list $side $columns $rows [list $w $l] $width $tall]
+}
+
+# Gap between MIMs hung one under another, room for the two jogs of the lower one's risers
+set stack_gap 3.5
+
+# Width of a row of bias MIM columns at height, with room for their risers to slide, or more
+# than any row when a column does not fit the height
+proc mims_width {stacks height} {
+    set total 0.0
+    foreach stack $stacks {
+        set widest 0.0
+        set tall [expr {-$::stack_gap}]
+        foreach {cap topnet bottomnet} $stack {
+            lassign [bias_array $cap $height] side columns rows unit width ah
+            set widest [expr {max($widest, $width)}]
+            set tall [expr {$tall + $ah + $::stack_gap}]
         }
-        set array [mim_array $side $columns $rows $x [expr {$top - $ah}] $unit]
-        lassign [dict get $array outline] a1 a2 a3 a4
-        lassign [lindex [dict get $array plates] [expr {$rows - 1}]] p1 p2 p3 p4
-        set above [expr {$a4 + 1.0}]
+        if {$tall > $height + 0.1} {
+            return 1e9
+        }
+        set risers [expr {[llength $stack] > 3 ? 3.3 : 0.0}]
+        set total [expr {$total + $widest + $risers + 2.5}]
+    }
+    return $total
+}
 
-        set xt [free [expr {$p1 + 0.8}] m4 [expr {$p1 + 0.8}] [expr {$p3 - 0.8}]]
-        rise4 $topnet $xt [expr {($p2 + $p4) / 2.0}]
+# Columns of MIMs hanging from top over the bias block, at most height tall, each column one
+# MIM or several hung one under another. Each plate rises on metal 4 to its line from just
+# above its array: the top plate from over its first unit, the bottom plate from a tongue. The
+# plates of a lower MIM first jog on metal 4 in the gap above it to risers beyond the column's
+# widest MIM. Returns the right end.
+proc bias_mims {stacks x top height} {
+    foreach stack $stacks {
+        set widest 0.0
+        foreach {cap topnet bottomnet} $stack {
+            set widest [expr {max($widest, [lindex [bias_array $cap $height] 4])}]
+        }
+        set y $top
+        set right $x
+        foreach {cap topnet bottomnet} $stack {
+            lassign [bias_array $cap $height] side columns rows unit width ah
+            if {$y == $top} {
+                # slide the column right until both risers of its first MIM find room
+                set tries 0
+                lassign [mim_plate_span $side $columns $rows $unit] r1 r2
+                while 1 {
+                    set xt [free [expr {$x + $r1 + 0.8}] m4 [expr {$x + $r1 + 0.8}] [expr {$x + $r2 - 0.8}] 0]
+                    set xb [free [expr {$x + $width - 0.8}] m4 [expr {$x + 0.8}] [expr {$x + $width - 0.8}] 0]
+                    if {$xt ne "" && $xb ne "" && abs($xt - $xb) >= 1.4} {
+                        break
+                    }
+                    set x [expr {$x + 0.5}]
+                    if {[incr tries] > 200} {
+                        error "no room for the risers of $cap"
+                    }
+                }
+            }
+            set array [mim_array $side $columns $rows $x [expr {$y - $ah}] $unit]
+            lassign [dict get $array outline] a1 a2 a3 a4
+            lassign [lindex [dict get $array plates] [expr {$rows - 1}]] p1 p2 p3 p4
+            set above [expr {$a4 + 1.0}]
+            set xb [expr {$a3 - 0.8}]
+            if {$y == $top} {
+                set xb [free $xb m4 [expr {$a1 + 0.8}] $xb]
+            }
+            rect m3 [expr {$xb - 0.5}] [expr {$a4 - 0.5}] [expr {$xb + 0.5}] [expr {$a4 + 1.25}]
+            via3 $xb $above
 
-        set xb [free [expr {$a3 - 0.8}] m4 [expr {$a1 + 0.8}] [expr {$a3 - 0.8}]]
-        rect m3 [expr {$xb - 0.5}] [expr {$a4 - 0.5}] [expr {$xb + 0.5}] [expr {$a4 + 1.25}]
-        via3 $xb $above
-        rise4 $bottomnet $xb $above
-        set x [expr {$a3 + 1.5}]
+            if {$y == $top} {
+                set xt [free [expr {$p1 + 0.8}] m4 [expr {$p1 + 0.8}] [expr {$p3 - 0.8}]]
+                rise4 $topnet $xt [expr {($p2 + $p4) / 2.0}]
+                rise4 $bottomnet $xb $above
+            } else {
+                set jog [expr {$a4 + 2.2}]
+                set xt [expr {($p1 + $p3) / 2.0}]
+                set ct [free [expr {$x + $widest + 0.8}] m4 [expr {$x + $widest + 0.8}]]
+                wire m4 0.6 $xt [expr {($p2 + $p4) / 2.0}] $xt $jog
+                wire m4 0.6 $xt $jog $ct $jog
+                rise4 $topnet $ct $jog
+                set cb [free [expr {$ct + 1.4}] m4 [expr {$ct + 1.4}]]
+                wire m4 0.6 $xb $above $cb $above
+                rise4 $bottomnet $cb $above
+                set right [expr {max($right, $cb + 0.3)}]
+            }
+            set right [expr {max($right, $a3)}]
+            set y [expr {$a2 - $::stack_gap}]
+        }
+        if {$y + $::stack_gap < $top - $height - 0.1} {
+            error "the MIMs under [lindex $stack 0] run below the block"
+        }
+        set x [expr {$right + 1.5}]
     }
     return $x
 }
@@ -1465,8 +1594,6 @@ proc bias_mims {mims x top height} {
 # all of it. Drains, gates and sources are given in that order. Returns the lowest edge.
 proc bias {left right} {
     set ::mirror 1
-    # full contacts on the bias MIMs, whose risers start over their top plates
-    set ::contact_cover 100
     set pmos {
         MENP  {EN   ENB  VDD}
         MT1P  {ENDB END  VDD}
@@ -1506,14 +1633,13 @@ proc bias {left right} {
         RFP   PBC  PBCF
         RFB   PG   PGF
     }
-    # top plate, bottom plate
+    # columns of MIMs, each top plate then bottom plate; the timer's MIM first, beside its
+    # resistor and inverter, with the two small ones hung under it
     set mims {
-        CB1   VB1  VDD
-        CB2   VB2  VDD
-        CLP   VCF  VSS
-        CTD   END  VSS
-        CKB   EN   PGF
-        CKP   EN   PBCF
+        {CTD   END  VSS   CKB   EN   PGF   CKP   EN   PBCF}
+        {CV1   VC   VB1}
+        {CV2   VC   VB2}
+        {CLP   VCF  VSS}
     }
 
     # transistor row under the lines, its taps between them
@@ -1531,15 +1657,21 @@ proc bias {left right} {
         error "the bias transistors run to $x, past $right"
     }
 
-    # MIMs over all of it, clear of the pads of the first group of lines
+    # MIMs over all of it, clear of the pads of the first group of lines, the block made as tall
+    # as they need to fit across the width
     set last [lindex $::core_nets end]
     set top [expr {[band_line $last] - [line_width $last] / 2.0 - 1.7}]
-    set bottom [expr {$bottom - 0.5}]
-    set x [bias_mims $mims [expr {$left + 0.5}] $top [expr {$top - $bottom}]]
+    set height [expr {$top - $bottom + 0.5}]
+    while {[mims_width $mims $height] > $right - $left - 0.5} {
+        set height [expr {$height + 0.5}]
+    }
+    set cover $::contact_cover
+    set x [bias_mims $mims [expr {$left + 0.5}] $top $height]
+    set ::contact_cover $cover
     if {$x > $right + 1.5} {
         error "the bias MIMs run to $x, past $right"
     }
-    return $bottom
+    return [expr {$top - $height}]
 }
 
 # =========================== top level ===================================================
@@ -1549,7 +1681,7 @@ foreach side {-1 1} {
     set info($side) [core $bottom]
     set band_top [expr {min($bottom, [dict get $info($side) bottom]) - 3.0}]
     set top [expr {max($::rail, [dict get $info($side) top]) + 2.0}]
-    set edge [expr {[dict get $info($side) xout] + 1.5}]
+    set edge [expr {[dict get $info($side) xvb2] + 1.5}]
 
     foreach net {PBCF PGF} {
         set y [band_line $net]
@@ -1584,13 +1716,11 @@ foreach side {-1 1} {
         trunk $net
     }
 
-    # varactor supplies up to the rail, gate biases down to the band
-    foreach name {xvdd xout} {
-        set x [dict get $info($side) $name]
-        wire m3 0.5 $x [band_line VDD] $x [expr {$top + 1}]
-        via2 $x [band_line VDD]
-        lappend columns [X $x]
-    }
+    # varactor supply up to the rail, gate biases down to the band
+    set x [dict get $info($side) xvdd]
+    wire m3 0.5 $x [band_line VDD] $x [expr {$top + 1}]
+    via2 $x [band_line VDD]
+    lappend columns [X $x]
     foreach name {xvb1 xvb2} net {VB1 VB2} {
         set x [dict get $info($side) $name]
         wire m3 0.5 $x [band_line $net] $x [dict get $info($side) [string tolower $net]]
@@ -1612,27 +1742,21 @@ foreach side {-1 1} prefix {XCI XCQ} {
 set mirror 1
 channel_routes [dict get $info(1) tp] [dict get $info(1) tn]
 
-# bias block under the cores, then the rail and the band across the whole width
+# bias block under the cores, then the rail and the band across the whole width. END's line
+# runs only between its own risers, because the timer's MIM must stay ten times its wiring.
 bias -$edge $edge
 rect m3 -$edge $top $edge [expr {$top + 2}]
 foreach net [concat $core_nets $own_nets] {
     set y [band_line $net]
     set half [expr {[line_width $net] / 2.0}]
-    rect m2 -$edge [expr {$y - $half}] $edge [expr {$y + $half}]
-}
-
-# The bypass timer counts on END's wiring as well as on its MIM. A shield of metal 3 on VSS over
-# its line, open only where END's own riser lands, keeps that wiring near the 70 fF it had
-# before the bias block went under the MIMs.
-set y [band_line END]
-set x1 -$edge
-foreach x [concat [lsort -real $pads(END)] [expr {$edge + 0.6}]] {
-    set x2 [expr {$x - 0.6}]
-    rect m3 $x1 [expr {$y - 0.45}] $x2 [expr {$y + 0.45}]
-    set tie [free [expr {($x1 + $x2) / 2.0}] m3 [expr {$x1 + 1.0}] [expr {$x2 - 1.0}]]
-    wire m3 0.4 $tie [band_line VSS] $tie $y
-    via2 $tie [band_line VSS]
-    set x1 [expr {$x + 0.6}]
+    if {$net eq "END"} {
+        set x1 [expr {[tcl::mathfunc::min {*}$pads(END)] - 0.5}]
+        set x2 [expr {[tcl::mathfunc::max {*}$pads(END)] + 0.5}]
+        rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        label_at END metal2 $x1 [expr {$y - $half}] [expr {$x1 + 0.5}] [expr {$y + $half}]
+    } else {
+        rect m2 -$edge [expr {$y - $half}] $edge [expr {$y + $half}]
+    }
 }
 
 # =========================== ports =======================================================
