@@ -37,6 +37,7 @@ CORES       = 2
 
 # Columns that the fm transients write, and the nets added to them here
 FM_RUNS     = fm.RUN_FILES[:2]
+FM_INCLUDES = ("fm_slopes.inc", "fm_weights.inc")
 EXTRA_NETS  = "v(xdut.xcore.xci_tl) i(v.xdut.vcore)"
 TAIL_NODE   = "xdut.xcore.xci_tl"
 CORE_SUPPLY = "i(v.xdut.vcore)"
@@ -87,11 +88,22 @@ def replace_once(text, pattern, replacement, what):
     return text
 
 
+def inline(body, name):
+    """The control-section include of benches/fm.sp written out in its place"""
+    with open(os.path.join(BENCHES, name)) as handle:
+        text = handle.read()
+    return replace_once(body, rf"^\.include\s+{re.escape(name)}\s*$", lambda match: text.rstrip("\n"),
+                        name)
+
+
 def fm_deck(vc, environment, top):
     """benches/fm.sp as it is, with the core's supply and tail node written beside its nets"""
     with open(os.path.join(BENCHES, "fm.sp")) as handle:
         lines = handle.read().split("\n", 1)
     body = lines[1]
+    # The slope runs' save and wrdata lines are rewritten below, so the includes are written out here
+    for name in FM_INCLUDES:
+        body = inline(body, name)
     body = replace_once(body, r"^\.include\s+fixture\.inc\s*$",
                         f".include {os.path.join(BENCHES, 'fixture.inc')}", "the fixture")
     body = replace_once(body, r"^\.include\s+\.\./spice/cadiq_qvco\.spice\s*$", f".include {top}",
