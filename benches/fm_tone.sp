@@ -14,48 +14,7 @@ Itonet  0 xdut.xcore.pbcf     dc 0 ac 0 sin(0 0 1meg)
 .control
 set wr_singlescale
 set wr_vecnames
-option method=gear
-save xdut.tip xdut.tin xdut.tqp xdut.tqn fm_g1 fm_g2 fm_cm xdut.xcore.pbcf xdut.xcore.pgf vc xdut.xcore.fs xdut.xcore.vb2
-
-let row = @vtune[dc]
-set vc_row = "$&row"
-let row = @iref0[dc]
-set iref_row = "$&row"
-let row = @vsup[dc]
-set vdd_row = "$&row"
-
-* =========================== slopes, as in the fm bench ===================================
-let value = $vc_row - 0.05
-alter vtune dc = value
-op
-let row = v(xdut.xcore.vb2)
-set vb2_low = "$&row"
-tran 5p 65n 57n
-wrdata fm_lo.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
-
-let value = $vc_row + 0.05
-alter vtune dc = value
-tran 5p 65n 57n
-wrdata fm_hi.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
-
-* The tap's resistance from a trial current, so that the step takes VB2 back by its Vc step
-op
-let row = v(xdut.xcore.vb2)
-set vb2_high = "$&row"
-alter ivb2 dc = -100n
-op
-let row = (v(xdut.xcore.vb2) - $vb2_high) / -100n
-set vb2_ohm = "$&row"
-let value = ($vb2_low - $vb2_high) / $vb2_ohm
-alter ivb2 dc = value
-tran 5p 65n 57n
-wrdata fm_vb2.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
-alter ivb2 dc = 0
-
-let value = 1.01 * $iref_row
-alter iref0 dc = value
-tran 5p 65n 57n
-wrdata fm_step.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
+.include fm_slopes.inc
 
 * =========================== tones at Vc ==================================================
 * Every fit window opens at 58 ns, after the tail-gate bypass, and holds two tone periods. The
@@ -103,28 +62,7 @@ tran 5p 462n 57n
 wrdata fm_tone_tail.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter itonet sin = [ 0 0 $tail_hz ]
 
-* =========================== small signal at the enabled operating point ==================
-let value = $vdd_row
-alter ven dc = value
-save all
-
-tf v(fm_tails) ifix
-set tails_per_ifix = "$&transfer_function"
-tf v(xdut.xcore.pbcf) ifix
-set pbcf_per_ifix = "$&transfer_function"
-tf v(fm_tails) ifb
-set tails_per_ifb = "$&transfer_function"
-tf v(xdut.xcore.pgf) ifb
-set pgf_per_ifb = "$&transfer_function"
-let value = $tails_per_ifix / $pbcf_per_ifix
-alter vwfix dc = value
-echo "weight_fixed = $&value" > fm_weights.txt
-let value = $tails_per_ifb / $pgf_per_ifb
-alter vwfb dc = value
-echo "weight_feedback = $&value" >> fm_weights.txt
-op
-let fs_dc = v(xdut.xcore.fs)
-echo "fs_dc = $&fs_dc" >> fm_weights.txt
+.include fm_weights.inc
 
 * Responses to each tone, per ampere, at its own frequency
 alter itoneg1 ac = 1
