@@ -440,7 +440,7 @@ class Tone:
         self.fm = 0.5 * (fm[0] + fm[1])
         self.node = {name: tone_phasor(i_middles, cycle_means(time, record.column(name), i_crossings),
                                        frequency)
-                     for name in (GATE1, GATE2, CM, PBCF, PGF)}
+                     for name in (GATE1, GATE2, CM, PBCF, PGF, VC)}
         self.tail = weights[0] * self.node[PBCF] + weights[1] * self.node[PGF]
 
 
