@@ -3,6 +3,7 @@
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
 .include fm_nodes.inc
+.include settle.inc
 
 .control
 set wr_singlescale

@@ -110,6 +110,8 @@ def fm_deck(vc, environment, top):
                         "the top level")
     body = replace_once(body, r"^\.include\s+fm_nodes\.inc\s*$",
                         f".include {os.path.join(BENCHES, 'fm_nodes.inc')}", "the FM nodes")
+    body = replace_once(body, r"^\.include\s+settle\.inc\s*$",
+                        f".include {os.path.join(BENCHES, 'settle.inc')}", "the settling holds")
     body = replace_once(body, r"^(save xdut\.tip .*)$", r"\1 xdut.xcore.xci_tl v.xdut.vcore#branch",
                         "the saved nets")
     body, count = re.subn(r"^(wrdata fm_\w+\.dat .*)$", rf"\1 {EXTRA_NETS}", body, flags=re.M)

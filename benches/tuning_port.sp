@@ -3,6 +3,7 @@
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
 .include fm_nodes.inc
+.include settle.inc
 
 * Ammeter in the macro's VC lead, between the fixture's node vc and pin 5 of XDUT
 .probe i(xdut,5)
