@@ -205,3 +205,54 @@ names the run that shows it.
      - Fixed: the feedback diode now carries one unit less the transconductor's current, so K_I falls from 0.41 at the bottom of the band to a floor of 0.22 from Vc = 1 V up (design notes 1.13, two shapes tried). pn_spread reads 0.30 dB at tt and 0.85 dB at worst (ss_cold), and the split tail is worth 2.82 dB at Vc = 0.2 V (commit affba1f, leeson bench at each corner). The six-unit PBC diode fault is no longer caught, since the feedback tails keep their current, and is listed as a miss; a PBC sink drawn at L = 5 um is the circuit fault that the swing row catches.
      - The leeson bench prints K_I, R_p and the Leeson estimate at five Vc points; ``make split-tail`` records the estimate with the feedback tails held off.
 
+
+5 Review of the drawn core's tuning port, losses and settling (R15 to R21)
+=========================================================================
+
+The drawn core was reviewed as a PLL would see it, with the varactor loss that the kit's models
+leave out, and with the benches' settling read against a long transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - VC reached the varactors through taps of about 0.5 Mohm against 12 pF and gate resistors of 0.3 to 0.6 Mohm, so the path from VC to a slice-1 gate was 30 dB down at 100 kHz and no PLL faster than a few kHz could close around the macro.
+     - blocks
+     - Compensated taps (CV1 and CV2 across the upper tap resistors, the gates as the lower capacitance) and gate resistors of 2 and 6 kohm (design notes 2.7).
+     - Project rows tuning_port and tuning_port_lag (tuning_port bench, every corner, five Vc points), ``make tuning-tone`` (1 MHz tone on VC at tt).
+   * - R16
+     - The varactors were lossless in simulation. The 10 um fingers contacted at one end gave a poly Q near 9, and the L = 0.5 um channel a Q of 4 to 15 across the band.
+     - blocks
+     - Fingers of 4 um contacted at both ends (poly Q of 149 or more). The channel's loss is estimated (model/tank.py, varactor_q bench) and puts about 430 ohm across each tank at the worst point; with it the cores do not start, so the estimate is not yet in the benches and the item is open (design notes 1.14, 1.15).
+     - ``make varactor-q``, ``make varactor-cv``, tests/test_varactor_q.py; open in the pending list.
+   * - R17
+     - The steady-state benches measured an unsettled tank, up to 82 mV off the gates' bias in the window.
+     - blocks
+     - Benches hold VC, the taps, the tail gate lines and the gates at their operating point through damped chokes until 55 ns; the offset is read over whole cycles (design notes 2.8).
+     - Project row gate_settled (osc bench, every corner, five Vc points). The real enable settling (make enable-settling) is not recorded yet and is open in the pending list.
+   * - R18
+     - The quadrature budget at the corners and the coils' matching.
+     - blocks
+     - Not taken up here.
+     - ``make quad-corners`` (recorded on an earlier circuit); open in the pending list.
+   * - R19
+     - The FM term scales only the tail line by a running tone.
+     - blocks
+     - Not taken up here.
+     - fm bench as it stands.
+   * - R20
+     - The datasheet's table came from an earlier circuit under texts that its figures contradicted.
+     - minor
+     - The table and the known limits are generated from the run that the README names, and the texts were checked against the records.
+     - ``make electrical``; doc/datasheet.rst.
+   * - R21
+     - The bypass timer was set partly by drawn wiring, so the schematic released sooner than the drawn core.
+     - margin
+     - The timer has its own 1 pF MIM, 18.6 times the 54 fF of wiring on END in the extraction, against 38 kohm.
+     - startup and fm benches, schematic and extraction alike; doc/layout.rst.
