@@ -4,21 +4,19 @@
 * A settled tank is the product's state: no DC current flows in a gate resistor, so each gate's
 * mean equals its DC bias. The benches reach that state at once by holding every tap and gate
 * at its own operating-point voltage, through a damped choke that leaves the RF swing alone,
-* from just after the operating point until thold, before the measurement window. The switch is
-* open at the operating point, so the sampled value is the network's own bias.
+* from just after the operating point until thold, before the measurement window. The hold is
+* off at the operating point, so the sampled value is the network's own bias.
 .param thold=55n
 
 .subckt settle node lchoke=10u rdamp=1k rshunt=100k
 Esense sense  0     node   0  1
 Rcopy  sense  held  1e9
 Ccopy  held   0     1
-Ehold  source 0     held   0  1
-Shold  source series control 0 swhold
-Rhold  series choke  {rdamp}
-Lhold  choke  node   {lchoke}
-Rshunt choke  node   {rshunt}
-Vctl   control 0    pwl(0 0 100p 1 {thold} 1 {thold+100p} 0)
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+Vctl   control 0    pwl(0 0 500p 1 {thold} 1 {thold+500p} 0)
+* A conductance ramped in 0.5 ns, since an ideal switch stalled the time step as it closed
+Bhold  0      choke I = v(control) * (v(held) - v(choke)) / {rdamp}
+Lhold  choke  node  {lchoke}
+Rshunt choke  node  {rshunt}
 .ends settle
 
 * =========================== tuning port and taps ==========================================
