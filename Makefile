@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all signoff test sim flow clean characterise electrical tank-ac tuning-curve seed-halving iref-step \
         quad-k wrong-sequence tail-margins fm-tone layout layout-png quad-corners swing-tuning \
-        startup-envelope pushing plots split-tail
+        startup-envelope pushing plots split-tail tuning-tone
 all: cosim layout
 
 include rtl/cosim.mk
@@ -78,6 +78,7 @@ IREF_ARGS      = osc --corner tt --at iref_dc=50u,55u
 WRONGSEQ_ARGS  = wrongseq --corner $(CORNERS)
 QUAD_MC_ARGS   = quad --corner ss_cold,ff_hot --samples 30
 FM_TONE_ARGS   = fm_tone --corner tt,ss_cold --at vc=1.0,1.2 -j 2
+TUNING_TONE_ARGS = tuning_tone --corner tt --at vc=0.9 --schematic
 SWEEP_JOBS    ?= 2
 SWING_ARGS     = osc --corner $(CORNERS) --at vc=$(VC_ROWS) -j $(SWEEP_JOBS)
 STARTUP_ARGS   = startup --corner tt --at vc=0.2,1.6 -j 2
@@ -85,7 +86,7 @@ PUSHING_ARGS   = push --corner tt --at vc=0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6 -j $(S
 
 characterise: all
 	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone quad-corners \
-	  swing-tuning startup-envelope pushing
+	  swing-tuning startup-envelope pushing tuning-tone
 
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))
@@ -140,6 +141,16 @@ fm-tone: all
 	for log in build/signoff/cadiq.sim.fm_tone/spec/fm_tone/*/post.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep agreement_db $$log | tr '\n' ' ')"; \
 	done >> $(RESULTS)/$@.txt
+
+# K_VCO at 1 MHz from a tone on VC in the running oscillator, against the tuning port's AC
+# figure; the agreement is printed and appended. The drawn core predates the compensated taps,
+# so the schematic is simulated.
+TUNING_TONE_RUNS := build/signoff/cadiq.sim.tuning_tone/spec/tuning_tone
+tuning-tone: all
+	status=0; $(call record,$(TUNING_TONE_ARGS)) || status=$$?; \
+	  lines=$$(grep -h -E '^(tone_vc_mv|tone_fm_khz|gain_|lag_|agreement_db|phase_deg|nodes_)' \
+	    $(TUNING_TONE_RUNS)/*/post.log) || status=1; \
+	  echo "$$lines" | tee -a $(RESULTS)/$@.txt; exit $$status
 
 # Quadrature Monte Carlo at the drawn k and at k = 0.25, the latter on a patched copy
 quad-k: all
