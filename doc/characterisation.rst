@@ -7,7 +7,8 @@ writes what ``signoff sim`` printed to ``doc/results/``, where the file's first 
 target. The figures here were copied from those files. Sections 4, 7, 9 to 11 and 14 were run on
 the circuit with the turned feedback source (commit affba1f, the core extracted from its layout
 before the area rework), section 2 on the reworked layout, and section 13 comes from the
-clean-clone run that it names. Section 8 was run on the schematic before the last changes.
+clean-clone run that it names. Section 8 was run on the schematic before the last changes, and
+section 15 on the schematic with the compensated taps.
 Sections 1, 3, 5 and 6 were run on the first circuit, on the schematic with estimated wire loads,
 and have not been run again since the bias network, the tail filters, the coupling ratio and the
 feedback source changed.
@@ -817,3 +818,70 @@ factor up from 5.4 to 6.3. Toward the top the feedback current falls to its floo
 the tank, already at 1.5 to 1.6 Vpp with the fixed tails alone, nears the core's voltage limit,
 so the gain falls to 0.40 dB at 1.6 V. The estimate as drawn stays within 0.30 dB across tuning,
 against 2.29 dB with the feedback tails held off.
+
+15 Tuning port
+==============
+
+The ``tuning_port`` bench drives the fixture's tuning node with an AC source at the enabled
+operating point and reads the mean gate of each varactor slice and the weighted tail line per
+volt of VC, from 1 Hz (taken as DC) and from 1 kHz to 1 MHz. Each path is weighted by the slope
+that the fm bench's four transients give it, and the sum is K_VCO(f). An ammeter in the macro's
+VC lead gives the input capacitance at 100 kHz. The runs below are on the schematic of commit
+e1d7b57, with the compensated taps, and the table gives the largest deviation of
+K_VCO(f)/K_VCO(0) in magnitude (dB, signed) and its largest lag (degrees).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vc (V)
+     - tt: gain, lag
+     - ss_cold: gain, lag
+     - ff_hot: gain, lag
+     - K_VCO at DC, tt / ss_cold / ff_hot (GHz/V)
+     - C_in, tt (pF)
+   * - 0.2
+     - -0.63, 2.9
+     - -0.44, 3.5
+     - -0.49, 3.6
+     - 0.109 / 0.238 / 0.067
+     - 21.1
+   * - 0.55
+     - -0.26, 2.8
+     - 0.08, 3.1
+     - -0.35, 3.6
+     - 0.332 / 0.533 / 0.185
+     - 20.4
+   * - 0.9
+     - -0.07, 2.5
+     - 0.31, 2.7
+     - -0.14, 3.4
+     - 0.566 / 0.655 / 0.417
+     - 19.1
+   * - 1.25
+     - 0.43, 2.2
+     - 0.99, 2.4
+     - 0.22, 3.1
+     - 0.572 / 0.509 / 0.549
+     - 18.1
+   * - 1.6
+     - 1.01, 1.9
+     - -4.73, 15.4
+     - 0.67, 2.8
+     - 0.328 / -0.052 / 0.465
+     - 17.6
+
+The lag stays under 3.7 degrees wherever K_VCO is not near zero, so every pole of the path lies
+well above 6 MHz. The magnitude is not flat. Each tap is compensated for one value of its
+slice's gate capacitance, which falls as Vc rises, so above the tap's corner (near 5 kHz) the
+gates form a shelf against their DC ratio. At tt and 100 kHz the slice-1 gates sit 0.62 dB below
+it at Vc = 0.2 V and 0.79 dB above it at 1.6 V, and the slice-2 gates 0.62 dB below at 0.2 V and
+within 0.1 dB from 0.9 V up. At ss_cold, Vc = 1.6 V, the tuning curve folds back and the two
+slices' slopes nearly cancel (0.35 and -0.29 GHz/V), so the small residual K_VCO amplifies the
+shelves to -4.7 dB and 15 degrees. The feedback source's low-pass carries 2 % of K_VCO at
+most. The input capacitance is 17.6 to 22.9 pF over the three corners, against 50 pF.
+
+``make tuning-tone`` checks the AC figure against the running oscillator at tt, Vc = 0.9 V. A
+3.24 mV tone at 1 MHz on node VC modulated the tank by 1.877 MHz, which is 0.29 dB above the AC
+prediction at 1 MHz and within 0.02 degrees of its phase. The slopes applied to the gates' and
+tail line's own tones agree with the modulation within 0.16 dB, so about half of the difference
+is in the slopes and half in the path.
