@@ -16,7 +16,8 @@ XMENN  EN   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.
 * positive floor at Vc = 0 V. VC carries under 1 uA.
 * Each tap is compensated like a probe attenuator, R1 C1 = R2 (C2 + gates), so its ratio holds
 * from DC to beyond 1 MHz and VC reaches the gates without a pole. C2 is the gates themselves,
-* matched at the Vc where their slice is steepest. The capacitors also shunt the megaohm
+* whose capacitance falls as Vc rises, so each MIM sits between the gates' values at the Vc ends;
+* CV2 carries 3 % more for the drawn wiring on VB2. The capacitors also shunt the megaohm
 * resistors' noise at 1 MHz.
 XMRF   VREF VREF VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
 * One fifth of a bias unit, 10 uA
@@ -24,11 +25,11 @@ XMRS0  VREF NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.8  l=0.5  nf=1  ad=0.
 * VB1 = 0.49 Vc + 0.51 VREF
 XRC1   VC   VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XRR1   VB1  VREF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1032
-XCV1   VC   VB1       sky130_fd_pr__cap_mim_m3_1   w=115  l=115
+XCV1   VC   VB1       sky130_fd_pr__cap_mim_m3_1   w=112.8 l=112.8
 * VB2 = 0.78 Vc + 0.22 VDD
 XRC2   VC   VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XRD2   VB2  VDD  VSS  sky130_fd_pr__res_high_po    w=0.35 l=3817
-XCV2   VC   VB2       sky130_fd_pr__cap_mim_m3_1   w=106.5 l=106.5
+XCV2   VC   VB2       sky130_fd_pr__cap_mim_m3_1   w=108.3 l=108.3
 
 * =========================== feedback source ===============================================
 * One low-pass, transconductor and diode drive both feedback tails, so that a mismatch here
