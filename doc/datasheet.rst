@@ -11,7 +11,8 @@ quadrature by NMOS coupling pairs (k = 1.0), and I leads Q by 90 degrees. Each c
 split PMOS tail. A fixed mirror sets 1.0 mA, and a feedback source, driven by the tuning voltage
 through an on-chip RC low-pass and a degenerated transconductor, adds 0.4 of it at the bottom of
 the band, where the tank's parallel resistance is lowest, and falls to 0.22 of it from Vc = 1 V
-up. The Leeson estimate of the phase noise at 1 MHz then stays within 1 dB across tuning.
+up, which keeps the Leeson estimate of the phase noise at 1 MHz nearly flat across tuning
+(pn_spread in the electrical table).
 
 Each tank node carries two varactor slices (inversion-mode pfet_01v8, n-well on VDD) on two taps
 that I and Q share. CML buffers drive the LO outputs into a passive mixer's switch quad. In test
@@ -30,7 +31,7 @@ two limit words. The two 3 nH coils (Q = 12 at 2.4 GHz) lie outside the macro.
               └─ NBD ─► cadiq_div2 (live, on I)         cadiq_div2 (dummy, on Q)
                              └─► cadiq_c2c ─► cadiq_tspc8 ─► CLK16 ─► cadiq_counter
 
-The core cell is drawn and measures 58,683 um2. Every figure in this datasheet names the run that
+The core cell is drawn and measures 76,872 um2. Every figure in this datasheet names the run that
 made it. Unless a figure says otherwise, the core is simulated as the extraction of its layout
 (capacitance only) and the other blocks as schematics with estimated wire loads.
 
@@ -51,7 +52,7 @@ VDD       supply    1.7 to 1.9 V; the varactor wells sit on it, so its noise at 
 VSS       supply    ground
 EN        in        macro enable, active high; the cores start within 50 ns of its rising edge
 TEST_EN   in        test path enable (divider chain and CLK16), active high, acts only with EN high
-VC        in        tuning voltage, 0.2 to 1.6 V in use, 0 V to VDD without overstress; under 1 uA DC load
+VC        in        tuning voltage, 0.2 to 1.6 V in use, 0 to 1.7 V without overstress; under 1 uA DC load, about 20 pF (section 6)
 IREF      in        50 uA reference current, sunk by the macro
 TIP, TIN  inout     I tank, to the I coil (3 nH differential)
 TQP, TQN  inout     Q tank, to the Q coil
