@@ -25,7 +25,7 @@ The findings are listed in the order of the review.
      - Standard pfet_01v8 cross pairs at ss_cold, 1.7 V: V_GS,N + V_SG,P leaves no tail headroom, so the cores are not current-limited.
      - blocks
      - Cross pairs in nfet_01v8_lvt and pfet_01v8_lvt, the PMOS pair in its own n-well on the tail node.
-     - The osc bench prints the smallest V_SD - V_dsat of all four tail devices (tail_fix_i_v and the like) at every corner. ``make iref-step`` records the swing at 50 and 55 uA of IREF on the extracted core: 8.4 to 12.7 % up to Vc = 0.9 V, 6.1 % at 1.25 V and 5.0 % at 1.6 V, where the core nears its voltage limit, which is listed as open.
+     - The tail bench (``make tail-margins``) prints the smallest V_SD - V_dsat of all four tail devices over the cycle at every corner and five Vc points. It probes devices by name, so it runs on the schematic only, and nothing checks the margins on the extraction, whose devices are renumbered; the schematic's margins stand in for them. ``make iref-step`` records the swing at 50 and 55 uA of IREF on the extracted core: 8.4 to 12.7 % up to Vc = 0.9 V, 6.1 % at 1.25 V and 5.0 % at 1.6 V, where the core nears its voltage limit, which is listed as open.
    * - DR2
      - A current-limited core swings (4/pi) I R_p, so 2.1 mA per core overstresses the ff corners.
      - blocks
@@ -49,8 +49,8 @@ The findings are listed in the order of the review.
    * - DR6
      - A PMOS tail on the filtered Vc sits in triode at low Vc and gives K_I of 0.15 to 0.76 over corners.
      - blocks
-     - A degenerated transconductor on the filtered Vc, clamped at one unit of the reference, mirrored into a feedback tail sized like the fixed one. The tank sweep found the lowest R_p at the top of the band, so K_I rises with Vc.
-     - The osc bench prints K_I and the tail margins at every corner and Vc. ``make tank-ac`` records R_p against Vc.
+     - A degenerated transconductor on the filtered Vc, clamped at one unit of the reference, mirrored back against a fixed unit into a feedback tail sized like the fixed one, so K_I falls from 0.41 at the bottom of the band to 0.22 from Vc = 1 V up (design notes 1.13).
+     - The tail bench (``make tail-margins``, schematic only, since it probes devices by name) prints K_I and the tail margins at every corner and Vc; the leeson bench reads K_I on the extraction at every corner from the tails' currents. ``make tank-ac`` records R_p against Vc.
    * - DR7
      - A bare PMOS feedback source spreads the phase noise by 2.3 dB at tt.
      - margin
