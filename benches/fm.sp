@@ -5,12 +5,18 @@
 .include fm_nodes.inc
 .include settle.inc
 
+* Ammeter in the macro's VC lead, between the fixture's node vc and pin 5 of XDUT, for VC's input
+* capacitance in the tuning-port run
+.probe i(xdut,5)
+
 .control
 set wr_singlescale
 set wr_vecnames
 .include fm_slopes.inc
 
 .include fm_weights.inc
+
+.include tuning_ac.inc
 
 * Transfers at 1 MHz from the fixed tail line and from each tap
 alter ifix ac = 1

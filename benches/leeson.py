@@ -37,7 +37,7 @@ CORES       = 2
 
 # Columns that the fm transients write, and the nets added to them here
 FM_RUNS     = fm.RUN_FILES[:2]
-FM_INCLUDES = ("fm_slopes.inc", "fm_weights.inc")
+FM_INCLUDES = ("fm_slopes.inc", "fm_weights.inc", "tuning_ac.inc")
 EXTRA_NETS  = "v(xdut.xcore.xci_tl) i(v.xdut.vcore)"
 TAIL_NODE   = "xdut.xcore.xci_tl"
 CORE_SUPPLY = "i(v.xdut.vcore)"

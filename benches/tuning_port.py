@@ -5,6 +5,8 @@
 
 import argparse
 import cmath
+import contextlib
+import io
 import math
 import os
 import sys
@@ -221,12 +223,26 @@ def tone_figures(folder, start, tone_start):
 # Command line
 # ---------------------------------------------------------------------------
 
+# Names that fm.py noise prints from the same slope runs; the port's own are left out beside it
+FM_NAMES = ("kvco_ghz_v", "kvco_step_ghz_v", "k1_ghz_v", "k2_ghz_v", "push_khz_pct")
+
+
+def fm_bench_figures(folder, start, top):
+    """The fm bench's noise figures, then the tuning-port figures of the same run"""
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        fm.print_noise(*fm.noise_figures(folder, start, top))
+    port = [line for line in port_figures(folder, start) if line.split(" = ")[0] not in FM_NAMES]
+    return printed.getvalue().splitlines() + port
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one Cadiq tuning-port run.")
-    parser.add_argument("bench", choices=["port", "tone"])
+    parser.add_argument("bench", choices=["port", "fm", "tone"])
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--start-ns", type=float, default=fm.START_NS,
                         help="start of the slope runs' measuring window")
+    parser.add_argument("--top", default="xdut", help="instance path of the macro, fm only")
     parser.add_argument("--tone-start-ns", type=float, default=TONE_START_NS,
                         help="start of the tone fit window")
     options = parser.parse_args(argv)
@@ -238,6 +254,8 @@ def main(argv=None):
     try:
         if options.bench == "port":
             lines = port_figures(folder, options.start_ns * 1e-9)
+        elif options.bench == "fm":
+            lines = fm_bench_figures(folder, options.start_ns * 1e-9, options.top)
         else:
             lines = tone_figures(folder, options.start_ns * 1e-9, options.tone_start_ns * 1e-9)
     except MeasureError as error:

@@ -16,20 +16,20 @@ XMENN  EN   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1  ad=0.
 * positive floor at Vc = 0 V. VC carries under 1 uA.
 * Each tap is compensated like a probe attenuator, R1 C1 = R2 (C2 + gates), so its ratio holds
 * from DC to beyond 1 MHz and VC reaches the gates without a pole. C2 is the gates themselves,
-* whose capacitance falls as Vc rises, so each MIM sits between the gates' values at the Vc ends;
-* CV2 carries 3 % more for the drawn wiring on VB2. The capacitors also shunt the megaohm
-* resistors' noise at 1 MHz.
+* whose capacitance falls as Vc rises, so each MIM is set to centre the ratio's error over the
+* Vc range, CV2 with 3 % more for the drawn wiring on VB2. The capacitors also shunt the
+* megaohm resistors' noise at 1 MHz.
 XMRF   VREF VREF VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=1    nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
 * One fifth of a bias unit, 10 uA
 XMRS0  VREF NBF  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.8  l=0.5  nf=1  ad=0.232 as=0.232 pd=2.18 ps=2.18
 * VB1 = 0.49 Vc + 0.51 VREF
 XRC1   VC   VB1  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XRR1   VB1  VREF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1032
-XCV1   VC   VB1       sky130_fd_pr__cap_mim_m3_1   w=112.8 l=112.8
+XCV1   VC   VB1       sky130_fd_pr__cap_mim_m3_1   w=114.2 l=114.2
 * VB2 = 0.78 Vc + 0.22 VDD
 XRC2   VC   VB2  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XRD2   VB2  VDD  VSS  sky130_fd_pr__res_high_po    w=0.35 l=3817
-XCV2   VC   VB2       sky130_fd_pr__cap_mim_m3_1   w=108.3 l=108.3
+XCV2   VC   VB2       sky130_fd_pr__cap_mim_m3_1   w=109.6 l=109.6
 
 * =========================== feedback source ===============================================
 * One low-pass, transconductor and diode drive both feedback tails, so that a mismatch here

@@ -5,9 +5,12 @@ radio of a wireless microcontroller. Two complementary cross-coupled cores are l
 quadrature by NMOS coupling pairs (k = 1.0), and each core runs from a split PMOS tail: a fixed
 mirror sets 1.0 mA, and a feedback source driven by the tuning voltage through an on-chip RC
 low-pass adds 0.4 of it at the bottom of the band, where the tank's parallel resistance is
-lowest, falling to 0.22 from Vc = 1 V up. Each tank node carries two varactor slices on two taps that I and Q share, which keeps
-the tuning slope under 0.6 GHz/V at every corner. The tail gates and the reference line are
-filtered well below 1 MHz, so the bias network adds little FM. CML buffers drive the LO outputs.
+lowest, falling to 0.22 from Vc = 1 V up. Each tank node carries two varactor slices on two
+taps that I and Q share, which keeps the tuning slope under 0.6 GHz/V at every corner. The taps
+are compensated (a MIM across each upper tap resistor) and the gate resistors are 2 and 6 kohm,
+so the tuning port stays flat to 1 MHz for the PLL around the macro, with about 20 pF on VC. The
+tail gates and the reference line are filtered well below 1 MHz, so the bias network adds little
+FM. CML buffers drive the LO outputs.
 In test mode a divider chain makes f/16, and a SystemVerilog counter counts it over a window
 supplied by the tester. The core cell is drawn (`layout/cadiq_core.tcl`) and signed off as its
 extraction.
@@ -15,7 +18,7 @@ extraction.
 ## 1 Block diagram
 
 ```
- VC ──┬── taps VB1, VB2 ─► varactor slices        RC low-pass ─► transconductor ─► feedback tails
+ VC ──┬── compensated taps VB1, VB2 ─► varactor slices   RC low-pass ─► transconductor ─► feedback tails
       │
  IREF ─► cadiq_bias ── PBC, NBF, ENB ─► filters ─► cadiq_core: I core ◄─ k = 1.0 ─► Q core
  EN ───►    │   │                                   TIP TIN            TQP TQN ◄── cadiq_ind, two
