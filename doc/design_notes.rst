@@ -287,6 +287,30 @@ at V_SG = 1.3 V, tt), which the taps would have to follow. Since the slice's par
 scales about as its channel Q, L = 0.25 um would lift the least varactor R_p from about 440 ohm
 to the order of 1.7 kohm. The circuit is left at L = 0.5 um here.
 
+1.15 First attempt at a tank sized for its varactor loss
+--------------------------------------------------------
+
+A copy of the circuit was resized on the schematic for the loss of 1.14, and is not yet drawn, so
+the drawn core keeps L = 0.5 um. The varactors went to L = 0.35 um, which doubles the channel's
+Q, at 2 x 472 um (slice 1, 118 fingers of 4 um each half) on 64 um MIMs and 304 um (76 fingers)
+on 26.2 um MIMs, set for the same large-signal slice capacitance at both Vc ends. The varactor_q
+bench then gives a least R_p of 600 ohm over the band (ss_cold, Vc = 0.55 V), which went into the
+top level as 580 ohm across each tank. The fixed tail rose to 1.5 mA and the feedback tail to
+0.6 mA at K_I = 0.4, with the cross pairs, coupling pairs and footers 1.5 times wider, the
+coupling resistors at 4 um and the kick MIMs scaled with the tails' gate charge. The tank MIM
+fell to 0.12 pF differential to hold the band against the wider pairs, and CV1 rose to 141 um
+for the larger gates.
+
+With the loss resistor in, the copy oscillates at every corner (``signoff sim signoff/cadiq.toml
+osc --schematic`` at the five corners and Vc = 0.2, 0.9 and 1.6 V): the swing is 0.82 Vpp at
+worst (ff_hot, 0.9 and 1.6 V) and up to 1.24 Vpp, the stress 1.904 V at worst, and the supply current
+11.4 mA at tt. Start-up, run at ss_cold and ss_hot at both Vc ends, takes 20.6 ns at worst. The
+schematic's band runs from 2.29 to 2.32 GHz at the bottom and 2.92 to 3.00 GHz at the top (tt,
+ss_cold and ff_cold), which the drawn wiring lowers by about 3 % at the bottom and 6 to 9 % at
+the top. gate_settled reads up to 6.06 mV (ss_cold, 0.2 V) on that copy, over its 5 mV. The
+attempt was stopped there, before the layout, the tuning port, the quadrature and the model were
+taken up again on it, so it is recorded here and not built into the core.
+
 2 Bias
 ======
 
