@@ -999,12 +999,14 @@ and every other record of this document is taken without it.
 16 Tuning port
 ==============
 
-The ``tuning_port`` bench drives the fixture's tuning node with an AC source at the enabled
+The tuning-port runs drive the fixture's tuning node with an AC source at the enabled
 operating point and reads the mean gate of each varactor slice and the weighted tail line per
 volt of VC, from 1 Hz (taken as DC) and from 1 kHz to 1 MHz. Each path is weighted by the slope
 that the fm bench's four transients give it, and the sum is K_VCO(f). An ammeter in the macro's
-VC lead gives the input capacitance at 100 kHz. The runs below are on the schematic of commit
-e1d7b57, with the compensated taps, and the table gives the largest deviation of
+VC lead gives the input capacitance at 100 kHz. The runs were first a bench of their own and
+now sit in the fm bench, after the same slope transients, so the sign-off's rows take them at
+the fm bench's eight Vc points. The runs below are on the schematic of commit e1d7b57, with the
+compensated taps before they were retuned for the drawn core, and the table gives the largest deviation of
 K_VCO(f)/K_VCO(0) in magnitude (dB, signed) and its largest lag (degrees).
 
 .. list-table::
