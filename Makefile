@@ -13,10 +13,13 @@ all: cosim layout
 include rtl/cosim.mk
 
 # =========================== sign-off =====================================================
-# The whole macro, then the drawn core on its own; both always run, and either failing fails
+# The whole macro and the drawn core on its own, at once, the latter's report printed after the
+# former's; both always run, and either failing fails
 signoff: all
-	status=0; signoff run $(CONFIG) || status=$$?; \
-	  signoff run signoff/cadiq_core.toml || status=$$?; exit $$status
+	mkdir -p build; status=0; \
+	  signoff run signoff/cadiq_core.toml > build/cadiq_core.signoff.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) || status=$$?; wait $$core || status=$$?; \
+	  cat build/cadiq_core.signoff.log; exit $$status
 
 # =========================== tests ========================================================
 test: all

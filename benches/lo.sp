@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save loip loin loqp loqn
-tran 2p 68n 60n
+tran 4p 68n 60n
 wrdata lo.dat loip loin loqp loqn
 .endc
 .end

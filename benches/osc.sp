@@ -22,7 +22,7 @@ foreach gate $gates
 end
 
 save all
-tran 2p 68n 60n
+tran 4p 68n 60n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)

@@ -13,7 +13,7 @@ set wr_vecnames
 option method=gear
 
 * Vc = 0.2 V
-tran 2p 68n 60n
+tran 4p 68n 60n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)
@@ -23,7 +23,7 @@ wrdata tune_lo.dat tip tin tqp tqn
 * Vc = 1.6 V
 alterparam vcx=1.6
 reset
-tran 2p 68n 60n
+tran 4p 68n 60n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save xdut.tip xdut.tin xdut.tqp xdut.tqn
-tran 2p 60n 54n
+tran 4p 60n 54n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)

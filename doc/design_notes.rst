@@ -697,3 +697,22 @@ quad --corner tt`` gives a mean and 3 sigma of -2.36 to 2.22 degrees at Vc = 0.2
 Vc = 1.6 V before the rework, at -5.84 to 6.04 degrees (sigma 1.98) on commit 55c4bd7, so its
 cause lies outside the layout. The error without mismatch is -0.06 and -0.28 degrees (-0.07 and
 -0.29 before).
+
+7 Sign-off run time
+===================
+
+7.1 The whole run outgrew the CI limit
+--------------------------------------
+
+With the compensated taps, the 4 um fingers, the settling holds and the tuning-port rows, a
+rehearsal of ``.ci/run`` on a clean clone had spent 63 minutes in the main configuration's spec
+check before the fm and leeson benches were through, on course for about 135 minutes in all
+against CI's 120. One steady-state run of the quad bench took 126 s against 103 s on the circuit
+before (two at once, tt, Vc = 0.2 V), and the holds add about 3 % more. Three changes bring the
+run back. The tuning-port AC runs moved into the fm bench, whose four slope transients they
+share, in place of a bench that ran those transients again at five Vc points. The circuit fault
+pbc_sink_length is aimed at the startup row, which catches it in 10 runs, in place of the swing
+row's 25. The tune, osc, quad, lo and wrongseq transients step at 4 ps in place of 2 ps: on the
+same tt run, the quadrature error reads -0.055 degrees at 2, 3 and 4 ps, and the frequency
+2.2164, 2.2157 and 2.2147 GHz, 0.08 % low at 4 ps, while the run takes about half the time. The
+two configurations also run at once.

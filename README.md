@@ -103,7 +103,7 @@ make all                # the counter's cosimulation library and the drawn core 
 The main job, the whole sign-off at every corner:
 
 ```
-make signoff            # signoff run signoff/cadiq.toml, then signoff/cadiq_core.toml
+make signoff            # signoff run signoff/cadiq.toml and signoff/cadiq_core.toml, at once
 ```
 
 The counter alone through the stock OpenROAD flow, on a clean build/flow, printing its slack and
