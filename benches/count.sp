@@ -36,7 +36,9 @@ save clk16 xdut.ck8
 + xdut.xtspc.p2 xdut.xtspc.a2 xdut.xtspc.x2 xdut.xtspc.b2 xdut.xtspc.e2 xdut.xtspc.an2 xdut.xtspc.f2 xdut.xtspc.qb2 xdut.xtspc.q2
 + xdut.xtspc.p3 xdut.xtspc.a3 xdut.xtspc.x3 xdut.xtspc.b3 xdut.xtspc.e3 xdut.xtspc.an3 xdut.xtspc.f3 xdut.xtspc.qb3
 
-tran 2p 200n
+* A 4 ps step moves the frequency 0.07 % and the TSPC stress 5 mV against a 2 ps step (tt, Vc = 0.2 V),
+* and the window's count by its quantisation, in half the time
+tran 4p 200n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 wrdata count.dat vdd tip tin win done cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9

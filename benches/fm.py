@@ -24,7 +24,8 @@ VC_STEP_V     = 0.1       # Vc + 50 mV less Vc - 50 mV
 NOISE_MATCH   = 1e-5      # sum of the listed sources against ngspice's total, relative
 GROWTH_LIMIT  = 1.02      # envelope at the end of the window over its start
 FS_LOW_V      = 0.1       # tail-gate bypass open below this
-START_NS      = 58.0      # frequency window from here to the end of the run
+START_NS      = 26.0      # slope runs' frequency window from here to the end of the run
+TONE_START_NS = 58.0      # fm_tone bench's tone fit windows from here
 SLICE_ALONE   = 0.2       # the VB2 step moves slice 1 by at most this share of slice 2
 
 TANK_I   = ("xdut.tip", "xdut.tin")
@@ -457,7 +458,7 @@ def phase_deg(measured, predicted):
 TONES = ("gate1", "gate2", "tap", "tail")
 
 
-def tone_figures(folder, start):
+def tone_figures(folder, start, tone_start=TONE_START_NS * 1e-9):
     runs = read_runs(folder, start)
     weights = read_weights(folder)
     slopes = Slopes(*runs, weights)
@@ -472,7 +473,7 @@ def tone_figures(folder, start):
         amplitude = value(tones, f"{kind}_tone_a", path)
         frequency = value(tones, f"{kind}_tone_hz", path)
         record = waveform.read_record(os.path.join(folder, f"fm_tone_{kind}.dat"))
-        tone = Tone(record, start, frequency, weights)
+        tone = Tone(record, tone_start, frequency, weights)
 
         g1_ac, g2_ac, cm_ac, x_ac = read_ac(folder, f"fm_ac_tone_{kind}.txt",
                                             ("fm_g1", "fm_g2", "fm_cm", "fm_tail"))

@@ -1,5 +1,5 @@
 * Cadiq fm: FM part of the phase noise at 1 MHz offset at one Vc
-.param vcx={vc} ten=1n test=0
+.param vcx={vc} ten=1n test=0 thold=20n
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
 .include fm_nodes.inc

@@ -14,6 +14,10 @@ set iref_row = "$&row"
 let row = @vsup[dc]
 set vdd_row = "$&row"
 
+* EN high from DC on, for every run that follows
+alter ven dc = $vdd_row
+alter @ven[pwl] = [ 0 $vdd_row 1n $vdd_row ]
+
 * =========================== slopes ========================================================
 * Four runs: Vc - 50 mV, Vc + 50 mV, the latter with VB2 pulled back to its Vc - 50 mV level
 * by a DC current, and the latter with IREF 1 % up instead. Each step moves the frequency by
@@ -21,20 +25,24 @@ set vdd_row = "$&row"
 * bias), so the three steps give all three slopes. The printed kg is K1 + K2, the slope per
 * volt of all eight gates moving together, as from VDD or the tank common mode.
 * The gates settle in microseconds, so every change is made in the operating point ahead of
-* the run. The frequency is taken from 58 to 65 ns, because the tail-gate bypass opens 40 ns
-* after the enable edge at tt but 54 ns after it at ff_hot. A 5 ps step reads the slopes
-* within 1 % and the figure within 0.05 dB of a 2 ps step, in half the time.
+* the run. Each run starts from the enabled operating point, as the macro sits in a running
+* radio: EN is high at DC, so the bypass timer has run out and the tail gates sit behind their
+* filters, and the 100 mV kick at 1 ns grows to full swing by about 20 ns. The deck's holds
+* keep taps, gates and tail lines at that operating point until thold = 20 ns, and the
+* frequency is taken from 26 to 34 ns; against a start from the enable edge read from 57 to
+* 65 ns, the gates' mean then drifts 0.1 mV in 8 ns in place of 1 mV (tt, Vc = 0.75 V). A 5 ps
+* step reads the slopes within 1 % and the figure within 0.05 dB of a 2 ps step.
 let value = $vc_row - 0.05
 alter vtune dc = value
 op
 let row = v(xdut.xcore.vb2)
 set vb2_low = "$&row"
-tran 5p 65n 57n
+tran 5p 34n 26n
 wrdata fm_lo.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 let value = $vc_row + 0.05
 alter vtune dc = value
-tran 5p 65n 57n
+tran 5p 34n 26n
 wrdata fm_hi.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 * The tap's resistance from a trial current, so that the step takes VB2 back by its Vc step
@@ -47,11 +55,11 @@ let row = (v(xdut.xcore.vb2) - $vb2_high) / -100n
 set vb2_ohm = "$&row"
 let value = ($vb2_low - $vb2_high) / $vb2_ohm
 alter ivb2 dc = value
-tran 5p 65n 57n
+tran 5p 34n 26n
 wrdata fm_vb2.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter ivb2 dc = 0
 
 let value = 1.01 * $iref_row
 alter iref0 dc = value
-tran 5p 65n 57n
+tran 5p 34n 26n
 wrdata fm_step.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)

@@ -17,7 +17,7 @@ set wr_vecnames
 .include fm_slopes.inc
 
 * =========================== tones at Vc ==================================================
-* Every fit window opens at 58 ns, after the tail-gate bypass, and holds two tone periods. The
+* EN is high from DC on (fm_slopes.inc). Every fit window opens at 58 ns and holds two tone periods. The
 * tail tone is slower, because the running common mode lags the tail current by tens of
 * degrees at tens of MHz. The tap tone must be large, since the gates' own capacitance filters
 * it 30 times at 20 MHz.

@@ -4,8 +4,8 @@
 * Control lines, included inside .control after fm_slopes.inc
 
 * =========================== small signal at the enabled operating point ==================
-* The macro is enabled from here on, because the tails carry current only then and the tank
-* common mode, which terminates the gates' coupling capacitors, is then held by the cores.
+* The macro is enabled, as in the slope runs, because the tails carry current only then and the
+* tank common mode, which terminates the gates' coupling capacitors, is then held by the cores.
 * The bypass timer has run out at DC, so the tail gates sit behind their filters.
 let value = $vc_row
 alter vtune dc = value

@@ -1,5 +1,5 @@
 * Cadiq lo: LO outputs of the whole macro at Vc = 0.9 V, started in the wrong sequence
-.param vcx=0.9 ten=1n test=0
+.param vcx=0.9 ten=1n test=0 thold=55n
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
 .include settle.inc

@@ -1,5 +1,5 @@
 * Cadiq osc: steady swing, device stress and gate settling at one Vc
-.param vcx={vc} ten=1n test=0
+.param vcx={vc} ten=1n test=0 thold=55n
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
 .include settle.inc

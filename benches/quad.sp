@@ -1,5 +1,5 @@
 * Cadiq quad: quadrature error at one Vc, started in the wrong sequence
-.param vcx={vc} ten=1n test=0
+.param vcx={vc} ten=1n test=0 thold=55n
 .include fixture.inc
 .include ../spice/cadiq_qvco.spice
 .include settle.inc
@@ -13,7 +13,9 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save xdut.tip xdut.tin xdut.tqp xdut.tqn
-tran 4p 68n 60n
+* A 6 ps step reads the error within 0.01 degree of a 4 ps step (tt, Vc = 0.2 V with mismatch and
+* 1.6 V without), in three quarters of the time; the frequency it prints reads 0.2 % low
+tran 6p 68n 60n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)

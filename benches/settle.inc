@@ -5,8 +5,8 @@
 * mean equals its DC bias. The benches reach that state at once by holding every tap and gate
 * at its own operating-point voltage, through a damped choke that leaves the RF swing alone,
 * from just after the operating point until thold, before the measurement window. The hold is
-* off at the operating point, so the sampled value is the network's own bias.
-.param thold=55n
+* off at the operating point, so the sampled value is the network's own bias. The including deck
+* sets thold: 55 ns after an enable edge at 1 ns, 20 ns from the enabled operating point.
 
 .subckt settle node lchoke=10u rdamp=1k rshunt=100k
 Esense sense  0     node   0  1

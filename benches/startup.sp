@@ -12,7 +12,8 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save xdut.tip xdut.tin xdut.tqp xdut.tqn
-tran 2p 70n
+* A 4 ps step reads t90 within 0.05 ns of a 2 ps step (ss_cold, Vc = 0.2 and 1.6 V), in half the time
+tran 4p 70n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)
