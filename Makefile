@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all signoff test sim flow clean characterise electrical tank-ac tuning-curve seed-halving iref-step \
         quad-k wrong-sequence tail-margins fm-tone layout layout-png quad-corners swing-tuning \
-        startup-envelope pushing plots split-tail varactor-q varactor-cv tuning-tone
+        startup-envelope pushing plots split-tail varactor-q varactor-cv tuning-tone enable-settling
 all: cosim layout
 
 include rtl/cosim.mk
@@ -88,10 +88,20 @@ STARTUP_ARGS   = startup --corner tt --at vc=0.2,1.6 -j 2
 PUSHING_ARGS   = push --corner tt --at vc=0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6 -j $(SWEEP_JOBS)
 VARACTOR_Q_ARGS  = varactor_q --schematic --corner tt,ss_cold,ff_hot -j 2
 VARACTOR_CV_ARGS = varactor_cv --corner tt,ss_cold,ff_hot -j 2
+ENABLE_ARGS    = enable_settling --schematic --corner tt,ss_cold --at vc=0.9 -j 2
 
 characterise: all
 	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone quad-corners \
-	  swing-tuning startup-envelope pushing varactor-q varactor-cv tuning-tone
+	  swing-tuning startup-envelope pushing varactor-q varactor-cv tuning-tone enable-settling
+
+# Frequency after a real enable edge, at tt and ss_cold, Vc = 0.9 V, on the schematic, whose
+# inner nets keep their names (the feedback low-pass and the reference tap are unlabelled in the
+# drawn core). signoff sim shortens its lines, so each run's table is appended.
+enable-settling: all
+	status=0; $(call record,$(ENABLE_ARGS)) || status=$$?; \
+	  for log in build/signoff/cadiq.sim.enable_settling/spec/enable_settling/*/command.log; do \
+	    echo "$$(basename $$(dirname $$log)):"; cat $$log; \
+	  done >> $(RESULTS)/$@.txt; exit $$status
 
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))

@@ -31,18 +31,20 @@ alter @ven[pwl] = [ 0 $vdd_row 1n $vdd_row ]
 * keep taps, gates and tail lines at that operating point until thold = 20 ns, and the
 * frequency is taken from 26 to 34 ns; against a start from the enable edge read from 57 to
 * 65 ns, the gates' mean then drifts 0.1 mV in 8 ns in place of 1 mV (tt, Vc = 0.75 V). A 5 ps
-* step reads the slopes within 1 % and the figure within 0.05 dB of a 2 ps step.
+* step read the slopes within 1 % and the figure within 0.05 dB of a 2 ps step; a 6 ps step reads
+* pn_fm within 0.03 dB, K_VCO within 0.3 % and the tuning-port gain to 0.0001 dB of a 5 ps step
+* (ff_cold and ss_hot, Vc = 0.2 V).
 let value = $vc_row - 0.05
 alter vtune dc = value
 op
 let row = v(xdut.xcore.vb2)
 set vb2_low = "$&row"
-tran 5p 34n 26n
+tran 6p 34n 26n
 wrdata fm_lo.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 let value = $vc_row + 0.05
 alter vtune dc = value
-tran 5p 34n 26n
+tran 6p 34n 26n
 wrdata fm_hi.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 
 * The tap's resistance from a trial current, so that the step takes VB2 back by its Vc step
@@ -55,11 +57,11 @@ let row = (v(xdut.xcore.vb2) - $vb2_high) / -100n
 set vb2_ohm = "$&row"
 let value = ($vb2_low - $vb2_high) / $vb2_ohm
 alter ivb2 dc = value
-tran 5p 34n 26n
+tran 6p 34n 26n
 wrdata fm_vb2.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)
 alter ivb2 dc = 0
 
 let value = 1.01 * $iref_row
 alter iref0 dc = value
-tran 5p 34n 26n
+tran 6p 34n 26n
 wrdata fm_step.dat v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(fm_g1) v(fm_g2) v(fm_cm) v(xdut.xcore.pbcf) v(xdut.xcore.pgf) v(vc) v(xdut.xcore.fs)

@@ -22,7 +22,9 @@ foreach gate $gates
 end
 
 save all
-tran 4p 68n 60n
+* A 6 ps step reads the swing 0.3 % lower, the stress within 0.2 mV and the gate offset within
+* 0.02 mV of a 4 ps step (ss_cold, ff_cold and ff_hot, Vc = 0.2 and 1.6 V)
+tran 6p 68n 60n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)

@@ -13,9 +13,9 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save xdut.tip xdut.tin xdut.tqp xdut.tqn
-* A 6 ps step reads the error within 0.01 degree of a 4 ps step (tt, Vc = 0.2 V with mismatch and
-* 1.6 V without), in three quarters of the time; the frequency it prints reads 0.2 % low
-tran 6p 68n 60n
+* An 8 ps step reads the error within 0.01 degree of a 4 ps step (-0.939 against -0.945 degrees
+* at tt, Vc = 0.2 V with mismatch, -0.181 at 1.6 V without); the frequency it prints reads 0.4 % low
+tran 8p 68n 60n
 let tip = v(xdut.tip)
 let tin = v(xdut.tin)
 let tqp = v(xdut.tqp)

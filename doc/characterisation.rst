@@ -1064,3 +1064,53 @@ most. The input capacitance is 17.6 to 22.9 pF over the three corners, against 5
 prediction at 1 MHz and within 0.02 degrees of its phase. The slopes applied to the gates' and
 tail line's own tones agree with the modulation within 0.16 dB, so about half of the difference
 is in the slopes and half in the path.
+
+The tone records of section 8 and of this section were made while the fm bench's slope runs
+still started at the enable edge and read from 57 to 65 ns. The slope runs now start from the
+enabled operating point and read from 26 to 34 ns (design notes 7.2), and neither tone bench has
+been run again since.
+
+17 Enable settling
+==================
+
+The steady-state benches start settled (benches/settle.inc, and the fm and tune benches from the
+enabled operating point), so none of them shows what a real enable edge does to the frequency.
+``make enable-settling`` records it at tt and ss_cold, Vc = 0.9 V, on the schematic (the drawn
+core leaves the feedback source's low-pass node and the reference tap unlabelled, so its
+extraction has no names for them). Each run takes three steps in the bench's own folder: the fm
+bench's slope runs give K1, K2 and the tail pushing P; a run from the enable edge at 1 ns with
+no holds goes to 60 ns, past the bypass timer; and a run of the bias network alone starts from
+the whole-cycle means of that run's last 8 ns on every node behind a large RC (VC and the loop
+filter, the taps, the eight gates, the feedback low-pass, the tail gate lines, the timer and the
+reference filter), with each tank node tied through 1 ohm to its running mean, so that the
+tanks stop while the gates' coupling MIMs see the running common mode. The frequency offset is
+K1 dG1 + K2 dG2 + P dX against the enabled operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset at 60 ns, transient / model
+     - Offset at 10 us
+     - Offset at 50 us
+     - Within 100 kHz after
+   * - tt
+     - -11.9 / -9.9 MHz
+     - -5.0 MHz
+     - -1.2 MHz
+     - 121 us
+   * - ss_cold
+     - -38.1 / -32.8 MHz
+     - -18.0 MHz
+     - -5.3 MHz
+     - 177 us
+
+The enable edge kicks the gates 10 mV (tt) and 26 mV (ss_cold) below their bias through the
+coupling MIMs, and the taps hold the charge: the offset falls with a time constant near 30 us,
+the taps' resistance against the gates and the compensation MIMs. A PLL around the macro
+can track this drift through the tuning port, which stays flat to 1 MHz (section 16), by moving
+VC over the first 200 us; no PLL is simulated here, so the loop's own settling is not checked. At 60 ns the
+model reads 17 % (tt) and 14 % (ss_cold) less than the transient's own frequency: the tank's
+amplitude and the tail lines are still moving there, 20 ns after the bypass lets go, and the
+gates carry the simulator's capmod offset (design notes 2.8). The records are in
+``doc/results/enable-settling.txt``.

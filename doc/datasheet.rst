@@ -52,7 +52,7 @@ VDD       supply    1.7 to 1.9 V; the varactor wells sit on it, so its noise at 
 VSS       supply    ground
 EN        in        macro enable, active high; the cores start within 50 ns of its rising edge
 TEST_EN   in        test path enable (divider chain and CLK16), active high, acts only with EN high
-VC        in        tuning voltage, 0.2 to 1.6 V in use, 0 to 1.7 V without overstress; under 1 uA DC load, about 20 pF (section 6)
+VC        in        tuning voltage, 0.2 to 1.6 V in use, 0 to 1.7 V without overstress; under 1 uA DC load, about 20 pF (section 8)
 IREF      in        50 uA reference current, sunk by the macro
 TIP, TIN  inout     I tank, to the I coil (3 nH differential)
 TQP, TQN  inout     Q tank, to the Q coil
@@ -112,8 +112,10 @@ its parameters from simulations at the same corner.
 Notes on the table:
 
 - The quadrature error (quad_error) is judged at tt with 30 mismatch samples. At ss_cold and
-  ff_hot, ``make quad-corners`` records 3 sigma ranges within 5 degrees except at ff_hot and
-  Vc = 1.6 V, where it reaches -7.11 to 6.29 degrees (section 8).
+  ff_hot, ``make quad-corners`` recorded 3 sigma ranges within 5 degrees at ss_cold, Vc = 1.6 V
+  and ff_hot, Vc = 0.2 V, but -5.19 to 5.80 degrees at ss_cold, Vc = 0.2 V and -6.88 to 7.51
+  degrees at ff_hot, Vc = 1.6 V, on the circuit of commit affba1f, before the tuning port was
+  reworked; it has not been run since (section 9).
 - Phase noise is an estimate. ngspice has no periodic noise analysis, so the noise factor comes
   from quasi-static .noise runs at forced tank phases, and the FM part from .noise at the enabled
   operating point times slopes measured by transient. See the characterisation notes, sections
@@ -197,7 +199,31 @@ The counter goes through the stock OpenROAD flow on sky130hd with a 5.0 ns clock
 and the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The flow
 figures are in the electrical table (setup_slack, hold_slack and routed).
 
-8 Known limits
+8 Tuning port and enable settling
+=================================
+
+VC drives the varactor taps through compensated dividers (a MIM across each upper tap resistor)
+and 2 and 6 kohm gate resistors, so a PLL can close around the macro. The fm bench's AC runs
+weight the paths from VC to each slice's gates and to the tail line by the slopes of its own
+transients and sum them into K_VCO(f)/K_VCO(0). From 1 kHz to 1 MHz its magnitude stays within
+1 dB of its DC value at every corner and at Vc = 0.2 to 1.6 V in 0.2 V steps, except at ss_cold
+and Vc = 1.4 and 1.6 V (+1.45 and -2.19 dB), where the tuning curve flattens and folds and a
+near-zero K_VCO magnifies the taps' residual shelf; its lag stays at 7.2 degrees or less
+everywhere. VC's input capacitance, with the loop filter's 20 pF outside the macro not counted,
+is 16.8 to 23.7 pF over the corners and Vc, and its DC load under 1 uA (rehearsal of .ci/run on a
+clean clone of commit 17f75a3). At tt and Vc = 0.9 V a 1 MHz tone on VC modulated the running
+tank within 0.29 dB and 0.02 degrees of the AC figure (``make tuning-tone``, recorded with the
+earlier slope runs; characterisation section 16).
+
+After a real enable edge the frequency starts low and creeps up as the taps recover the charge
+that the edge kicked into the gates through their coupling MIMs, with a time constant near
+30 us. At Vc = 0.9 V on the schematic it is 11.9 MHz low 60 ns after the edge at tt and 38.1 MHz
+low at ss_cold, 5.0 and 18.0 MHz low after 10 us, and within 100 kHz of its settled value after
+121 us at tt and 177 us at ss_cold (``make enable-settling``, characterisation section 17). A
+PLL closed around the macro tracks the drift through VC; the figures in section 4 are taken on
+a settled tank.
+
+9 Known limits
 ==============
 
 The items below are open in the sign-off's pending list, each with its measured figure.

@@ -715,4 +715,57 @@ pbc_sink_length is aimed at the startup row, which catches it in 10 runs, in pla
 row's 25. The tune, osc, quad, lo and wrongseq transients step at 4 ps in place of 2 ps: on the
 same tt run, the quadrature error reads -0.055 degrees at 2, 3 and 4 ps, and the frequency
 2.2164, 2.2157 and 2.2147 GHz, 0.08 % low at 4 ps, while the run takes about half the time. The
-two configurations also run at once.
+two configurations also run at once. These three changes were not enough: CI's own run of
+commit 55b50bd was stopped at its 120 minutes inside the main configuration's spec check.
+
+7.2 Where the time went, and the second cut
+-------------------------------------------
+
+Single runs timed on an otherwise idle host (the ``signoff sim`` wall time of one run) give the
+whole run's work. A run of the fm bench took 5.0 minutes, 40 of them 200 minutes, and the leeson
+bench runs the same deck again at five Vc points of each corner, with its describing-function
+deck beside it, another 190 minutes; a count run took 9.6 minutes, 10 of them 96 minutes; quad,
+osc with its fault, startup with its fault, tune and the rest about 250 minutes. Eight runs at
+once each take about 1.5 times as long as one alone (ten fm runs on eight cores: 35.7 CPU
+minutes, 3.6 a run against 2.4 alone), so the 740 minutes of single-run work came to about 140
+minutes of wall time on the eight cores.
+
+Most of an fm slope run was spent waiting out the enable edge: the tail-gate bypass opens 40 to
+54 ns after it, and the window only then began. The slope runs, and the tune bench's two runs,
+now start from the enabled operating point, as the macro sits in a running radio: EN high at
+DC, the bypass timer run out, the holds keeping taps, gates, tail lines and VC at that point
+until 20 ns while a 100 mV kick grows to full swing, and a window from 26 to 34 ns. On the same
+tt run at Vc = 0.75 V the mean of the slice-1 gates drifts 0.1 mV over the window in place of
+1 mV, and at Vc = 0.8 V the bench reads pn_fm -121.83 dBc/Hz against -121.78, kvco 0.4435
+against 0.4424 GHz/V and the tuning-port gain -0.298 against -0.297 dB, in 2.4 minutes in place
+of 5.0. All five corners at Vc = 0.2 and 1.6 V run through the bench's own checks (bypass open,
+envelope not growing) and read as before within the pending rows' figures: pn_fm at most
+-119.69 dBc/Hz (ff_cold, 1.6 V) and tuning_port -2.19 dB at ss_cold, 1.6 V. tune reads 2.2910
+GHz at the bottom (ss_hot, 2.2929 before) and 2.5476 GHz at the top (ff_hot, 2.5523 before):
+the old window at ff_hot opened 3 ns after the bypass let go.
+
+Three benches step more coarsely, each checked against the finer step on the same run. startup
+at 4 ps reads t90 20.41 and 12.81 ns against 20.36 and 12.77 ns at 2 ps (ss_cold, Vc = 0.2 and
+1.6 V). count at 4 ps reads the frequency 0.07 % lower and the TSPC stress 1.8565 against
+1.8514 V (tt, Vc = 0.2 V) in 5.3 minutes, with other runs beside it, in place of 9.6 alone; the count itself went from 17 to 18
+against 17.7 expected, the window's quantisation, within the row's one count. quad at 6 ps reads
+-0.952 against -0.945 degrees on a mismatch sample at Vc = 0.2 V and -0.180 against -0.181
+degrees without mismatch at 1.6 V. By the same single-run times the whole work falls to about 450 minutes.
+
+A rehearsal of ``.ci/run`` on a clean clone of commit 17f75a3 then took 6,033 s in the main
+configuration's spec check and about 25 minutes more for the planted faults (with spot checks
+beside them), over CI's 120 minutes: eight fm runs at once took about 1.9 times as long each as one alone. Three benches
+now step more coarsely, each checked on the points nearest its limits against the rehearsal's
+figures: the fm slope runs at 6 ps (pn_fm within 0.03 dB and the tuning-port gain unchanged at
+ff_cold and ss_hot, Vc = 0.2 V, the two points nearest -1 dB), osc at 6 ps (swing 0.3 % lower,
+stress within 0.2 mV and gate_settled 4.379 against 4.364 mV at ss_cold, Vc = 0.2 V, over
+ss_cold, ff_cold and ff_hot at Vc = 0.2 and 1.6 V) and quad at 8 ps (-0.939 against -0.945
+degrees on a mismatch sample at tt, Vc = 0.2 V, and -0.181 degrees without mismatch at 1.6 V, as
+at 4 ps). count at 6 ps ran longer than at 4 ps, over 8.6 CPU minutes against 5.3 with other runs
+beside it, so it stays at 4 ps. The planted faults run after the spec check, each on its share
+of the cores (two of eight for four faults), so tail_mirror_ratio's 25 osc runs on the swing row
+were the longest part of that phase. That fault misses on every row (signoff/pending), and it is
+now aimed at the supply row, two runs at tt, where the slip shows most directly as a lower macro
+current, though that row has only an upper limit. The whole run has not been rehearsed again on
+these changes.
+

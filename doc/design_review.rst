@@ -235,7 +235,7 @@ leave out, and with the benches' settling read against a long transient.
      - The steady-state benches measured an unsettled tank, up to 82 mV off the gates' bias in the window.
      - blocks
      - Benches hold VC, the taps, the tail gate lines and the gates at their operating point through damped chokes until 55 ns; the offset is read over whole cycles (design notes 2.8).
-     - Project row gate_settled (osc bench, every corner, five Vc points). The real enable settling (make enable-settling) is not recorded yet and is open in the pending list.
+     - Project row gate_settled (osc bench, every corner, five Vc points). The real enable settling is recorded by make enable-settling at tt and ss_cold, Vc = 0.9 V, on the schematic: within 100 kHz of settled after 121 and 177 us (characterisation section 17).
    * - R18
      - The quadrature budget at the corners and the coils' matching.
      - blocks

@@ -62,7 +62,7 @@ def test_fm_deck_keeps_the_fm_bench(tmp_path):
     assert deck.startswith("* Cadiq leeson: fm runs at Vc = 0.9 V\n")
     assert ".param vc=0.9" in deck
     assert deck.count(leeson.EXTRA_NETS) == 4
-    assert deck.count("tran 5p 34n 26n") == 4
+    assert deck.count("tran 6p 34n 26n") == 4
     assert f".include {BENCHES / 'fixture.inc'}" in deck
 
 

@@ -32,30 +32,33 @@ extraction.
 
 ## 2 Results
 
-Every figure in the first two tables comes from one run of `.ci/run` on a clean clone of commit
-ecff9d9 (both configurations, all five corners, on this machine's 8 cores). The core is simulated
-as its extraction and the other blocks as schematics with estimated wire loads, since only the
-core is drawn yet; the sign-off therefore words each row as met on the schematic. The
-phase-noise rows come from the model (the leeson bench), the slack rows from the stock OpenROAD
-flow. The main configuration's spec check ended OPEN, with gate_settled its only failed item, which
-`signoff/pending` lists. The datasheet (`doc/datasheet.rst`) gives the least, typical and largest
-figure of every row of the earlier run of commit 744702d.
+Every figure in the first two tables comes from one rehearsal of `.ci/run` on a clean clone of
+commit 17f75a3 (both configurations, all five corners, on this machine's 8 cores), whose main
+spec check failed on one item that CI would not pass: besides tuning_port, which is listed as
+open, the agreement row, also listed as open, had come within its limit, so its pending row had
+to go. The commit after it removed that row and stepped three
+benches more coarsely, each checked at the points nearest their limits (design notes 7.2); it
+has not been run whole since. The core is simulated as its extraction and the other blocks as
+schematics with estimated wire loads, since only the core is drawn yet; the sign-off therefore
+words each row as met on the schematic. The phase-noise rows come from the model (the leeson
+bench), the slack rows from the stock OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives
+the least, typical and largest figure of every row of the same run.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| tune_bottom | at most 2.36 GHz | 2.223 GHz | 2.303 GHz, ss_hot | extracted core |
-| tune_top | at least 2.52 GHz | 2.690 GHz | 2.568 GHz, ff_hot | extracted core |
-| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -4.04 to 3.49 (Vc = 1.6 V) | tt only | extracted core |
-| startup | at most 50 ns | 14.3 ns (Vc = 0.2 V) | 23.1 ns, ff_hot, Vc = 0.2 V | extracted core |
-| swing | at least 0.6 Vpp | 1.53 Vpp (Vc = 0.2 V) | 1.22 Vpp, ff_hot, Vc = 0.2 V | extracted core |
-| stress | at most 1.98 V | 1.808 V | 1.908 V, ff_cold, Vc = 1.6 V | extracted core |
-| supply, test mode | at most 20 mA | 10.39 mA (Vc = 0.2 V) | tt only | extracted core |
-| count, minus f T / 16 | -1 to 1 counts | -0.51 (Vc = 1.6 V) | -0.92, ss_hot | cosimulation |
-| function_tt, LO quadrature error | -5 to 5 degrees | -0.092 | tt only | extracted core |
-| function | -5 to 5 degrees | -0.092 | -0.528, ss_cold | extracted core |
-| phase_noise, Leeson estimate at 1 MHz | at most -104 dBc/Hz | -120.3 | -118.3, ff_hot | model |
-| pn_spread (stretch) | at most 1 dB | 0.31 | 0.83, ss_cold | model |
-| agreement, model swing against transient | at most 10 % | 8.6 | 9.77, ff_hot | model |
+| tune_bottom | at most 2.36 GHz | 2.214 GHz | 2.291 GHz, ss_hot | extracted core |
+| tune_top | at least 2.52 GHz | 2.687 GHz | 2.548 GHz, ff_hot | extracted core |
+| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -3.56 to 3.09 (Vc = 0.2 V) | tt only | extracted core |
+| startup | at most 50 ns | 15.3 ns (Vc = 0.2 V) | 25.3 ns, ff_hot, Vc = 0.2 V | extracted core |
+| swing | at least 0.6 Vpp | 1.41 Vpp (Vc = 0.2 V) | 1.10 Vpp, ff_hot, Vc = 0.9 V | extracted core |
+| stress | at most 1.98 V | 1.806 V | 1.907 V, ff_cold, Vc = 1.6 V | extracted core |
+| supply, test mode | at most 20 mA | 10.37 mA (Vc = 0.2 V) | tt only | extracted core |
+| count, minus f T / 16 | -1 to 1 counts | -0.44 (Vc = 1.6 V) | 0.83, ff_hot, Vc = 0.2 V | cosimulation |
+| function_tt, LO quadrature error | -5 to 5 degrees | -0.060 | tt only | extracted core |
+| function | -5 to 5 degrees | -0.060 | -0.159, ss_cold | extracted core |
+| phase_noise, Leeson estimate at 1 MHz | at most -104 dBc/Hz | -119.6 | -117.3, ff_hot | model |
+| pn_spread (stretch) | at most 1 dB | 0.29 | 0.84, ss_cold | model |
+| agreement, model swing against transient | at most 10 % | 7.3 | 9.42, ff_hot | model |
 | logic_bench | 0 failed checks | 0 | no corner | RTL in Icarus |
 | setup_slack | at least 0 ns | 0.137 ns (slow library) | no corner | OpenROAD flow |
 | hold_slack | at least 0 ns | 0.115 ns (fast library) | no corner | OpenROAD flow |
@@ -65,25 +68,29 @@ The project adds rows of its own, from the design reviews, judged in the same ru
 
 | Row | Limit | tt | Worst of the corners | Status |
 |---|---|---|---|---|
-| pn_total, Leeson with the FM part | at most -104 dBc/Hz | -114.2 dBc/Hz | -113.4 dBc/Hz, ss_hot | met |
-| pn_fm, FM part alone | at most -110 dBc/Hz | -115.2 dBc/Hz (Vc = 1.2 V) | -114.3 dBc/Hz, ff_cold, Vc = 1.2 V | met |
-| stress_rails | at most 1.98 V | 1.808 V (Vc = 1.7 V) | 1.909 V, ff_cold, Vc = 1.7 V | met |
-| stress_test_mode, TSPC divider | at most 1.98 V | 1.854 V (Vc = 1.6 V) | 1.957 V, ff_cold, Vc = 1.6 V | met |
-| quad_nominal | -0.5 to 0.5 degrees | -0.194 (Vc = 1.6 V) | -0.332, ss_cold, Vc = 1.6 V | met |
-| sequence_recovery | -45 to 45 degrees | 0.22 | 2.72, ff_cold | met |
-| gate_settled | at most 5 mV | 39.9 mV (Vc = 1.6 V) | 82.2 mV, ss_cold, Vc = 1.6 V | open |
+| pn_total, Leeson with the FM part | at most -104 dBc/Hz | -116.8 dBc/Hz | -115.8 dBc/Hz, ff_hot | met |
+| pn_fm, FM part alone | at most -110 dBc/Hz | -119.9 dBc/Hz (Vc = 1.2 V) | -119.0 dBc/Hz, ss_cold, Vc = 1.2 V | met |
+| stress_rails | at most 1.98 V | 1.806 V (Vc = 1.7 V) | 1.907 V, ff_cold, Vc = 1.7 V | met |
+| stress_test_mode, TSPC divider | at most 1.98 V | 1.857 V (Vc = 0.2 V) | 1.956 V, ff_cold, Vc = 1.6 V | met |
+| quad_nominal | -0.5 to 0.5 degrees | -0.180 (Vc = 1.6 V) | -0.308, ss_cold, Vc = 1.6 V | met |
+| sequence_recovery | -45 to 45 degrees | 0.13 | -3.88, ss_cold | met |
+| gate_settled | at most 5 mV | 1.88 mV (Vc = 0.2 V) | 4.36 mV, ss_cold, Vc = 0.2 V | met |
+| tuning_port, K_VCO(f) flat to 1 MHz | -1 to 1 dB | 0.88 dB (Vc = 1.6 V) | -2.19 dB, ss_cold, Vc = 1.6 V | open |
+| tuning_port_lag | at most 10 degrees | 3.0 degrees (Vc = 0.2 V) | 7.2 degrees, ss_cold, Vc = 1.6 V | met |
 
-Four of the five planted faults (two circuit slips, one layout slip, one logic slip) were caught in
-that run. The fifth, the PBC diode drawn at six units, is no longer caught by the swing row,
-since the feedback tails keep their current, and stays in as a listed miss. The drawn core covers
-58,683 um2 against its 60,000 um2 budget, and its DRC, LVS and extraction pass. The whole run took
-72 minutes 27 seconds, well over the 30-minute aim: the main configuration's spec check took 3,210 s, with the leeson
-bench (about 19 minutes for all five corners, two Vc points at once per corner, since five at
-once ran out of memory) and the fm bench the longest, and the faults 942 s.
+Four of the five planted faults (two circuit slips, one layout slip, one logic slip) were caught
+in that run; the fifth, the PBC diode drawn at six units, was still running on the swing row
+when this was written and is missed on every row, since the feedback tails keep their current
+(listed in `signoff/pending`; it is now aimed at the supply row, design notes 7.2). The drawn core
+covers 77,546 um2 against its 60,000 um2 budget, and its DRC, LVS and extraction pass. The main
+configuration's spec check took 6,033 s and the faults after it about 25 minutes more, over CI's
+120 minutes in all: the fm bench's 40 runs and the leeson bench's own fm runs dominate the spec
+check, and the swing row's 25 runs on two cores the faults. The later commit cuts both (design
+notes 7.2).
 
 Everything still open is listed in `signoff/pending` with its figure and reason. The longer
 sweeps (tuning curve, swing across tuning, supply pushing, start-up envelope, quadrature at the
-corners, the split tail's worth and others) are in `doc/characterisation.rst`, the drawn core in
+corners, the split tail's worth, enable settling and others) are in `doc/characterisation.rst`, the drawn core in
 `doc/layout.rst`, and the plots are drawn by `make plots`.
 
 ## 3 Commands
