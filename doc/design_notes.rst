@@ -765,7 +765,7 @@ at 4 ps). count at 6 ps ran longer than at 4 ps, over 8.6 CPU minutes against 5.
 beside it, so it stays at 4 ps. The planted faults run after the spec check, each on its share
 of the cores (two of eight for four faults), so tail_mirror_ratio's 25 osc runs on the swing row
 were the longest part of that phase. That fault misses on every row (signoff/pending), and it is
-now aimed at the supply row, two runs at tt, where the slip shows most directly as a lower macro
-current, though that row has only an upper limit. The whole run has not been rehearsed again on
+now aimed at the supply row, two runs at tt, where the slip shows most directly (the macro's
+current falls from 10.37 to 7.55 mA at Vc = 0.2 V), though that row has only an upper limit. The whole run has not been rehearsed again on
 these changes.
 
