@@ -22,6 +22,7 @@ LO_Q    = ("loqp", "loqn")
 BITS    = 20
 
 # Decimal places by unit, so that no figure is printed in exponent form
+START_V = 0.05      # V, a tank whose envelope ends below this has not started: the kick is 1 mV
 PLACES  = {"ghz": 6, "mhz": 3, "vpp": 4, "v": 4, "deg": 3, "ns": 3, "counts": 4}
 
 
@@ -167,14 +168,26 @@ def startup(folder, options, figures):
     if not time[0] <= enable < time[-1]:
         raise MeasureError(f"enable edge {options.enable_ns} ns lies outside the record")
 
-    t90_i = waveform.startup_time(time, differential(record, TANK_I), enable, name="tip - tin")
-    t90_q = waveform.startup_time(time, differential(record, TANK_Q), enable, name="tqp - tqn")
-    error = error_deg(record, TANK_I, TANK_Q)
+    times = {}
+    for key, pair in (("i", TANK_I), ("q", TANK_Q)):
+        name = " - ".join(pair)
+        signal = differential(record, pair)
+        middles, amplitudes = waveform.envelope(time, signal, enable, name)
+        final = float(np.mean(amplitudes[middles >= waveform.fraction_time(time, 0.9)]))
+        if final < START_V:
+            # A tank that has not started has no t90 within the record; the record's length from
+            # the enable edge stands for it as a lower bound, so that the row fails and does not err
+            figures.note(f"{name} has not started: envelope {1e3 * final:.2f} mV at the end of the "
+                         f"record, t90 given as the record's length from the enable edge, a lower bound")
+            times[key] = time[-1] - enable
+        else:
+            times[key] = waveform.startup_time(time, signal, enable, name=name)
 
-    figures.add("t90_ns", 1e9 * max(t90_i, t90_q))
-    figures.add("t90_i_ns", 1e9 * t90_i)
-    figures.add("t90_q_ns", 1e9 * t90_q)
-    figures.add("error_deg", error)
+    figures.add("t90_ns", 1e9 * max(times.values()))
+    figures.add("t90_i_ns", 1e9 * times["i"])
+    figures.add("t90_q_ns", 1e9 * times["q"])
+    if max(times.values()) < time[-1] - enable:
+        figures.add("error_deg", error_deg(record, TANK_I, TANK_Q))
 
 
 def lo(folder, options, figures):

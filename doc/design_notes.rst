@@ -766,6 +766,15 @@ beside it, so it stays at 4 ps. The planted faults run after the spec check, eac
 of the cores (two of eight for four faults), so tail_mirror_ratio's 25 osc runs on the swing row
 were the longest part of that phase. That fault misses on every row (signoff/pending), and it is
 now aimed at the supply row, two runs at tt, where the slip shows most directly (the macro's
-current falls from 10.37 to 7.55 mA at Vc = 0.2 V), though that row has only an upper limit. The whole run has not been rehearsed again on
+current falls from 10.37 to 7.55 mA at Vc = 0.2 V), though that row has only an upper limit. The pbc_sink_length fault, aimed at the startup row since 7.1,
+then gave no value in four of its ten runs on a clean clone of commit 8817d5c: its cores never
+started, and the startup bench refused a tank whose envelope stays at the 1 mV kick, an error and
+not a catch. A tank whose envelope ends under 50 mV now counts as not started, with the record's
+length from the enable edge as its t90, a lower bound, so the row fails as it should; the
+patched copy then reads at least 68 ns at seven of the ten points, 62.9 ns at ss_cold, Vc = 1.6 V,
+and 34.9 and 25.3 ns at ff_cold (post.py run again on that copy's records).
+At 4 ps such a marginal core grows more slowly than at 2 ps (the patched tt core at Vc = 1.6 V
+reached 90 % at 55.9 ns at 2 ps and has not started by 70 ns at 4 ps), while the circuit as
+drawn reads within 0.05 ns of the 2 ps step. The whole run has not been rehearsed again on
 these changes.
 

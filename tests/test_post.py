@@ -357,3 +357,19 @@ def test_command_line_uses_signoff_dir(tmp_path):
     done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_startup_tank_that_never_starts_fails_the_row_instead_of_erring(tmp_path, capsys):
+    # The 1 mV kick decays on the I tank; Q starts. t90 of the I tank stands as the record's
+    # length from the enable edge, a lower bound, and the quadrature error is left out.
+    time = sampled(60e-9)
+    phase = 2 * np.pi * F0 * time
+    i_signal = 1e-3 * np.exp(-np.maximum(time - ENABLE, 0.0) / 20e-9) * np.sin(phase)
+    q_signal = growing(time, 2e-9) * np.sin(phase - np.pi / 2)
+    write_wrdata(tmp_path / "startup.dat", time, tanks(time, i_signal, q_signal))
+    values, out = measured(capsys, tmp_path, "startup", "--enable-ns", "5")
+    assert values["t90_i_ns"] == pytest.approx(1e9 * (time[-1] - ENABLE), abs=1e-3)
+    assert values["t90_ns"] == values["t90_i_ns"]
+    assert values["t90_q_ns"] == pytest.approx(1e9 * t90_expected(2e-9), abs=0.03)
+    assert "error_deg" not in values
+    assert "tip - tin has not started" in out
