@@ -202,7 +202,7 @@ names the run that shows it.
    * - R14
      - R_p of the extracted tank rises from 434 ohm at Vc = 0.2 V to 651 ohm at 1.6 V (tt), so the feedback tail, whose K_I rises with Vc, adds current where R_p is highest. The Leeson estimate then spreads by 2.3 to 4.4 dB across tuning, best at the top, instead of staying flat. With the feedback tails lost, the osc bench still meets swing and stress (tt and ff_hot, Vc = 0.2 and 1.6 V, on a patched copy), and the worst phase noise is set at the low end, where the tails do not act, so losing them is seen only by pn_spread, a stretch row.
      - major
-     - Fixed: the feedback diode now carries one unit less the transconductor's current, so K_I falls from 0.41 at the bottom of the band to a floor of 0.22 from Vc = 1 V up (design notes 1.13, two shapes tried). pn_spread reads 0.30 dB at tt and 0.85 dB at worst (ss_cold), and the split tail is worth 2.82 dB at Vc = 0.2 V (commit affba1f, leeson bench at each corner). The six-unit PBC diode fault is no longer caught, since the feedback tails keep their current, and is listed as a miss; a PBC sink drawn at L = 5 um is the circuit fault that the startup row catches (55.9 ns at tt, Vc = 1.6 V, on a patched copy).
+     - Fixed: the feedback diode now carries one unit less the transconductor's current, so K_I falls from 0.41 at the bottom of the band to a floor of 0.22 from Vc = 1 V up (design notes 1.13, two shapes tried). pn_spread reads 0.30 dB at tt and 0.85 dB at worst (ss_cold), and the split tail is worth 2.82 dB at Vc = 0.2 V (commit affba1f, leeson bench at each corner). The six-unit PBC diode fault is no longer caught, since the feedback tails keep their current, and is listed as a miss; a PBC sink drawn at L = 5 um is the circuit fault that the startup row catches (on a patched copy its cores have not started by the end of the record at seven of the ten points, design notes 7.2).
      - The leeson bench prints K_I, R_p and the Leeson estimate at five Vc points; ``make split-tail`` records the estimate with the feedback tails held off.
 
 
