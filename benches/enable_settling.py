@@ -159,7 +159,13 @@ def read_columns(path, names):
 
 
 def gate_means(columns):
+    """Mean gate of each slice, of arrays or of single values alike"""
     return {key: sum(columns[node] for node in nodes) / len(nodes) for key, nodes in GATES.items()}
+
+
+def tail_bias(columns, weights):
+    """The tail bias X of the fm bench: its two filtered gate lines, weighted"""
+    return weights[0] * columns["xdut.xcore.pbcf"] + weights[1] * columns["xdut.xcore.pgf"]
 
 
 # ---------------------------------------------------------------------------
@@ -186,8 +192,8 @@ def main(argv=None):
 
         if not options.reuse:
             leeson.run_ngspice(work, "slopes", leeson.fm_deck(vc, environment, top))
-        slopes = fm.Slopes(*fm.read_runs(work, fm.START_NS * 1e-9), fm.read_weights(work))
         weights = fm.read_weights(work)
+        slopes = fm.Slopes(*fm.read_runs(work, fm.START_NS * 1e-9), weights)
 
         if not options.reuse:
             leeson.run_ngspice(work, "edge", edge_deck(vc, environment, top))
@@ -208,10 +214,9 @@ def main(argv=None):
         print(f"enable_settling.py: relax_op.txt has no {missing[0]}", file=sys.stderr)
         return 1
     reference = {node: float(settled[node].real) for node in SLOW_NODES}
-    g_now, g_ref = gate_means(relax), gate_means({k: np.array([v]) for k, v in reference.items()})
-    tail_now = weights[0] * relax["xdut.xcore.pbcf"] + weights[1] * relax["xdut.xcore.pgf"]
-    tail_ref = weights[0] * reference["xdut.xcore.pbcf"] + weights[1] * reference["xdut.xcore.pgf"]
-    d_g1, d_g2, d_tail = g_now["g1"] - g_ref["g1"][0], g_now["g2"] - g_ref["g2"][0], tail_now - tail_ref
+    g_now, g_ref = gate_means(relax), gate_means(reference)
+    d_g1, d_g2 = g_now["g1"] - g_ref["g1"], g_now["g2"] - g_ref["g2"]
+    d_tail = tail_bias(relax, weights) - tail_bias(reference, weights)
     d_f = slopes.k1 * d_g1 + slopes.k2 * d_g2 + slopes.push * d_tail
 
     # Time after the enable edge: the relaxation starts at the edge run's end

@@ -21,8 +21,9 @@ LO_I    = ("loip", "loin")
 LO_Q    = ("loqp", "loqn")
 BITS    = 20
 
-# Decimal places by unit, so that no figure is printed in exponent form
 START_V = 0.05      # V, a tank whose envelope ends below this has not started: the kick is 1 mV
+
+# Decimal places by unit, so that no figure is printed in exponent form
 PLACES  = {"ghz": 6, "mhz": 3, "vpp": 4, "v": 4, "deg": 3, "ns": 3, "counts": 4}
 
 
@@ -172,8 +173,10 @@ def startup(folder, options, figures):
     for key, pair in (("i", TANK_I), ("q", TANK_Q)):
         name = " - ".join(pair)
         signal = differential(record, pair)
+        # The envelope once, for the start test and the settling time alike
         middles, amplitudes = waveform.envelope(time, signal, enable, name)
-        final = float(np.mean(amplitudes[middles >= waveform.fraction_time(time, 0.9)]))
+        final_start = waveform.fraction_time(time, 0.9)
+        final = float(np.mean(amplitudes[middles >= final_start]))
         if final < START_V:
             # A tank that has not started has no t90 within the record; the record's length from
             # the enable edge stands for it as a lower bound, so that the row fails and does not err
@@ -181,7 +184,7 @@ def startup(folder, options, figures):
                          f"record, t90 given as the record's length from the enable edge, a lower bound")
             times[key] = time[-1] - enable
         else:
-            times[key] = waveform.startup_time(time, signal, enable, name=name)
+            times[key] = waveform.settle_time(middles, amplitudes, final_start, name=name) - enable
 
     figures.add("t90_ns", 1e9 * max(times.values()))
     figures.add("t90_i_ns", 1e9 * times["i"])
