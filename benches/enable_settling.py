@@ -115,34 +115,9 @@ wrdata relax.dat {saved}
 # Reading the runs
 # ---------------------------------------------------------------------------
 
-def read_raw(path):
-    """Node voltages of an ngspice ASCII rawfile: time and {node: values}"""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        names = [lines[first + k].split()[1] for k in range(count)]
-        values = lines.index("Values:") + 1
-        numbers = [line.split()[-1] for line in lines[values:] if line.strip()]
-        data = np.array(numbers, dtype=float).reshape(points, count)
-    except (StopIteration, ValueError, IndexError) as error:
-        raise MeasureError(f"{path}: not an ngspice ASCII rawfile ({error})") from None
-    time_s = data[:, 0]
-    nodes = {}
-    for k, name in enumerate(names[1:], start=1):
-        if name.startswith("v(") and name.endswith(")") and "#" not in name:
-            nodes[name[2:-1].lower()] = data[:, k]
-    return time_s, nodes
-
-
 def edge_state(path):
     """Every node's mean over whole I-tank cycles of the edge run's last 8 ns, and its frequency"""
-    time_s, nodes = read_raw(path)
+    time_s, nodes = waveform.read_raw(path)
     for node in TANK_NODES + IC_NODES:
         if node not in nodes:
             raise MeasureError(f"{path}: no v({node})")

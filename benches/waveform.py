@@ -107,6 +107,34 @@ def read_record(path):
     return Record(path, names, data)
 
 
+def read_raw(path, unnamed=False):
+    """Node voltages of an ngspice ASCII rawfile: time and {node: values}. The extraction's
+    unnamed nets (a_..._...#) are left out unless unnamed is set."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        values = lines.index("Values:") + 1
+        numbers = [line.split()[-1] for line in lines[values:] if line.strip()]
+        data = np.array(numbers, dtype=float).reshape(points, count)
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ngspice ASCII rawfile ({error})") from None
+    if points < 1 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: no points, or a value that is not finite")
+    time_s = data[:, 0]
+    nodes = {}
+    for k, name in enumerate(names[1:], start=1):
+        if name.startswith("v(") and name.endswith(")") and (unnamed or "#" not in name):
+            nodes[name[2:-1].lower()] = data[:, k]
+    return time_s, nodes
+
+
 # ---------------------------------------------------------------------------
 # Cycles
 # ---------------------------------------------------------------------------

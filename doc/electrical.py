@@ -23,6 +23,7 @@ LABELS = {
     "stress_rails":      "Largest device voltage, Vc at 0 V and 1.7 V",
     "stress_test_mode":  "Largest TSPC device voltage in test mode",
     "startup":           "Start-up, enable edge to 90 % amplitude",
+    "startup_powerup":   "Start-up, enable edge 20 or 30 us after power-up",
     "quad_error":        "Quadrature error, mean and 3 sigma of 30 samples",
     "quad_nominal":      "Quadrature error without mismatch",
     "function_tt":       "LO quadrature error, whole macro",

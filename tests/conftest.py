@@ -43,6 +43,19 @@ def write_wrdata(path, time, columns):
     return path
 
 
+def write_raw(path, names, rows):
+    """Write an ngspice ASCII rawfile of a transient."""
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        lines.append(f" {k}\t{row[0]:.12e}")
+        lines += [f"\t{value:.12e}" for value in row[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def differential(name_plus, name_minus, signal, common=0.9):
     return {name_plus: common + 0.5 * signal, name_minus: common - 0.5 * signal}
 

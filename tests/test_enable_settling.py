@@ -4,31 +4,20 @@
 
 import numpy as np
 import pytest
-from conftest import BENCHES  # noqa: F401  (puts benches/ on the path)
+from conftest import write_raw
 
 import enable_settling                        # noqa: E402
+import waveform                                # noqa: E402
 from waveform import MeasureError              # noqa: E402
 
 ENVIRONMENT = {"header": "h.spice", "netlist": "n.spice"}
-
-
-def write_raw(path, names, rows):
-    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
-    lines.append("Values:")
-    for k, row in enumerate(rows):
-        lines.append(f" {k}\t{row[0]:.12e}")
-        lines += [f"\t{value:.12e}" for value in row[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def test_raw_reader_keeps_node_voltages_only(tmp_path):
     path = tmp_path / "edge.raw"
     write_raw(path, ["time", "v(vc)", "i(vsup)", "v(xdut.a_1_2#)", "v(XDUT.XCORE.VB1)"],
               [[0.0, 0.9, 1e-3, 0.1, 0.5], [1e-9, 0.91, 2e-3, 0.2, 0.6]])
-    time_s, nodes = enable_settling.read_raw(path)
+    time_s, nodes = waveform.read_raw(path)
     assert list(time_s) == [0.0, 1e-9]
     assert sorted(nodes) == ["vc", "xdut.xcore.vb1"]
     assert list(nodes["xdut.xcore.vb1"]) == [0.5, 0.6]
@@ -39,7 +28,7 @@ def test_raw_reader_refuses_a_short_file(tmp_path):
     write_raw(path, ["time", "v(vc)"], [[0.0, 0.9], [1e-9, 0.9]])
     path.write_text(path.read_text().replace("No. Points: 2", "No. Points: 3"))
     with pytest.raises(MeasureError):
-        enable_settling.read_raw(path)
+        waveform.read_raw(path)
 
 
 def test_relax_deck_starts_every_slow_node_and_ties_the_tanks():
