@@ -7,7 +7,8 @@ PYTHON ?= python3
 
 .PHONY: all signoff test sim flow clean characterise electrical tank-ac tuning-curve seed-halving iref-step \
         quad-k wrong-sequence tail-margins fm-tone layout layout-png quad-corners swing-tuning \
-        startup-envelope pushing plots split-tail varactor-q varactor-cv tuning-tone enable-settling
+        startup-envelope pushing plots split-tail varactor-q varactor-cv tuning-tone enable-settling \
+        power-up-early power-up-tied
 all: cosim layout
 
 include rtl/cosim.mk
@@ -89,10 +90,15 @@ PUSHING_ARGS   = push --corner tt --at vc=0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6 -j $(S
 VARACTOR_Q_ARGS  = varactor_q --schematic --corner tt,ss_cold,ff_hot -j 2
 VARACTOR_CV_ARGS = varactor_cv --corner tt,ss_cold,ff_hot -j 2
 ENABLE_ARGS    = enable_settling --schematic --corner tt,ss_cold --at vc=0.9 -j 2
+POWERUP_EARLY_ARGS = powerup --corner $(CORNERS) --at vc=0.2,1.6 --at enable_us=5,10 -j $(SWEEP_JOBS) \
+                     --out build/signoff/power-up-early
+POWERUP_TIED_ARGS  = powerup --corner tt --at vc=0.2,1.6 --at enable_us=10,20,40,60 --at en_tied=1 \
+                     -j $(SWEEP_JOBS) --out build/signoff/power-up-tied
 
 characterise: all
 	$(MAKE) -k tank-ac tuning-curve seed-halving iref-step quad-k wrong-sequence tail-margins fm-tone quad-corners \
-	  swing-tuning startup-envelope pushing varactor-q varactor-cv tuning-tone enable-settling
+	  swing-tuning startup-envelope pushing varactor-q varactor-cv tuning-tone enable-settling \
+	  power-up-early power-up-tied
 
 # Frequency after a real enable edge, at tt and ss_cold, Vc = 0.9 V, on the schematic, whose
 # inner nets keep their names (the feedback low-pass and the reference tap are unlabelled in the
@@ -102,6 +108,14 @@ enable-settling: all
 	  for log in build/signoff/cadiq.sim.enable_settling/spec/enable_settling/*/command.log; do \
 	    echo "$$(basename $$(dirname $$log)):"; cat $$log; \
 	  done >> $(RESULTS)/$@.txt; exit $$status
+
+# Start-up from an enable edge sooner after power-up than the startup_powerup row judges, and
+# with EN tied to VDD, where only the 1 mV kick marks the start
+power-up-early: all
+	$(call record,$(POWERUP_EARLY_ARGS))
+
+power-up-tied: all
+	$(call record,$(POWERUP_TIED_ARGS))
 
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))

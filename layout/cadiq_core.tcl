@@ -5,8 +5,8 @@
 # =========================== sizes ========================================================
 # Netlist sizes: total width, length and fingers. Each finger keeps the netlist's w/nf, so that
 # the extraction falls in the same model bin as the schematic. A pair's first device stands for
-# both (MNP and MNN, MKP and MKN, MPP and MPN, MTF and MTB, MSF and MSB, MHP and MHN, MT2P1 and
-# MT2P2, MT2N1 and MT2N2, MPX and MPM). MV1 is one half of the large varactor slice.
+# both (MNP and MNN, MKP and MKN, MPP and MPN, MTF and MTB, MSF and MSB, MHP and MHN, MPX and
+# MPM). MV1 is one half of the large varactor slice.
 #                 model                      w      l      nf
 array set size {
     MENP   {pfet_01v8                    4      0.15   1}
@@ -1186,7 +1186,7 @@ proc channel_routes {ytp ytn} {
 # connect on metal 1 and 2 alone.
 # VC runs between the two taps' lines, so that what they couple to it adds to their upper arms.
 set core_nets  {VB1 VC VB2 VDD VSS EN ENB PBCF PGF VCF END}
-set own_nets   {VREF PG PX GS GC SD PBC FS FSB ENDB FSM NBF}
+set own_nets   {VREF PG PX GS GC SD PBC FS FSB ENDB NBF}
 
 # Width of a line: 0.4 um in the first group, 0.3 um below it
 proc line_width {net} {
@@ -1597,7 +1597,6 @@ proc bias {left right} {
     set pmos {
         MENP  {EN   ENB  VDD}
         MT1P  {ENDB END  VDD}
-        MT2P  {FSB  EN   VDD}
         MT2P  {FSB  ENDB VDD}
         MT3P  {FS   FSB  VDD}
         MBPP  {PBC  FSB  PBCF}
@@ -1611,8 +1610,7 @@ proc bias {left right} {
     set nmos {
         MENN  {EN   ENB  VSS}
         MT1N  {ENDB END  VSS}
-        MT2N  {FSB  EN   FSM}
-        MT2N  {FSM  ENDB VSS}
+        MT2N  {FSB  ENDB VSS}
         MT3N  {FS   FSB  VSS}
         MBPN  {PBC  FS   PBCF}
         MBBN  {PG   FS   PGF}

@@ -57,9 +57,10 @@ XMSD   PG   VSS  SD   VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.
 * =========================== tail gate filters =============================================
 * The bias lines' noise at 1 MHz reaches the tank common mode through the tail currents, and the
 * gates follow the common mode through their coupling MIMs. The tail gates therefore sit behind
-* 1 Mohm against their own 14 pF and a MIM, a corner near 8 kHz. The enable edge kicks them
-* through the tails' gate capacitance, so a timed bypass ties them to the diodes for about 40 ns at tt
-* after the edge and then lets go.
+* 1 Mohm against their own 14 pF and a MIM, a corner near 8 kHz, which settles in about 20 us.
+* A bypass ties them to their diodes whenever the macro is disabled, so that they are settled
+* from power-up on, and for about 40 ns at tt after the enable edge, which kicks them through
+* the tails' gate capacitance, and then lets go.
 XRFP   PBC  PBCF VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
 XCFP   PBCF VDD       sky130_fd_pr__cap_mim_m3_1   w=50   l=50
 XRFB   PG   PGF  VSS  sky130_fd_pr__res_high_po    w=0.35 l=1075
@@ -73,17 +74,15 @@ XMBBP  PG   FSB  PGF  VDD  sky130_fd_pr__pfet_01v8     w=10   l=0.15 nf=2  ad=1.
 XCKP   EN   PBCF      sky130_fd_pr__cap_mim_m3_1   w=15.8 l=15.8
 XCKB   EN   PGF       sky130_fd_pr__cap_mim_m3_1   w=11.2 l=11.2
 
-* Bypass timer: FS is high from the enable edge until EN, delayed by 38 kohm against its own
-* 1 pF MIM, crosses the inverter's threshold, near 40 ns at tt. The MIM is ten times the drawn
-* wiring on END, so the schematic and the drawn core release together.
+* Bypass timer: FS is high until EN, delayed by 38 kohm against its own 1 pF MIM, crosses the
+* first inverter's threshold, near 40 ns after the enable edge at tt. The MIM is ten times the
+* drawn wiring on END, so the schematic and the drawn core release together.
 XRTD   EN   END  VSS  sky130_fd_pr__res_high_po    w=0.35 l=38
 XCTD   END  VSS       sky130_fd_pr__cap_mim_m3_1   w=22.4 l=22.4
 XMT1P  ENDB END  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1N  ENDB END  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT2P1 FSB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2P2 FSB  ENDB VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2N1 FSB  EN   FSM  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2N2 FSM  ENDB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2P  FSB  ENDB VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2N  FSB  ENDB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3P  FS   FSB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT3N  FS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -2,8 +2,9 @@
 # test_powerup.py  Decks and readers of the power-up start bench
 # ---------------------------------------------------------------------------
 
+import numpy as np
 import pytest
-from conftest import BENCHES, write_raw
+from conftest import BENCHES, F0, sampled, tanks, write_raw, write_wrdata
 
 import powerup                                 # noqa: E402
 import waveform                                # noqa: E402
@@ -108,3 +109,36 @@ def test_main_refuses_missing_conditions(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_ENABLE_US", raising=False)
     assert powerup.main(["--vc", "0.2"]) == 2
     assert "SIGNOFF_ENABLE_US" in capsys.readouterr().err
+
+
+def test_tied_ramp_raises_en_with_vdd():
+    deck = powerup.ramp_deck(0.2, 30, ENVIRONMENT, tied=True)
+    assert "alter ven pwl = [ 0 0 20n $vdd_row ]" in deck
+    assert deck.index("alter ven dc = 0") < deck.index("\ntran ")
+    assert "alter ven" not in powerup.ramp_deck(0.2, 30, ENVIRONMENT)
+
+
+def test_tied_startup_keeps_en_high_and_the_kick():
+    deck = powerup.startup_deck(0.2, ENVIRONMENT, {"vdd": 1.8}, tied=True)
+    assert "alter ven pwl = [ 0 $vdd_row 1n $vdd_row ]" in deck
+    assert deck.index("alter ven dc = $vdd_row") < deck.index("tran 4p 70n")
+    assert "Iseedi xdut.tip xdut.tin pulse(0 {seed} {ten+100p} 5p 5p 15p)" in deck
+    assert "alter ven" not in powerup.startup_deck(0.2, ENVIRONMENT, {"vdd": 1.8})
+
+
+def test_end_swing_is_the_smaller_tank_at_the_end(tmp_path):
+    time = sampled(70e-9)
+    grow = np.clip((time - 2e-9) / 20e-9, 0.01, 1.0)
+    i_signal = 0.7 * grow * np.sin(2 * np.pi * F0 * time)
+    q_signal = 0.5 * grow * np.sin(2 * np.pi * F0 * time - np.pi / 2)
+    path = write_wrdata(tmp_path / "startup.dat", time, tanks(time, i_signal, q_signal))
+    swing = powerup.end_swing(waveform.read_record(path))
+    assert swing == pytest.approx(1.0, rel=0.01)
+
+
+def test_end_swing_reads_a_tank_that_never_started(tmp_path):
+    time = sampled(70e-9)
+    i_signal = 0.7 * np.sin(2 * np.pi * F0 * time)
+    q_signal = 1e-4 * np.exp(-time / 20e-9) * np.sin(2 * np.pi * F0 * time - np.pi / 2)
+    path = write_wrdata(tmp_path / "startup.dat", time, tanks(time, i_signal, q_signal))
+    assert powerup.end_swing(waveform.read_record(path)) < 1e-4
