@@ -116,6 +116,9 @@ Notes on the table:
   and ff_hot, Vc = 0.2 V, but -5.19 to 5.80 degrees at ss_cold, Vc = 0.2 V and -6.88 to 7.51
   degrees at ff_hot, Vc = 1.6 V, on the circuit of commit affba1f, before the tuning port was
   reworked; it has not been run since (section 9).
+- At the enable edge the test divider's tail nodes (test mode) and the LO buffers' input gates
+  rise briefly above 1.98 V at the fast corners; the stress rows hold in steady oscillation, the
+  specification's condition.
 - Phase noise is an estimate. ngspice has no periodic noise analysis, so the noise factor comes
   from quasi-static .noise runs at forced tank phases, and the FM part from .noise at the enabled
   operating point times slopes measured by transient. See the characterisation notes, sections

@@ -51,7 +51,7 @@ the least, typical and largest figure of every row of the same run.
 | quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -3.56 to 3.09 (Vc = 0.2 V) | tt only | extracted core |
 | startup | at most 50 ns | 15.3 ns (Vc = 0.2 V) | 25.3 ns, ff_hot, Vc = 0.2 V | extracted core |
 | swing | at least 0.6 Vpp | 1.41 Vpp (Vc = 0.2 V) | 1.10 Vpp, ff_hot, Vc = 0.9 V | extracted core |
-| stress | at most 1.98 V | 1.806 V | 1.907 V, ff_cold, Vc = 1.6 V | extracted core |
+| stress, largest voltage across any 1.8 V device, in steady oscillation | at most 1.98 V | 1.806 V | 1.907 V, ff_cold, Vc = 1.6 V | extracted core |
 | supply, test mode | at most 20 mA | 10.37 mA (Vc = 0.2 V) | tt only | extracted core |
 | count, minus f T / 16 | -1 to 1 counts | -0.44 (Vc = 1.6 V) | 0.83, ff_hot, Vc = 0.2 V | cosimulation |
 | function_tt, LO quadrature error | -5 to 5 degrees | -0.060 | tt only | extracted core |
@@ -70,7 +70,7 @@ The project adds rows of its own, from the design reviews, judged in the same ru
 |---|---|---|---|---|
 | pn_total, Leeson with the FM part | at most -104 dBc/Hz | -116.8 dBc/Hz | -115.8 dBc/Hz, ff_hot | met |
 | pn_fm, FM part alone | at most -110 dBc/Hz | -119.9 dBc/Hz (Vc = 1.2 V) | -119.0 dBc/Hz, ss_cold, Vc = 1.2 V | met |
-| stress_rails | at most 1.98 V | 1.806 V (Vc = 1.7 V) | 1.907 V, ff_cold, Vc = 1.7 V | met |
+| stress_rails, largest device voltage in steady oscillation, Vc at 0 V and 1.7 V | at most 1.98 V | 1.806 V (Vc = 1.7 V) | 1.907 V, ff_cold, Vc = 1.7 V | met |
 | stress_test_mode, TSPC divider | at most 1.98 V | 1.857 V (Vc = 0.2 V) | 1.956 V, ff_cold, Vc = 1.6 V | met |
 | quad_nominal | -0.5 to 0.5 degrees | -0.180 (Vc = 1.6 V) | -0.308, ss_cold, Vc = 1.6 V | met |
 | sequence_recovery | -45 to 45 degrees | 0.13 | -3.88, ss_cold | met |
