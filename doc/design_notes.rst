@@ -347,7 +347,8 @@ commit d092710).
 Behind 1 Mohm, the tail gates took microseconds to recover from the charge that the tails pull
 through their gate capacitance as they leave triode at the enable edge, so start-up and every
 steady-state figure moved. A timer now closes transmission gates across the two filter resistors
-for about 40 ns after the edge (49 ns at ss_cold, 55 ns at ff_hot), and MIMs from EN return most
+until about 40 ns after the edge (49 ns at ss_cold, 55 ns at ff_hot; since note 2.9 they are also
+closed while the macro is disabled), and MIMs from EN return most
 of the charge at the edge itself. The first osc window (47 to 55 ns) still lay inside the bypass
 at ss_cold and ff_hot, where the fm run found the envelope still growing, so every steady-state
 bench now measures from 60 ns. The wrong-sequence bench keeps its reading 42 to 45 ns after the
@@ -423,6 +424,20 @@ about 1 mV off their tap and makes the taps drift by a few tens of mV per micros
 holds let go, so gate_settled reads 0.3 to 3.3 mV on the schematic (osc at tt and ss_cold at
 Vc = 0.2 V, and ss_hot, ff_cold at 0.9 and 1.6 V, commit 1c0e9ed). The real macro has no such
 current, and the figure judges the benches' settling, not this artefact.
+
+2.9 Tail gates unsettled after power-up
+---------------------------------------
+
+The startup bench starts from the operating point with EN low, where every filter has settled,
+and no bench ramped the supply. After a supply ramp with EN low, PBCF and PGF sat near VDD,
+lifted through their MIMs and the tails' gate capacitance, and the bypass timer closed the
+bypass only from the enable edge, so they relaxed through 1 Mohm against about 20 pF. An
+enable edge 20 or 30 us after the ramp then missed 50 ns at 12 of 20 points, and at 20 us the
+tanks had not started within 68 ns at tt and ss_cold (Vc = 0.2 V) and at ff_hot (project row
+startup_powerup, first run on commit 0b1b3c0). The timer's NAND gate became an inverter, so
+the bypass is closed whenever EN is low and still opens about 40 ns after the edge. The tail
+gates now follow their diodes while disabled, and the row reads 6.7 to 25.9 ns at every corner
+(commit 9104ffd).
 
 3 Test path and counter
 =======================

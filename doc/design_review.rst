@@ -156,7 +156,7 @@ circuit as changed.
    * - R8
      - Noise of the bias lines moves the tail currents, and with them the tank common mode and the varactor gates, in no bench.
      - blocks
-     - NBF filtered at 71 kHz, tail gates behind 1 Mohm with a timed bypass after the enable edge (design notes, 2.3 and 2.4).
+     - NBF filtered at 71 kHz, tail gates behind 1 Mohm, bypassed while disabled and for about 40 ns after the enable edge (design notes, 2.3, 2.4 and 2.9).
      - The fm bench includes the tail terms, from .noise of the filtered tail gates times the pushing of a 1 % IREF step.
    * - R9
      - Flattening the curve moves slope to the Vc ends, where quad_error is judged, and per-tank offsets give I and Q different gate bias.
@@ -256,3 +256,23 @@ leave out, and with the benches' settling read against a long transient.
      - margin
      - The timer has its own 1 pF MIM, 18.6 times the 54 fF of wiring on END in the extraction, against 38 kohm.
      - startup and fm benches, schematic and extraction alike; doc/layout.rst.
+
+6 Later finding (R22)
+=====================
+
+One fault was found after the reviews, by a supply ramp that no bench had run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - An enable edge 20 us after power-up started the cores late, since the tail-gate bypass was open while disabled.
+     - blocks
+     - Bypass closed whenever EN is low (design notes 2.9).
+     - Project row startup_powerup.
