@@ -176,7 +176,9 @@ def startup(folder, options, figures):
         # The envelope once, for the start test and the settling time alike
         middles, amplitudes = waveform.envelope(time, signal, enable, name)
         final_start = waveform.fraction_time(time, 0.9)
-        final = float(np.mean(amplitudes[middles >= final_start]))
+        # A kick that has died out leaves no cycle at the end of the record
+        ending = amplitudes[middles >= final_start]
+        final = float(np.mean(ending)) if len(ending) else 0.0
         if final < START_V:
             # A tank that has not started has no t90 within the record; the record's length from
             # the enable edge stands for it as a lower bound, so that the row fails and does not err

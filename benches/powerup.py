@@ -115,16 +115,15 @@ def final_state(path):
 
 def end_swing(record):
     """Differential swing of the smaller tank over the last tenth of the record, from its
-    envelope, so that a tank still growing or never started reads small rather than failing"""
+    envelope, so that a tank still growing or never started reads small rather than failing; a
+    kick that has died out, with no cycle left there, reads zero"""
     final_start = waveform.fraction_time(record.time, 0.9)
     swings = []
     for pair in (post.TANK_I, post.TANK_Q):
         middles, amplitudes = waveform.envelope(record.time, post.differential(record, pair),
                                                 ENABLE_NS * 1e-9, " - ".join(pair))
         final = amplitudes[middles >= final_start]
-        if len(final) < 2:
-            raise MeasureError(f"{record.path}: {len(final)} cycles of {' - '.join(pair)} in the last tenth")
-        swings.append(2 * float(np.mean(final)))
+        swings.append(2 * float(np.mean(final)) if len(final) else 0.0)
     return min(swings)
 
 

@@ -373,3 +373,16 @@ def test_startup_tank_that_never_starts_fails_the_row_instead_of_erring(tmp_path
     assert values["t90_q_ns"] == pytest.approx(1e9 * t90_expected(2e-9), abs=0.03)
     assert "error_deg" not in values
     assert "tip - tin has not started" in out
+
+
+def test_startup_kick_that_dies_out_counts_as_not_started(tmp_path, capsys):
+    # The I tank's kick decays to nothing, so no cycle is left in the last tenth of the record
+    time = sampled(60e-9)
+    phase = 2 * np.pi * F0 * time
+    i_signal = np.where(time < 20e-9, 1e-3 * np.exp(-np.maximum(time - ENABLE, 0.0) / 5e-9), 0.0) \
+        * np.sin(phase)
+    q_signal = growing(time, 2e-9) * np.sin(phase - np.pi / 2)
+    write_wrdata(tmp_path / "startup.dat", time, tanks(time, i_signal, q_signal))
+    values, out = measured(capsys, tmp_path, "startup", "--enable-ns", "5")
+    assert values["t90_i_ns"] == pytest.approx(1e9 * (time[-1] - ENABLE), abs=1e-3)
+    assert "tip - tin has not started: envelope 0.00 mV" in out

@@ -142,3 +142,11 @@ def test_end_swing_reads_a_tank_that_never_started(tmp_path):
     q_signal = 1e-4 * np.exp(-time / 20e-9) * np.sin(2 * np.pi * F0 * time - np.pi / 2)
     path = write_wrdata(tmp_path / "startup.dat", time, tanks(time, i_signal, q_signal))
     assert powerup.end_swing(waveform.read_record(path)) < 1e-4
+
+
+def test_end_swing_reads_zero_for_a_kick_that_died_out(tmp_path):
+    time = sampled(70e-9)
+    i_signal = 0.7 * np.sin(2 * np.pi * F0 * time)
+    q_signal = np.where(time < 20e-9, 1e-3, 0.0) * np.sin(2 * np.pi * F0 * time - np.pi / 2)
+    path = write_wrdata(tmp_path / "startup.dat", time, tanks(time, i_signal, q_signal))
+    assert powerup.end_swing(waveform.read_record(path)) == 0.0
