@@ -111,11 +111,12 @@ enable-settling: all
 
 # Start-up from an enable edge sooner after power-up than the startup_powerup row judges, and
 # with EN tied to VDD, where only the 1 mV kick marks the start
-power-up-early: all
-	$(call record,$(POWERUP_EARLY_ARGS))
-
-power-up-tied: all
-	$(call record,$(POWERUP_TIED_ARGS))
+# signoff sim prints no comment lines, so each run's node state at the edge is appended
+power-up-early power-up-tied: all
+	status=0; $(call record,$(POWERUP_$(if $(findstring tied,$@),TIED,EARLY)_ARGS)) || status=$$?; \
+	  for log in build/signoff/$@/spec/powerup/*/command.log; do \
+	    echo "$$(basename $$(dirname $$log)): $$(head -1 $$log)"; \
+	  done >> $(RESULTS)/$@.txt; exit $$status
 
 tank-ac: all
 	$(call record,$(TANK_AC_ARGS))

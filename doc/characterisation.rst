@@ -4,7 +4,9 @@ Cadiq characterisation
 
 The sweeps below run outside CI as make targets, at the corners that each names. Each target
 writes what ``signoff sim`` printed to ``doc/results/``, where the file's first line names the
-target. The figures here were copied from those files. Sections 4, 7, 9 to 11 and 14 were run on
+target. The figures here were copied from those files. Sections 10, 17 and 18 were run on the
+circuit whose tail-gate bypass is closed while the macro is disabled (commit 9b1e5ee, core
+extracted for 10 and 18, schematic for 17). Sections 4, 7, 9, 11 and 14 were run on
 the circuit with the turned feedback source (commit affba1f, the core extracted from its layout
 before the area rework), section 2 on the reworked layout, and section 13 comes from the
 clean-clone run that it names. Section 8 was run on the schematic before the last changes, and
@@ -374,11 +376,11 @@ non-zero because gate_settled is missed.
 10 Start-up envelope
 ====================
 
-``make startup-envelope`` runs the startup bench at tt at both Vc ends (circuit of commit
-affba1f, two runs in 59 s), and ``benches/envelope.py`` then reads the I tank's saved waveform
-of each run. It takes the peak to peak of every cycle after the enable edge and interpolates it
-on a 0.5 ns grid, which is appended to the record. The time to 90 % is 15.3 ns at Vc = 0.2 V and
-10.2 ns at 1.6 V, against 24.0 and 9.6 ns before the feedback source was turned (commit 3c7a6cc). At Vc = 0.2 V the I envelope first falls to about 0.2 mV near 3.5 ns, because
+``make startup-envelope`` runs the startup bench at tt at both Vc ends, and
+``benches/envelope.py`` then reads the I tank's saved waveform of each run. It takes the peak to
+peak of every cycle after the enable edge and interpolates it on a 0.5 ns grid, which is
+appended to the record. The time to 90 % is 15.3 ns at Vc = 0.2 V and 10.0 ns at 1.6 V. At
+Vc = 0.2 V the I envelope first falls to about 0.3 mV near 3 ns, because
 the seed kicks Q a quarter period ahead of I and the wrong sequence decays before the intended
 one grows.
 
@@ -1095,13 +1097,13 @@ K1 dG1 + K2 dG2 + P dX against the enabled operating point.
      - Offset at 50 us
      - Within 100 kHz after
    * - tt
-     - -11.9 / -9.9 MHz
+     - -9.6 / -9.9 MHz
      - -5.0 MHz
      - -1.2 MHz
      - 121 us
    * - ss_cold
-     - -38.1 / -32.8 MHz
-     - -18.0 MHz
+     - -35.6 / -32.9 MHz
+     - -18.1 MHz
      - -5.3 MHz
      - 177 us
 
@@ -1110,7 +1112,71 @@ coupling MIMs, and the taps hold the charge: the offset falls with a time consta
 the taps' resistance against the gates and the compensation MIMs. A PLL around the macro
 can track this drift through the tuning port, which stays flat to 1 MHz (section 16), by moving
 VC over the first 200 us; no PLL is simulated here, so the loop's own settling is not checked. At 60 ns the
-model reads 17 % (tt) and 14 % (ss_cold) less than the transient's own frequency: the tank's
+model reads 3 % more (tt) and 8 % less (ss_cold) than the transient's own frequency: the tank's
 amplitude and the tail lines are still moving there, 20 ns after the bypass lets go, and the
 gates carry the simulator's capmod offset (design notes 2.8). The records are in
 ``doc/results/enable-settling.txt``.
+
+18 Start-up after power-up
+==========================
+
+While EN is low the bypass ties the filtered tail gates to their diodes, so after power-up they
+settle with the reference filter on NBF. The powerup bench ramps VDD and IREF from 0 in 20 ns
+with VC held by the fixture's loop filter, runs to the enable time in coarse steps, and then
+runs the startup deck from the state that the ramp left, with EN either rising 2 ns later or
+tied to VDD from the start, so that only the 1 mV kick marks the start. The project row
+startup_powerup judges edges 20 and 30 us after the ramp at every corner. ``make
+power-up-early`` runs the bench with the edge at 5 and 10 us at every corner, and ``make
+power-up-tied`` runs it with EN tied high at tt, the kick 10 to 60 us after the ramp. The
+table gives t90 from the edge or kick and the smaller tank's swing at the end of the 68 ns
+record. A tank that has not started by then is shown as "none".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - Vc = 0.2 V
+     - Vc = 1.6 V
+   * - EN at 5 us
+     - tt, ss_cold, ff_hot
+     - none
+     - none
+   * - EN at 5 us
+     - ss_hot
+     - 36.1 ns, 0.74 Vpp
+     - 24.0 ns, 0.97 Vpp
+   * - EN at 5 us
+     - ff_cold
+     - 26.4 ns, 0.64 Vpp
+     - 18.7 ns, 0.81 Vpp
+   * - EN at 10 us
+     - tt
+     - 17.2 ns, 1.25 Vpp
+     - 12.7 ns, 1.55 Vpp
+   * - EN at 10 us
+     - ff_hot
+     - 56.4 ns, 0.62 Vpp
+     - 20.7 ns, 1.01 Vpp
+   * - EN tied, kick at 10 and 20 us
+     - tt
+     - none
+     - none
+   * - EN tied, kick at 40 us
+     - tt
+     - none
+     - 37.7 ns, 0.63 Vpp
+   * - EN tied, kick at 60 us
+     - tt
+     - 21.8 ns, 1.12 Vpp
+     - 11.7 ns, 1.44 Vpp
+
+At 5 and 10 us the reference filter on NBF is still charging, and the tail gates follow it
+through PBC: at ff_hot, 10 us after the ramp, PBCF reads 0.840 V against 0.805 V at 20 us (the
+startup_powerup row's runs at every corner, ``signoff sim signoff/cadiq.toml powerup`` on
+commit 9104ffd). With
+EN tied high the bypass timer runs out during the ramp itself, before the reference filter has
+begun to charge, and the tail gates then relax through their 1 Mohm filters (PBCF reads 1.27,
+0.90, 0.69 and 0.63 V at 10, 20, 40 and 60 us at tt, against 0.61 V with EN low). A kick at 20 us therefore
+starts neither end, one at 40 us only Vc = 1.6 V, and one at 60 us both. The other corners at 10 us start within 21.6 ns.
+The records are in ``doc/results/power-up-early.txt`` and ``doc/results/power-up-tied.txt``.

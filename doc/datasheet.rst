@@ -50,7 +50,7 @@ Pin       Direction Function
 ========= ========= =================================================================================
 VDD       supply    1.7 to 1.9 V; the varactor wells sit on it, so its noise at 1 MHz must be low (section 6)
 VSS       supply    ground
-EN        in        macro enable, active high; the cores start within 50 ns of its rising edge
+EN        in        macro enable, active high; from 20 us after VDD and IREF are up, the cores start within 50 ns of its rising edge; never tied high (section 8)
 TEST_EN   in        test path enable (divider chain and CLK16), active high, acts only with EN high
 VC        in        tuning voltage, 0.2 to 1.6 V in use, 0 to 1.7 V without overstress; under 1 uA DC load, about 20 pF (section 8)
 IREF      in        50 uA reference current, sunk by the macro
@@ -202,8 +202,8 @@ The counter goes through the stock OpenROAD flow on sky130hd with a 5.0 ns clock
 and the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The flow
 figures are in the electrical table (setup_slack, hold_slack and routed).
 
-8 Tuning port and enable settling
-=================================
+8 Tuning port, enable and power-up
+==================================
 
 VC drives the varactor taps through compensated dividers (a MIM across each upper tap resistor)
 and 2 and 6 kohm gate resistors, so a PLL can close around the macro. The fm bench's AC runs
@@ -220,11 +220,24 @@ earlier slope runs; characterisation section 16).
 
 After a real enable edge the frequency starts low and creeps up as the taps recover the charge
 that the edge kicked into the gates through their coupling MIMs, with a time constant near
-30 us. At Vc = 0.9 V on the schematic it is 11.9 MHz low 60 ns after the edge at tt and 38.1 MHz
-low at ss_cold, 5.0 and 18.0 MHz low after 10 us, and within 100 kHz of its settled value after
-121 us at tt and 177 us at ss_cold (``make enable-settling``, characterisation section 17). A
-PLL closed around the macro tracks the drift through VC; the figures in section 4 are taken on
-a settled tank.
+30 us. At Vc = 0.9 V on the schematic it is 9.6 MHz low 60 ns after the edge at tt and 35.6 MHz
+low at ss_cold, 5.0 and 18.1 MHz low after 10 us, and within 100 kHz of its settled value after
+121 us at tt and 177 us at ss_cold (``make enable-settling`` on commit 9b1e5ee, characterisation
+section 17). A PLL closed around the macro tracks the drift through VC; the figures in section 4
+are taken on a settled tank.
+
+The start-up row holds with VDD, IREF and VC settled and EN low beforehand. While EN is low the
+tail gates are tied to their diodes, so after power-up they settle with the reference filter.
+With VDD and IREF rising from 0 V in 20 ns, VC held by the loop filter and EN low, an enable edge
+20 or 30 us later starts the cores within the row's 50 ns at every corner and both Vc ends
+(project row startup_powerup in the electrical table). EN must therefore stay low for at least
+20 us after VDD and IREF are up. With the edge at 10 us the start takes up to 56.4 ns (ff_hot,
+Vc = 0.2 V), and at 5 us the cores at tt, ss_cold and ff_hot do not start within 68 ns
+(``make power-up-early``). EN must not be tied high. The bypass timer then runs out during the
+supply ramp and the tail gates relax through their 1 Mohm filters. At tt a 1 mV kick 20 us
+after the ramp does not start the cores, one at 40 us starts them at Vc = 1.6 V only, and one
+at 60 us at both ends (``make power-up-tied``, both on commit 9b1e5ee, characterisation
+section 18).
 
 9 Known limits
 ==============

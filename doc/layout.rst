@@ -13,8 +13,8 @@ so the tank MIM's side is one line there; the cell is clean in DRC with that sid
 1 Floor plan
 ============
 
-The cell measures 225 by 344 um, 77,321 um2 (``cadiq_core.area_um2`` of ``signoff run
-signoff/cadiq_core.toml`` at commit b2db62c), over the 60,000 um2 goal for the reason given in
+The cell measures 225 by 345 um, 77,523 um2 (``cadiq_core.area_um2`` of ``signoff run
+signoff/cadiq_core.toml --only drc,lvs,pex,goals`` at commit 9104ffd), over the 60,000 um2 goal for the reason given in
 section 6. The I and Q cores are mirror images about the coupling channel. Each core has a column
 of transistors and, on its outer side, a varactor column. The column holds, from the bottom, half of the tails, the replica and holds, the footer, the coupling
 pair, the NMOS and PMOS cross pairs, the tail switches and the other half of the tails, with the
@@ -130,7 +130,7 @@ the extraction must simulate as Magic drew it. The inner nets that the benches p
 varactor gates, the tail nodes, the taps, the filtered tail gates and the bypass line) carry
 labels in the layout, so they keep the schematic's names in the extraction. The cell's ``extracted`` key in
 ``signoff/cadiq_core.toml`` points the benches at the result, ``build/layout/cadiq_core.spice``.
-It holds 69 transistors, 21 resistors and the MIMs, and the 200 fF of the stripe links is
+It holds 67 transistors, 21 resistors and the MIMs, and the 200 fF of the stripe links is
 dropped.
 
 ``merge.py`` leaves the MIMs as Magic extracted them, one line for each unit, so CV1 and CV2
@@ -264,7 +264,7 @@ block 3 um taller. The check now allows 0.1 um.
 6 Open items
 ============
 
-The cell measures 77,321 um2 against the 60,000 um2 goal, and the goal's failure makes the
+The cell measures 77,523 um2 against the 60,000 um2 goal, and the goal's failure makes the
 verdict of ``signoff run signoff/cadiq_core.toml`` FAIL. Its MIM plates alone add up to
 44,600 um2, of which the bias MIMs hold 27,900 um2 and CV1 and CV2 24,600 um2. Over the core
 region the trunks of metal 3 and the tank buses on metal 4 leave about 6,900 um2 in pieces that
