@@ -31,7 +31,7 @@ two limit words. The two 3 nH coils (Q = 12 at 2.4 GHz) lie outside the macro.
               └─ NBD ─► cadiq_div2 (live, on I)         cadiq_div2 (dummy, on Q)
                              └─► cadiq_c2c ─► cadiq_tspc8 ─► CLK16 ─► cadiq_counter
 
-The core cell is drawn and measures 76,872 um2. Every figure in this datasheet names the run that
+The core cell is drawn and measures 77,523 um2. Every figure in this datasheet names the run that
 made it. Unless a figure says otherwise, the core is simulated as the extraction of its layout
 (capacitance only) and the other blocks as schematics with estimated wire loads.
 
@@ -210,11 +210,11 @@ and 2 and 6 kohm gate resistors, so a PLL can close around the macro. The fm ben
 weight the paths from VC to each slice's gates and to the tail line by the slopes of its own
 transients and sum them into K_VCO(f)/K_VCO(0). From 1 kHz to 1 MHz its magnitude stays within
 1 dB of its DC value at every corner and at Vc = 0.2 to 1.6 V in 0.2 V steps, except at ss_cold
-and Vc = 1.4 and 1.6 V (+1.45 and -2.19 dB), where the tuning curve flattens and folds and a
-near-zero K_VCO magnifies the taps' residual shelf; its lag stays at 7.2 degrees or less
+and Vc = 1.4 and 1.6 V (+1.45 and -2.17 dB), where the tuning curve flattens and folds and a
+near-zero K_VCO magnifies the taps' residual shelf; its lag stays at 7.1 degrees or less
 everywhere. VC's input capacitance, with the loop filter's 20 pF outside the macro not counted,
 is 16.8 to 23.7 pF over the corners and Vc, and its DC load under 1 uA (rehearsal of .ci/run on a
-clean clone of commit 17f75a3). At tt and Vc = 0.9 V a 1 MHz tone on VC modulated the running
+clean clone of commit 6830790). At tt and Vc = 0.9 V a 1 MHz tone on VC modulated the running
 tank within 0.29 dB and 0.02 degrees of the AC figure (``make tuning-tone``, recorded with the
 earlier slope runs; characterisation section 16).
 

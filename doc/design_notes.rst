@@ -168,7 +168,8 @@ A longer coupling lag makes the bottom of the band far less sensitive to mismatc
 value, though, the error at Vc = 1.6 V grew to -6.45 to 7.14 degrees, and t90 at ff_hot,
 Vc = 0.2 V grew from 45.0 to 59.8 ns. At 1.33 times the value t90 there was 49.6 ns, too close to
 the 50 ns limit. The resistors therefore stay at their value, and the 3.5 degree target at 0.2 V
-is listed as open. Earlier attempts at the top of the band were k from 0.75 to 1.0 (5.24 to 4.26
+was left open until the rehearsal of ``.ci/run`` on a clean clone of commit 6830790 read -3.24 to
+2.70 degrees there (quad at 8 ps, design notes 7.2). Earlier attempts at the top of the band were k from 0.75 to 1.0 (5.24 to 4.26
 degrees), a slice bias with less AM-to-PM (worse, reverted) and tails at L = 1 um (3.96 degrees).
 
 1.12 Quadrature error at ff_hot, top of the band
@@ -438,6 +439,11 @@ startup_powerup, first run on commit 0b1b3c0). The timer's NAND gate became an i
 the bypass is closed whenever EN is low and still opens about 40 ns after the edge. The tail
 gates now follow their diodes while disabled, and the row reads 6.7 to 25.9 ns at every corner
 (commit 9104ffd).
+
+The supply row's window, 60 to 68 ns after the edge, still lies on PBC's recovery from the edge,
+and PBC also biases the buffers' and divider's lines. At tt, Vc = 0.2 V, PBC averages 0.6175 V
+there against 0.6067 V before the change and 0.612 V settled, and the row reads 9.67 mA against
+10.37 mA (supply bench with PBC saved, on commits edad784 and 6830790).
 
 3 Test path and counter
 =======================
@@ -790,6 +796,7 @@ patched copy then reads at least 68 ns at seven of the ten points, 62.9 ns at ss
 and 34.9 and 25.3 ns at ff_cold (post.py run again on that copy's records).
 At 4 ps such a marginal core grows more slowly than at 2 ps (the patched tt core at Vc = 1.6 V
 reached 90 % at 55.9 ns at 2 ps and has not started by 70 ns at 4 ps), while the circuit as
-drawn reads within 0.05 ns of the 2 ps step. The whole run has not been rehearsed again on
-these changes.
+drawn reads within 0.05 ns of the 2 ps step. A rehearsal of ``.ci/run`` on a clean clone of
+commit 6830790, with these changes and the 20 runs of the startup_powerup row, took 77 minutes in
+all: 4,123 s in the main configuration's spec check and 375 s in its faults.
 

@@ -33,32 +33,28 @@ extraction.
 ## 2 Results
 
 Every figure in the first two tables comes from one rehearsal of `.ci/run` on a clean clone of
-commit 17f75a3 (both configurations, all five corners, on this machine's 8 cores), whose main
-spec check failed on one item that CI would not pass: besides tuning_port, which is listed as
-open, the agreement row, also listed as open, had come within its limit, so its pending row had
-to go. The commit after it removed that row and stepped three
-benches more coarsely, each checked at the points nearest their limits (design notes 7.2); it
-has not been run whole since. The core is simulated as its extraction and the other blocks as
-schematics with estimated wire loads, since only the core is drawn yet; the sign-off therefore
-words each row as met on the schematic. The phase-noise rows come from the model (the leeson
-bench), the slack rows from the stock OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives
-the least, typical and largest figure of every row of the same run.
+commit 6830790 (both configurations, all five corners, on this machine's 8 cores), which ended
+SIGNOFF OPEN with only listed items open. The core is simulated as its extraction and the other
+blocks as schematics with estimated wire loads, since only the core is drawn yet; the sign-off
+therefore words each row as met on the schematic. The phase-noise rows come from the model (the
+leeson bench), the slack rows from the stock OpenROAD flow. The datasheet (`doc/datasheet.rst`)
+gives the least, typical and largest figure of every row of the same run.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
 | tune_bottom | at most 2.36 GHz | 2.214 GHz | 2.291 GHz, ss_hot | extracted core |
 | tune_top | at least 2.52 GHz | 2.687 GHz | 2.548 GHz, ff_hot | extracted core |
-| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -3.56 to 3.09 (Vc = 0.2 V) | tt only | extracted core |
-| startup | at most 50 ns | 15.3 ns (Vc = 0.2 V) | 25.3 ns, ff_hot, Vc = 0.2 V | extracted core |
-| swing | at least 0.6 Vpp | 1.41 Vpp (Vc = 0.2 V) | 1.10 Vpp, ff_hot, Vc = 0.9 V | extracted core |
-| stress, largest voltage across any 1.8 V device, in steady oscillation | at most 1.98 V | 1.806 V | 1.907 V, ff_cold, Vc = 1.6 V | extracted core |
-| supply, test mode | at most 20 mA | 10.37 mA (Vc = 0.2 V) | tt only | extracted core |
-| count, minus f T / 16 | -1 to 1 counts | -0.44 (Vc = 1.6 V) | 0.83, ff_hot, Vc = 0.2 V | cosimulation |
-| function_tt, LO quadrature error | -5 to 5 degrees | -0.060 | tt only | extracted core |
-| function | -5 to 5 degrees | -0.060 | -0.159, ss_cold | extracted core |
-| phase_noise, Leeson estimate at 1 MHz | at most -104 dBc/Hz | -119.6 | -117.3, ff_hot | model |
-| pn_spread (stretch) | at most 1 dB | 0.29 | 0.84, ss_cold | model |
-| agreement, model swing against transient | at most 10 % | 7.3 | 9.42, ff_hot | model |
+| quad_error, mean and 3 sigma of 30 samples | -5 to 5 degrees | -3.24 to 2.70 (Vc = 0.2 V) | tt only | extracted core |
+| startup | at most 50 ns | 15.3 ns (Vc = 0.2 V) | 25.4 ns, ff_hot, Vc = 0.2 V | extracted core |
+| swing | at least 0.6 Vpp | 1.41 Vpp (Vc = 0.2 V) | 1.09 Vpp, ff_hot, Vc = 0.9 V | extracted core |
+| stress, largest voltage across any 1.8 V device, in steady oscillation | at most 1.98 V | 1.806 V | 1.916 V, ff_cold, Vc = 1.6 V | extracted core |
+| supply, test mode | at most 20 mA | 9.67 mA (Vc = 0.2 V) | tt only | extracted core |
+| count, minus f T / 16 | -1 to 1 counts | -0.45 (Vc = 1.6 V) | 0.60, ss_cold, Vc = 1.6 V | cosimulation |
+| function_tt, LO quadrature error | -5 to 5 degrees | -0.059 | tt only | extracted core |
+| function | -5 to 5 degrees | -0.059 | -0.152, ss_cold | extracted core |
+| phase_noise, Leeson estimate at 1 MHz | at most -104 dBc/Hz | -119.5 | -117.3, ff_hot | model |
+| pn_spread (stretch) | at most 1 dB | 0.30 | 0.84, ss_cold | model |
+| agreement, model swing against transient | at most 10 % | 7.5 | 9.65, ff_hot | model |
 | logic_bench | 0 failed checks | 0 | no corner | RTL in Icarus |
 | setup_slack | at least 0 ns | 0.137 ns (slow library) | no corner | OpenROAD flow |
 | hold_slack | at least 0 ns | 0.115 ns (fast library) | no corner | OpenROAD flow |
@@ -70,27 +66,25 @@ The project adds rows of its own, from the design reviews, judged in the same ru
 |---|---|---|---|---|
 | pn_total, Leeson with the FM part | at most -104 dBc/Hz | -116.8 dBc/Hz | -115.8 dBc/Hz, ff_hot | met |
 | pn_fm, FM part alone | at most -110 dBc/Hz | -119.9 dBc/Hz (Vc = 1.2 V) | -119.0 dBc/Hz, ss_cold, Vc = 1.2 V | met |
-| stress_rails, largest device voltage in steady oscillation, Vc at 0 V and 1.7 V | at most 1.98 V | 1.806 V (Vc = 1.7 V) | 1.907 V, ff_cold, Vc = 1.7 V | met |
-| stress_test_mode, TSPC divider | at most 1.98 V | 1.857 V (Vc = 0.2 V) | 1.956 V, ff_cold, Vc = 1.6 V | met |
-| quad_nominal | -0.5 to 0.5 degrees | -0.180 (Vc = 1.6 V) | -0.308, ss_cold, Vc = 1.6 V | met |
-| sequence_recovery | -45 to 45 degrees | 0.13 | -3.88, ss_cold | met |
-| gate_settled | at most 5 mV | 1.88 mV (Vc = 0.2 V) | 4.36 mV, ss_cold, Vc = 0.2 V | met |
-| tuning_port, K_VCO(f) flat to 1 MHz | -1 to 1 dB | 0.88 dB (Vc = 1.6 V) | -2.19 dB, ss_cold, Vc = 1.6 V | open |
-| tuning_port_lag | at most 10 degrees | 3.0 degrees (Vc = 0.2 V) | 7.2 degrees, ss_cold, Vc = 1.6 V | met |
+| stress_rails, largest device voltage in steady oscillation, Vc at 0 V and 1.7 V | at most 1.98 V | 1.807 V (Vc = 1.7 V) | 1.913 V, ff_cold, Vc = 1.7 V | met |
+| stress_test_mode, TSPC divider | at most 1.98 V | 1.853 V (Vc = 1.6 V) | 1.952 V, ff_hot, Vc = 1.6 V | met |
+| quad_nominal | -0.5 to 0.5 degrees | -0.185 (Vc = 1.6 V) | -0.304, ss_cold, Vc = 1.6 V | met |
+| sequence_recovery | -45 to 45 degrees | 0.10 | -4.61, ss_cold | met |
+| gate_settled | at most 5 mV | 1.84 mV (Vc = 0.2 V) | 4.23 mV, ss_cold, Vc = 0.2 V | met |
+| startup_powerup, enable edge 20 or 30 us after a supply ramp with EN low | at most 50 ns | 15.1 ns (30 us, Vc = 0.2 V) | 25.9 ns, ff_hot, 20 us, Vc = 0.2 V | met |
+| tuning_port, K_VCO(f) flat to 1 MHz | -1 to 1 dB | 0.88 dB (Vc = 1.6 V) | -2.17 dB, ss_cold, Vc = 1.6 V | open |
+| tuning_port_lag | at most 10 degrees | 3.0 degrees (Vc = 0.2 V) | 7.1 degrees, ss_cold, Vc = 1.6 V | met |
 
 Four of the five planted faults (two circuit slips, one layout slip, one logic slip) were caught
-in that run; the fifth, the PBC diode drawn at six units, was still running on the swing row
-when this was written and is missed on every row, since the feedback tails keep their current
-(listed in `signoff/pending`; it is now aimed at the supply row, design notes 7.2). The drawn core
-covers 77,546 um2 against its 60,000 um2 budget, and its DRC, LVS and extraction pass. The main
-configuration's spec check took 6,033 s and the faults after it about 25 minutes more, over CI's
-120 minutes in all: the fm bench's 40 runs and the leeson bench's own fm runs dominate the spec
-check, and the swing row's 25 runs on two cores the faults. The later commit cuts both (design
-notes 7.2).
+in that run. The fifth, the PBC diode drawn at six units, is missed on every row, since the
+feedback tails keep their current; it is aimed at the supply row and listed in
+`signoff/pending`. The drawn core covers 77,523 um2 against its 60,000 um2 budget, and its DRC,
+LVS and extraction pass. The whole `.ci/run` took 77 minutes: the main configuration's spec
+check 4,123 s and its faults 375 s.
 
 Everything still open is listed in `signoff/pending` with its figure and reason. The longer
 sweeps (tuning curve, swing across tuning, supply pushing, start-up envelope, quadrature at the
-corners, the split tail's worth, enable settling and others) are in `doc/characterisation.rst`, the drawn core in
+corners, the split tail's worth, enable settling, start-up after power-up and others) are in `doc/characterisation.rst`, the drawn core in
 `doc/layout.rst`, and the plots are drawn by `make plots`.
 
 ## 3 Commands
