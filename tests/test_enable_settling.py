@@ -2,7 +2,6 @@
 # test_enable_settling.py  Decks and readers of the enable-settling bench
 # ---------------------------------------------------------------------------
 
-import numpy as np
 import pytest
 from conftest import write_raw
 
