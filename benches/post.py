@@ -86,6 +86,12 @@ def read_bias(path):
     return bias
 
 
+def ending_amplitude(middles, amplitudes, final_start):
+    """Mean envelope from final_start on; zero where a kick has died out and left no cycle there"""
+    ending = amplitudes[middles >= final_start]
+    return float(np.mean(ending)) if len(ending) else 0.0
+
+
 def gate_offset(record, bias, pair):
     """Largest offset of a net's mean over the whole tank cycles of the record from its bias.
     Whole cycles, because a gate swings by half a volt and a part cycle would move its mean."""
@@ -176,9 +182,7 @@ def startup(folder, options, figures):
         # The envelope once, for the start test and the settling time alike
         middles, amplitudes = waveform.envelope(time, signal, enable, name)
         final_start = waveform.fraction_time(time, 0.9)
-        # A kick that has died out leaves no cycle at the end of the record
-        ending = amplitudes[middles >= final_start]
-        final = float(np.mean(ending)) if len(ending) else 0.0
+        final = ending_amplitude(middles, amplitudes, final_start)
         if final < START_V:
             # A tank that has not started has no t90 within the record; the record's length from
             # the enable edge stands for it as a lower bound, so that the row fails and does not err

@@ -16,8 +16,6 @@ import os
 import re
 import sys
 
-import numpy as np
-
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT    = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
@@ -122,8 +120,7 @@ def end_swing(record):
     for pair in (post.TANK_I, post.TANK_Q):
         middles, amplitudes = waveform.envelope(record.time, post.differential(record, pair),
                                                 ENABLE_NS * 1e-9, " - ".join(pair))
-        final = amplitudes[middles >= final_start]
-        swings.append(2 * float(np.mean(final)) if len(final) else 0.0)
+        swings.append(2 * post.ending_amplitude(middles, amplitudes, final_start))
     return min(swings)
 
 

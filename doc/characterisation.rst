@@ -1174,9 +1174,9 @@ record. A tank that has not started by then is shown as "none".
 At 5 and 10 us the reference filter on NBF is still charging, and the tail gates follow it
 through PBC: at ff_hot, 10 us after the ramp, PBCF reads 0.840 V against 0.805 V at 20 us (the
 startup_powerup row's runs at every corner, ``signoff sim signoff/cadiq.toml powerup`` on
-commit 9104ffd). With
-EN tied high the bypass timer runs out during the ramp itself, before the reference filter has
-begun to charge, and the tail gates then relax through their 1 Mohm filters (PBCF reads 1.27,
-0.90, 0.69 and 0.63 V at 10, 20, 40 and 60 us at tt, against 0.61 V with EN low). A kick at 20 us therefore
-starts neither end, one at 40 us only Vc = 1.6 V, and one at 60 us both. The other corners at 10 us start within 21.6 ns.
-The records are in ``doc/results/power-up-early.txt`` and ``doc/results/power-up-tied.txt``.
+commit 9104ffd). The other corners at 10 us start within 21.6 ns. With EN tied high the bypass
+timer runs out during the ramp itself, before the reference filter has begun to charge, and the
+tail gates then relax through their 1 Mohm filters (PBCF reads 1.27, 0.90, 0.69 and 0.63 V at
+10, 20, 40 and 60 us at tt, against 0.61 V with EN low). A kick at 20 us therefore starts
+neither end, one at 40 us only Vc = 1.6 V, and one at 60 us both. The records are in
+``doc/results/power-up-early.txt`` and ``doc/results/power-up-tied.txt``.
