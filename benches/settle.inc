@@ -12,8 +12,11 @@
 Esense sense  0     node   0  1
 Rcopy  sense  held  1e9
 Ccopy  held   0     1
-Vctl   control 0    pwl(0 0 500p 1 {thold} 1 {thold+500p} 0)
-* A conductance ramped in 0.5 ns, since an ideal switch stalled the time step as it closed
+* A conductance raised and lowered in 0.5 ns, since an ideal switch stalled the time step as it
+* closed; each edge is a half cosine, since a PWL corner is a breakpoint, and the time step
+* stalled at the release's corner on one mismatch sample
+Bctl   control 0    V = 0.25 * (1 - cos(pi * min(max(time / 500p, 0), 1)))
++                       * (1 + cos(pi * min(max((time - {thold}) / 500p, 0), 1)))
 Bhold  0      choke I = v(control) * (v(held) - v(choke)) / {rdamp}
 Lhold  choke  node  {lchoke}
 Rshunt choke  node  {rshunt}
