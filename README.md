@@ -33,7 +33,7 @@ extraction.
 ## 2 Results
 
 Every figure in the first two tables comes from one rehearsal of `.ci/run` on a clean clone of
-commit 6830790 (both configurations, all five corners, on this machine's 8 cores), which ended
+commit c270582 (both configurations, all five corners, on this machine's 8 cores), which ended
 SIGNOFF OPEN with only listed items open. The core is simulated as its extraction and the other
 blocks as schematics with estimated wire loads, since only the core is drawn yet; the sign-off
 therefore words each row as met on the schematic. The phase-noise rows come from the model (the
@@ -51,7 +51,7 @@ gives the least, typical and largest figure of every row of the same run.
 | supply, test mode | at most 20 mA | 9.67 mA (Vc = 0.2 V) | tt only | extracted core |
 | count, minus f T / 16 | -1 to 1 counts | -0.45 (Vc = 1.6 V) | 0.60, ss_cold, Vc = 1.6 V | cosimulation |
 | function_tt, LO quadrature error | -5 to 5 degrees | -0.059 | tt only | extracted core |
-| function | -5 to 5 degrees | -0.059 | -0.152, ss_cold | extracted core |
+| function | -5 to 5 degrees | -0.059 | -0.153, ss_cold | extracted core |
 | phase_noise, Leeson estimate at 1 MHz | at most -104 dBc/Hz | -119.5 | -117.3, ff_hot | model |
 | pn_spread (stretch) | at most 1 dB | 0.30 | 0.84, ss_cold | model |
 | agreement, model swing against transient | at most 10 % | 7.5 | 9.65, ff_hot | model |
@@ -68,9 +68,9 @@ The project adds rows of its own, from the design reviews, judged in the same ru
 | pn_fm, FM part alone | at most -110 dBc/Hz | -119.9 dBc/Hz (Vc = 1.2 V) | -119.0 dBc/Hz, ss_cold, Vc = 1.2 V | met |
 | stress_rails, largest device voltage in steady oscillation, Vc at 0 V and 1.7 V | at most 1.98 V | 1.807 V (Vc = 1.7 V) | 1.913 V, ff_cold, Vc = 1.7 V | met |
 | stress_test_mode, TSPC divider | at most 1.98 V | 1.853 V (Vc = 1.6 V) | 1.952 V, ff_hot, Vc = 1.6 V | met |
-| quad_nominal | -0.5 to 0.5 degrees | -0.185 (Vc = 1.6 V) | -0.304, ss_cold, Vc = 1.6 V | met |
+| quad_nominal | -0.5 to 0.5 degrees | -0.183 (Vc = 1.6 V) | -0.304, ss_cold, Vc = 1.6 V | met |
 | sequence_recovery | -45 to 45 degrees | 0.10 | -4.61, ss_cold | met |
-| gate_settled | at most 5 mV | 1.84 mV (Vc = 0.2 V) | 4.23 mV, ss_cold, Vc = 0.2 V | met |
+| gate_settled | at most 5 mV | 1.85 mV (Vc = 0.2 V) | 4.25 mV, ss_cold, Vc = 0.2 V | met |
 | startup_powerup, enable edge 20 or 30 us after a supply ramp with EN low | at most 50 ns | 15.1 ns (30 us, Vc = 0.2 V) | 25.9 ns, ff_hot, 20 us, Vc = 0.2 V | met |
 | tuning_port, K_VCO(f) flat to 1 MHz | -1 to 1 dB | 0.88 dB (Vc = 1.6 V) | -2.17 dB, ss_cold, Vc = 1.6 V | open |
 | tuning_port_lag | at most 10 degrees | 3.0 degrees (Vc = 0.2 V) | 7.1 degrees, ss_cold, Vc = 1.6 V | met |
@@ -79,8 +79,8 @@ Four of the five planted faults (two circuit slips, one layout slip, one logic s
 in that run. The fifth, the PBC diode drawn at six units, is missed on every row, since the
 feedback tails keep their current; it is aimed at the supply row and listed in
 `signoff/pending`. The drawn core covers 77,523 um2 against its 60,000 um2 budget, and its DRC,
-LVS and extraction pass. The whole `.ci/run` took 77 minutes: the main configuration's spec
-check 4,123 s and its faults 375 s.
+LVS and extraction pass. The whole `.ci/run` took 72 minutes: the main configuration's spec
+check 3,873 s and its faults 332 s.
 
 Everything still open is listed in `signoff/pending` with its figure and reason. The longer
 sweeps (tuning curve, swing across tuning, supply pushing, start-up envelope, quadrature at the
