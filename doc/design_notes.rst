@@ -805,17 +805,22 @@ all: 4,123 s in the main configuration's spec check and 375 s in its faults.
 
 CI's run of commit 3038500 on a clean clone failed (exit 2), and a rehearsal of ``.ci/run`` on a
 clean clone of the same commit showed why: the spec check gave an error, since one of the quad
-bench's 60 mismatch runs, sample 7 at tt, Vc = 0.2 V, aborted with "Timestep too small" at
-55.5 ns. The same deck, run again alone with the sign-off's start-up file, aborted there too.
-55.5 ns is the last corner of the settling holds' control, a PWL that lowers each hold's
-conductance from full to none between thold and thold + 0.5 ns (the holds common to the
-benches). Each PWL corner is a breakpoint at which ngspice cuts the step and restarts its
-integration, and on that sample at the 8 ps step the step fell there to 1e-23 s. The same deck ran through at 6 ps, with trapezoidal integration, and with the release
-stretched to 1 ns, reading -0.412, -0.404 and -0.422 degrees. Each edge of the control is now a
-half cosine, with no breakpoint. The sample then runs at 8 ps and reads -0.422 degrees, and the
-60 runs at tt read -3.2394 to 2.6965 degrees (``signoff sim signoff/cadiq.toml quad --corner tt
---samples 30``), against -3.24 to 2.70 in the rehearsal of commit 6830790. Against the
-rehearsal of 3038500, the osc bench at tt reads the same swing and stress and gate_settled
-within 0.01 mV, and the leeson bench at ff_hot the same phase noise, pn_total and agreement
-(9.647 %).
+bench's 60 mismatch runs, sample 7 at tt, Vc = 0.2 V, aborted with "Timestep too small" at 55.5
+ns. The same deck, run again alone with the sign-off's start-up file, aborted there too. 55.5 ns
+is the last corner of the settling holds' control, a PWL that lowers each hold's conductance
+from full to none between thold and thold + 0.5 ns (the holds common to the benches). Each PWL
+corner is a breakpoint at which ngspice cuts the step and restarts its integration, and on that
+sample at the 8 ps step the step fell there to 1e-23 s. The same deck ran through at 6 ps, with
+trapezoidal integration, and with the release stretched to 1 ns, reading -0.412, -0.404 and
+-0.422 degrees. Each edge of the control is now a half cosine, with no breakpoint. The sample
+then runs at 8 ps and reads -0.422 degrees, and the 60 runs at tt read -3.2394 to 2.6965 degrees
+(``signoff sim signoff/cadiq.toml quad --corner tt --samples 30``), against -3.24 to 2.70 in the
+rehearsal of commit 6830790. Against the rehearsal of 3038500, the osc bench at tt reads the
+same swing and stress and gate_settled within 0.01 mV, and the leeson bench at ff_hot the same
+phase noise, pn_total and agreement (9.647 %). Two clean-clone builds of the same circuit do not
+give the same extracted netlist file: in the rehearsals of c270582 and edbf222 Magic wrote the
+same 422 capacitors, with the same nodes and values, under other names and in another order, and
+those two rehearsals read three figures apart in their last digit (quad_nominal at ff_cold, Vc =
+1.6 V, -0.180 and -0.183 degrees), so a run at the edge of the solver can pass in one build and
+stop in another.
 
