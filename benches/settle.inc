@@ -12,9 +12,8 @@
 Esense sense  0     node   0  1
 Rcopy  sense  held  1e9
 Ccopy  held   0     1
-* A conductance raised and lowered in 0.5 ns, since an ideal switch stalled the time step as it
-* closed; each edge is a half cosine, since a PWL corner is a breakpoint, and the time step
-* stalled at the release's corner on one mismatch sample
+* The conductance rises and falls over 0.5 ns in half cosines: an ideal switch stalled the
+* time step as it closed, and so did the breakpoint at a PWL corner (design notes 7.3)
 Bctl   control 0    V = 0.25 * (1 - cos(pi * min(max(time / 500p, 0), 1)))
 +                       * (1 + cos(pi * min(max((time - {thold}) / 500p, 0), 1)))
 Bhold  0      choke I = v(control) * (v(held) - v(choke)) / {rdamp}
